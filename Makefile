@@ -1,0 +1,52 @@
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?= 1.8
+T ?= 27
+K ?= 128
+export TMPDIR ?= /tmp
+
+COSIM := build/cosim
+RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
+
+.PHONY: all deps cosim tables chan testmode test signoff check pending clean
+
+all: cosim
+
+# PYTHON PACKAGES
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+# COSIMULATION IMAGES
+cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp
+
+$(COSIM)/%.vvp: benches/%_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s $*_stim $< $(RTL)
+
+# SIZING TABLES
+tables:
+	$(PYTHON) -m thuslope.tables
+
+# ONE CONVERSION AT ONE CORNER
+chan: deps
+	$(PYTHON) -m thuslope.run_chan --process $(CORNER) --vdd $(VDD) --temp $(T) --k $(K)
+
+testmode: deps
+	$(PYTHON) -m thuslope.run_chan --process $(CORNER) --vdd $(VDD) --temp $(T) --k 128 --testmode
+
+# TESTS AND SIGN-OFF
+test: deps cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/thuslope.toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test
+	$(MAKE) --no-print-directory pending
+	signoff run signoff/thuslope.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,109 @@
+import math
+
+import pytest
+
+from thuslope import codes
+
+PERIOD = 400e-9
+VDD = 1.8
+
+
+def square(time, period):
+    return [VDD if (moment % period) < period / 2 else 0.0 for moment in time]
+
+
+def make_run(charges, counts, ratio=0.53, reference=0.5e-6, step=50e-9, preload=0):
+    """Synthetic waveforms: each conversion charges for its clocks, discharges for its count, then strobes done."""
+    events, moment = [], 10 * PERIOD
+    for charge, count in zip(charges, counts):
+        events.append((moment, moment + charge * PERIOD, moment + (charge + 2 + count) * PERIOD, preload - count))
+        moment += (charge + count + 6) * PERIOD
+    end = moment + 10 * PERIOD
+    time = [index * step for index in range(int(end / step) + 1)]
+    data = {"time": time, "vsupply": [VDD] * len(time), "clk": square(time, PERIOD)}
+    data["sel_charge"] = [VDD if any(start <= t < stop for start, stop, _, _ in events) else 0.0 for t in time]
+    data["done"] = [VDD if any(done <= t < done + PERIOD for _, _, done, _ in events) else 0.0 for t in time]
+    held = []
+    for t in time:
+        latest = [code for _, _, done, code in events if done <= t]
+        held.append(latest[-1] if latest else 0)
+    for bit in range(codes.CODE_BITS):
+        data[f"code{bit}"] = [VDD if (code & (1 << bit)) else 0.0 for code in held]
+    data["out"] = [0.6] * len(time)
+    data["i_pred_ctat"] = [-ratio * reference] * len(time)
+    data["i_pred_ref"] = [reference] * len(time)
+    return data
+
+
+def test_signed_decode():
+    assert codes.signed([0] * 11 + [1]) == -2048
+    assert codes.signed([1] * 12) == -1
+    assert codes.signed([1, 0, 1] + [0] * 9) == 5
+
+
+def test_chan_known_answer():
+    data = make_run([128, 32, 96], [68, 17, 51], ratio=0.53)
+    figures = codes.chan_figures(data)
+    assert figures["count_k128"] == 68
+    assert figures["k128_error_lsb"] == pytest.approx(68 - 128 * 0.53)
+    assert figures["k32_error_lsb"] == pytest.approx(17 - 68 / 4)
+    assert figures["k96_error_lsb"] == pytest.approx(51 - 0.75 * 68)
+    assert figures["clock_period_ns"] == pytest.approx(400, rel=1e-3)
+
+
+def test_chan_catches_factor_and_sign():
+    # a count twice as large, and a ratio of the wrong sign convention, both show
+    data = make_run([128, 32, 96], [136, 17, 51], ratio=0.53)
+    assert abs(codes.chan_figures(data)["k128_error_lsb"]) > 60
+    data = make_run([128, 32, 96], [68, 17, 51], ratio=0.53)
+    data["code5"], data["code6"] = data["code6"], data["code5"]
+    assert codes.chan_figures(data)["count_k128"] != 68
+
+
+def test_chan_reads_k_from_charge_length_in_any_order():
+    forward = codes.chan_figures(make_run([128, 32, 96], [68, 17, 51]))
+    backward = codes.chan_figures(make_run([96, 32, 128], [51, 18, 68]))
+    assert forward["count_k128"] == backward["count_k128"] == 68
+    assert forward["count_k32"] == 17 and backward["count_k32"] == 18
+
+
+def test_code_is_sampled_during_done_not_before():
+    data = make_run([128, 32, 96], [68, 17, 51])
+    found, _ = codes.conversions(data)
+    assert [conversion["code"] for conversion in found] == [-68, -17, -51]
+
+
+def test_testmode_code():
+    data = make_run([128], [64], preload=128)
+    assert codes.testmode_figures(data)["code"] == 64
+
+
+def test_missing_conversion_fails():
+    with pytest.raises(codes.MeasureError):
+        codes.chan_figures(make_run([128, 32], [68, 17]))
+
+
+def test_missing_and_garbled_file(tmp_path):
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "chan.txt"
+    garbled.write_text("time clk\n0 0\n1e-9 x\n2e-9 0\n")
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time clk\n0 0\n1e-9\n2e-9 0\n")
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(short)
+
+
+def test_missing_column_fails():
+    data = make_run([128, 32, 96], [68, 17, 51])
+    del data["done"]
+    with pytest.raises(codes.MeasureError):
+        codes.conversions(data)
+
+
+def test_main_fails_without_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert codes.main(["chan"]) == 1
+    assert "Error" in capsys.readouterr().err

@@ -1,0 +1,193 @@
+"""Codes of a transistor-level run, read from the waveforms that a bench writes with wrdata."""
+
+import math
+import os
+import statistics
+import sys
+from pathlib import Path
+
+CODE_BITS = 12
+INTEGRATOR_FARAD = 40e-12
+TESTMODE_PRELOAD = 128
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: a header of names, then rows of numbers."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not a number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def crossings(time, values, threshold, rising=True):
+    """Times where values cross threshold in the given direction, interpolated."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < threshold <= after) if rising else (before >= threshold > after):
+            share = (threshold - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, moment):
+    """Linear interpolation of a waveform at one moment."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s is outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[high]
+    share = (moment - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def signed(bits):
+    """Two's complement value of bits given least significant first."""
+    value = sum(bit << index for index, bit in enumerate(bits))
+    return value - (1 << len(bits)) if bits[-1] else value
+
+
+def clock_period(data, threshold):
+    edges = crossings(data["time"], data["clk"], threshold)
+    if len(edges) < 3:
+        raise MeasureError("the clock has fewer than three rising edges")
+    return statistics.median(later - earlier for earlier, later in zip(edges, edges[1:]))
+
+
+def conversions(data):
+    """Every done strobe with its code, its charge length in clocks and out at that moment."""
+    for name in ["time", "vsupply", "clk", "done", "sel_charge", "out"] + [f"code{bit}" for bit in range(CODE_BITS)]:
+        if name not in data:
+            raise MeasureError(f"the waveform file has no column {name}")
+    time = data["time"]
+    threshold = statistics.median(data["vsupply"]) / 2
+    period = clock_period(data, threshold)
+    rises = crossings(time, data["done"], threshold)
+    falls = crossings(time, data["done"], threshold, rising=False)
+    charge_starts = crossings(time, data["sel_charge"], threshold)
+    charge_ends = crossings(time, data["sel_charge"], threshold, rising=False)
+    found, previous = [], -math.inf
+    for rise in rises:
+        fall = next((moment for moment in falls if moment > rise), None)
+        if fall is None:
+            raise MeasureError(f"the done strobe at {rise:.4g} s never ends")
+        middle = (rise + fall) / 2
+        bits = [int(value_at(time, data[f"code{bit}"], middle) > threshold) for bit in range(CODE_BITS)]
+
+        # the charge of this conversion lies between the previous done and this one
+        start = max((moment for moment in charge_starts if previous < moment < rise), default=None)
+        end = max((moment for moment in charge_ends if previous < moment < rise), default=None)
+        charge = round((end - start) / period) if start is not None and end is not None and end > start else 0
+        previous = rise
+        found.append({"time": rise, "code": signed(bits), "charge_clocks": charge, "out": value_at(time, data["out"], rise)})
+    return found, period
+
+
+def mean_between(data, name, start, end):
+    time, values = data["time"], data[name]
+    chosen = [value for moment, value in zip(time, values) if start <= moment <= end]
+    if not chosen:
+        raise MeasureError(f"no samples of {name} between {start:.4g} and {end:.4g} s")
+    return statistics.fmean(chosen)
+
+
+def source_ratio(data):
+    """I_CTAT/I_REF of the prediction copy, averaged over the second half of the run."""
+    for name in ("i_pred_ctat", "i_pred_ref"):
+        if name not in data:
+            raise MeasureError(f"the waveform file has no column {name}")
+    end = data["time"][-1]
+    ctat = abs(mean_between(data, "i_pred_ctat", end / 2, end))
+    reference = abs(mean_between(data, "i_pred_ref", end / 2, end))
+    if reference <= 0 or ctat <= 0:
+        raise MeasureError("a prediction source gives no current")
+    return ctat / reference, reference
+
+
+def chan_figures(data, sequence=(128, 32, 96), t1=128):
+    """Errors of the k = 128 count against the source ratio and of the k = 32 and 96 counts against the k = 128 count."""
+    found, period = conversions(data)
+    ratio, reference = source_ratio(data)
+    vcm = mean_between(data, "vcm", 0, data["time"][-1]) if "vcm" in data else 0.6
+    lsb_volts = reference * period / INTEGRATOR_FARAD
+    figures = {"source_ratio": ratio, "clock_period_ns": period * 1e9, "lsb_at_out_mv": lsb_volts * 1e3}
+    by_k = {}
+    previous_out = None
+    for conversion in found:
+        k = conversion["charge_clocks"] * 128 // t1
+        if k in sequence and k not in by_k:
+            by_k[k] = dict(conversion, residue_start=previous_out)
+        previous_out = conversion["out"]
+    missing = [k for k in sequence if k not in by_k]
+    if missing:
+        raise MeasureError(f"no conversion with a charge of k = {missing} (charges seen: {[c['charge_clocks'] for c in found]})")
+    counts = {k: -by_k[k]["code"] for k in sequence}
+    prediction = 128 * (t1 / 128) * ratio
+    figures["k128_error_lsb"] = counts[128] - prediction
+    for k in sequence:
+        figures[f"code_k{k}"] = by_k[k]["code"]
+        figures[f"count_k{k}"] = counts[k]
+        if k != 128:
+            figures[f"k{k}_error_lsb"] = counts[k] - k / 128 * counts[128]
+        start = by_k[k]["residue_start"]
+        figures[f"residue_end_k{k}_lsb"] = (by_k[k]["out"] - vcm) / lsb_volts
+        if start is not None:
+            figures[f"residue_start_k{k}_lsb"] = (start - vcm) / lsb_volts
+    figures["prediction_k128"] = prediction
+    figures["prediction_fraction_k128"] = prediction - math.floor(prediction)
+    return figures
+
+
+def testmode_figures(data, t1=128):
+    found, _ = conversions(data)
+    full = [conversion for conversion in found if conversion["charge_clocks"] == t1]
+    if not full:
+        raise MeasureError(f"no test-mode conversion with a full charge of {t1} clocks")
+    return {"code": full[0]["code"], "count": TESTMODE_PRELOAD - full[0]["code"]}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("chan", "testmode"):
+        print("usage: python3 -m thuslope.codes chan|testmode", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        data = read_table(folder / f"{argv[0]}.txt")
+        figures = chan_figures(data) if argv[0] == "chan" else testmode_figures(data)
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
