@@ -1,0 +1,93 @@
+Plan review
+===========
+
+The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Forty back-to-back k = 0 conversions at tt walk out 200 mV low, because cmp lags out by 1.5 to 2.5 clocks and every discharge lasted at least one clock. The next k = 128 code reads 28 instead of 68.
+     - serious
+     - Two-clock hold with all currents in the dump after the charge. If cmp is then low, N2 = 0 and the residue is kept. The trip search waits the same two clocks before its first decision.
+     - tests/seq_tb.sv, 300 conversions at k = 0, 1 and 2 then k = 128
+     - fixed
+   * - R2
+     - A dead source hangs the trip search with busy high, and a comparator stuck low gives code = preload with no flag.
+     - serious
+     - Trip search time-out after 4·T1 clocks, overrange when cmp is low after a charge of 16·T1/128 clocks or more, and a new trip search after an overrange.
+     - tests/seq_tb.sv, comparator stuck high and low, dead source
+     - fixed
+   * - R3
+     - The carried residue drifts 3 LSB over a 10 ms idle gap at fast_hot, and a change from T1 = 128 to 1024 turns it into 12 new LSB.
+     - serious
+     - Trip search after reset, after an overrange, when t1_long changes and before any conversion that does not directly follow a done.
+     - tests/seq_tb.sv, 10 ms idle gap with leakage and a change of t1_long
+     - fixed
+   * - R4
+     - pfet_01v8 input pairs at a 0.6 V common mode need about 1.10 V with their tail at slow_cold, and 1.02 V is available.
+     - serious
+     - pfet_01v8_lvt input pairs in the CTAT OTA, the integrator and the preamplifier.
+     - chan, testmode and the three loop benches at slow_cold
+     - fixed
+   * - R5
+     - The loop benches as first planned gave no phase margin. Opening the integrator at inm leaves out with no DC feedback, and holding fb of the CTAT source latches it through the pnp loop.
+     - serious
+     - int_loop holds the DC path with a 1 GH inductor from out to sum and opens sum to inm with Tian's probe. ctat_loop opens og to pg, where both loops meet. ref_loop opens fb to x. The ties are made in the parent files, never inside a leaf.
+     - pm_integrator, pm_ctat and pm_ref rows
+     - fixed
+   * - R6
+     - Weak-inversion mirrors of practical size mismatch by 1.6%, which gives about 6.5 C at -40 C in the worst of 20 samples.
+     - serious
+     - Ratio-setting mirrors in strong inversion (overdrive 0.25 V or more, 600 um² PMOS and 200 um² NMOS), the reference master without a cascode, string units at least 1.41 um wide.
+     - temp_error_mismatch row, 20 samples
+     - see README results
+   * - R7
+     - ngspice drops the string's tc1 and tc2, so the simulated V_EB is off against silicon and the real I_REF spread is hidden.
+     - serious
+     - A one-unit R(T) check in make tables, a 'tool:' row in signoff/pending while ngspice returns a flat R, swing and LSB budgeted by hand.
+     - tests/test_tables.py and make tables
+     - open (tool)
+   * - R8
+     - The supply figure left out the logic and counted the prediction copies.
+     - serious
+     - Supply bench with the prediction sources on their own supply, the load-once registers clock-enabled, the figure given at 2.5 MHz and 20 MHz.
+     - supply_current row
+     - open until the synthesized logic runs on transistors
+   * - m1
+     - code = preload - N2 gives -64 at zero preload in test mode.
+     - minor
+     - The testmode bench loads preload = 128.
+     - test_mode row
+     - fixed
+   * - m2
+     - One code carries up to one LSB of quantization, so a systematic error of 0.15 LSB can read beyond ±1 LSB.
+     - minor
+     - Systematic error budgeted under 0.1 LSB, and the chan bench prints the fractional part of the prediction and both residues beside each code.
+     - chan bench output
+     - fixed
+   * - S1
+     - A fit made on a flat string reads about 4 C low at 125 C on silicon, because the card's R(T) moves the pnp bias and V_EB, and the 25 C offset cannot remove it.
+     - serious
+     - Both leaves take the string factor rt = R(T)/R(25 C). The ratio bench sets it from the card's tc1 and tc2 at each temperature, and the committed fit was made the same way.
+     - temp_error and temp_error_mismatch rows
+     - fixed
+   * - S2
+     - Back-to-back k = 0 conversions never run a trip search, so leakage walks out over a long run and the next k = 128 code is silently wrong.
+     - serious
+     - A trip search runs before a conversion with a new k when the previous conversion skipped its discharge.
+     - tests/seq_tb.sv, k = 0 for 100 ms of modelled leakage then k = 128
+     - fixed
+   * - S3
+     - At T1 = 1024 the I_REF/gm step at out after a discharge leaves cmp low after a short healthy charge, so k = 2 and 3 flag a false overrange.
+     - serious
+     - The dead-source threshold is 16·T1/128 clocks, and the bench's integrator carries the I_REF/gm step.
+     - tests/seq_tb.sv, k = 2 and 3 at T1 = 1024
+     - fixed in the logic; the real-number model is not built yet

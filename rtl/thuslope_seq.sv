@@ -1,0 +1,275 @@
+// Sequencer and 12-bit up/down counter of the thuslope dual-slope converter.
+`timescale 1ns / 1ps
+
+module thuslope_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [7:0]  k,
+    input  logic [11:0] preload,
+    input  logic        t1_long,
+    input  logic        test_mode,
+    input  logic        cmp,
+    output logic [11:0] code,
+    output logic        done,
+    output logic        busy,
+    output logic        k_error,
+    output logic        overrange,
+    output logic        sel_ctat,
+    output logic        sel_test,
+    output logic        sel_ref
+);
+
+  // STATES
+  localparam logic [2:0] IDLE          = 3'd0;
+  localparam logic [2:0] SEARCH_WAIT   = 3'd1;
+  localparam logic [2:0] SEARCH_UP     = 3'd2;
+  localparam logic [2:0] SEARCH_DOWN   = 3'd3;
+  localparam logic [2:0] SEARCH_SETTLE = 3'd4;
+  localparam logic [2:0] CHARGE        = 3'd5;
+  localparam logic [2:0] HOLD          = 3'd6;
+  localparam logic [2:0] DISCHARGE     = 3'd7;
+
+  localparam logic signed [12:0] CODE_MIN = -13'sd2048;
+
+  // RESET RELEASE
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // REGISTERS
+  logic               cmp_q;         // comparator, one register
+  logic [2:0]         state, state_next;
+  logic               second;        // second clock of a dump wait
+  logic signed [12:0] count, count_next;
+  logic               power_up;      // search still owed after reset
+  logic               convert;       // a conversion follows the search
+
+  logic [7:0]         k_q;           // clamped to 128
+  logic               k_over;
+  logic [11:0]        preload_q;
+  logic               t1_q;
+  logic               test_q;
+
+  // SAMPLED INPUTS
+  logic [7:0] k_clamped;
+  logic       k_above;
+
+  assign k_above   = k > 8'd128;
+  assign k_clamped = k_above ? 8'd128 : k;
+
+  // PHASE LIMITS
+  logic signed [12:0] charge_end;
+  logic signed [12:0] search_end;
+  logic signed [12:0] discharge_end;
+  logic               long_charge;
+  logic signed [12:0] count_up, count_down;
+  logic signed [12:0] preload_wide;
+  logic [11:0]        count_low;
+
+  assign count_up      = count + 13'sd1;
+  assign count_down    = count - 13'sd1;
+  assign count_low     = count_down[11:0];
+  assign preload_wide  = {preload_q[11], preload_q};
+  assign charge_end    = t1_q ? {2'b00, k_q, 3'b000} : {5'b00000, k_q};
+  assign search_end    = t1_q ? 13'sd4095 : 13'sd511;
+  assign discharge_end = preload_wide - (t1_q ? 13'sd2048 : 13'sd256);
+  assign long_charge   = k_q >= 8'd16;
+
+  // RESULT
+  logic        finish;               // conversion ends this clock
+  logic        fault;                // time-out or dead source
+  logic        skipped;              // ended without a discharge
+  logic [11:0] result;
+  logic        saturated;
+  logic        load;                 // sample k, preload and modes
+  logic        search_timeout;
+
+  always_comb begin
+    saturated = 1'b0;
+    result    = count_low;
+    if (skipped)
+      result = preload_q;
+    else if (count_down < CODE_MIN) begin
+      saturated = 1'b1;
+      result    = 12'h800;
+    end
+  end
+
+  // NEXT STATE
+  always_comb begin
+    state_next     = state;
+    count_next     = count_up;
+    finish         = 1'b0;
+    fault          = 1'b0;
+    skipped        = 1'b0;
+    load           = 1'b0;
+    search_timeout = 1'b0;
+
+    case (state)
+      IDLE: begin
+        count_next = '0;
+        if (start || power_up) begin
+          load       = 1'b1;
+          state_next = SEARCH_WAIT;
+        end
+      end
+
+      SEARCH_WAIT:
+        if (count == search_end)
+          search_timeout = 1'b1;
+        else if (second)
+          state_next = cmp_q ? SEARCH_DOWN : SEARCH_UP;
+
+      SEARCH_UP:
+        if (count == search_end)
+          search_timeout = 1'b1;
+        else if (cmp_q)
+          state_next = SEARCH_DOWN;
+
+      SEARCH_DOWN:
+        if (!cmp_q)
+          state_next = SEARCH_SETTLE;
+        else if (count == search_end)
+          search_timeout = 1'b1;
+
+      SEARCH_SETTLE:
+        if (second) begin
+          count_next = '0;
+          if (!convert)
+            state_next = IDLE;
+          else if (k_q == 8'd0)
+            state_next = HOLD;
+          else
+            state_next = CHARGE;
+        end
+
+      CHARGE:
+        if (count_up == charge_end)
+          state_next = HOLD;
+
+      HOLD:
+        if (second) begin
+          if (cmp_q) begin
+            state_next = DISCHARGE;
+            count_next = preload_wide;
+          end else begin
+            finish  = 1'b1;
+            skipped = 1'b1;
+            fault   = long_charge;
+          end
+        end
+
+      DISCHARGE: begin
+        count_next = count_down;
+        if (!cmp_q)
+          finish = 1'b1;
+        else if (count_down == discharge_end) begin
+          finish = 1'b1;
+          fault  = 1'b1;
+        end
+      end
+
+      default:
+        state_next = IDLE;
+    endcase
+
+    // A search that times out ends the conversion it was started for.
+    if (search_timeout) begin
+      fault      = 1'b1;
+      finish     = convert;
+      state_next = IDLE;
+    end
+
+    // Back-to-back conversions keep the residue unless a search is owed.
+    if (finish) begin
+      count_next = '0;
+      state_next = IDLE;
+      if (start) begin
+        load = 1'b1;
+        if (fault || saturated || t1_long != t1_q || (skipped && k_clamped != k_q))
+          state_next = SEARCH_WAIT;
+        else if (k_clamped == 8'd0)
+          state_next = HOLD;
+        else
+          state_next = CHARGE;
+      end
+    end
+  end
+
+  // SEQUENCE
+  logic test_next;
+  logic charging_next;
+  logic waiting;
+
+  assign waiting       = state == SEARCH_WAIT || state == SEARCH_SETTLE || state == HOLD;
+
+  assign test_next     = load ? test_mode : test_q;
+  assign charging_next = state_next == CHARGE || state_next == SEARCH_UP;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      cmp_q    <= 1'b0;
+      state    <= IDLE;
+      second   <= 1'b0;
+      count    <= '0;
+      power_up <= 1'b1;
+      convert  <= 1'b0;
+      busy     <= 1'b0;
+      done     <= 1'b0;
+      sel_ctat <= 1'b0;
+      sel_test <= 1'b0;
+      sel_ref  <= 1'b0;
+    end else begin
+      cmp_q    <= cmp;
+      state    <= state_next;
+      second   <= waiting && state_next == state && !second;
+      count    <= count_next;
+      busy     <= state_next != IDLE;
+      done     <= finish;
+      sel_ctat <= charging_next && !test_next;
+      sel_test <= charging_next && test_next;
+      sel_ref  <= state_next == SEARCH_DOWN || state_next == DISCHARGE;
+      if (state == IDLE)
+        power_up <= 1'b0;
+      if (load)
+        convert <= start;
+    end
+
+  // LOAD-ONCE REGISTERS
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      k_q       <= '0;
+      k_over    <= 1'b0;
+      preload_q <= '0;
+      t1_q      <= 1'b0;
+      test_q    <= 1'b0;
+    end else if (load) begin
+      k_q       <= k_clamped;
+      k_over    <= k_above;
+      preload_q <= preload;
+      t1_q      <= t1_long;
+      test_q    <= test_mode;
+    end
+
+  // Every fault reports negative full scale, which a heater loop reads as too hot.
+  // overrange is reloaded with each conversion's own status at its done.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      code      <= '0;
+      k_error   <= 1'b0;
+      overrange <= 1'b0;
+    end else if (finish) begin
+      code      <= fault ? 12'h800 : result;
+      k_error   <= k_over;
+      overrange <= fault || saturated;
+    end else if (fault) begin
+      overrange <= 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,84 @@
+* comparator
+.subckt comparator vdd vss ibias inp inn clk cmp
+
+* PREAMPLIFIER TAIL
+* local low-overdrive diode leaves the tail in saturation above a 0.6 V lvt pair at 1.62 V
+XMNTB ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPTB ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPT tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* PREAMPLIFIER
+* diode loads hold the latch gates at low impedance, which keeps the kick off inp
+XMPA prem inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPB prep inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNLA prem prem vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNLB prep prep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cross-coupled pair at 0.6 of the diode width cancels part of the load conductance, for a gain near 3
+XMNXA prem prep vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMNXB prep prem vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* small caps damp the kick from the latch input drains, which swing rail to rail
+XCKA prem vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCKB prep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* CLOCK BUFFER
+XMPK1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNK1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPK2 clkl clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* STRONGARM LATCH
+* PMOS tail, so the latch evaluates while clk is low and resets its nodes to vss while clk is high
+* the tail is kept weak on purpose. With a 2 um tail xset and xrst rose so fast at fast_hot that their Cgs kicked the opposite outputs harder than the signal, and small decisions came out inverted.
+XMPLT latchtail clkl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPL1 xset prem latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL2 xrst prep latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL3 oset orst xset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL4 orst oset xrst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL5 oset orst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL6 orst oset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR1 xset clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNR2 xrst clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNR3 oset clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNR4 orst clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* LATCH OUTPUT INVERTERS
+* weak NMOS puts the threshold high, so the common-mode rise of both outputs before they split never reaches the SR latch
+XMPIS setb oset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIS setb oset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPIR rstb orst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIR rstb orst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* SR LATCH
+* NAND pair with active-low set and reset, both high during reset, so it holds the last decision
+XMPQ1 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPQ2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNQ1 q setb nq vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNQ2 nq qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPQ3 qb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPQ4 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNQ3 qb rstb nqb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNQ4 nqb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT BUFFER
+XMPB1 qbuf q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB1 qbuf q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPB2 cmp qbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB2 cmp qbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cwinp inp vss 3f
+Cwinn inn vss 3f
+Cwtail tail vss 2f
+Cwprem prem vss 3f
+Cwprep prep vss 3f
+Cwclk clkl vss 5f
+Cwxs xset vss 1f
+Cwxr xrst vss 1f
+Cwos oset vss 2f
+Cwor orst vss 2f
+Cwq q vss 2f
+Cwqb qb vss 2f
+Cwcmp cmp vss 5f
+.ends
