@@ -19,9 +19,17 @@ deps:
 # COSIMULATION IMAGES
 cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp
 
-$(COSIM)/%.vvp: benches/%_stim.sv $(RTL)
+$(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s $*_stim $< $(RTL)
+	iverilog -g2012 -o $@ -s chan_stim $^
+
+$(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=32 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 $^
+
+$(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $^
 
 # SIZING TABLES
 tables:

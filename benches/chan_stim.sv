@@ -32,9 +32,9 @@ module chan_stim #(
   // The sequencer samples k and start at its own load edge, which for a back-to-back
   // conversion is the edge of the previous done, so the list follows its loads.
   always_ff @(posedge clk)
-    if (channel.sequencer.load && start) started <= started + 1;
+    if (channel.sequencer.load && channel.sequencer.reset_n && start) started <= started + 1;
 
-  assign start = rst_n && started < CONVERSIONS;
+  assign start = reset_clocks >= 4'd8 && started < CONVERSIONS;
 
   always_comb
     case (started)

@@ -30,6 +30,7 @@ def make_run(charges, counts, ratio=0.53, reference=0.5e-6, step=50e-9, preload=
     for bit in range(codes.CODE_BITS):
         data[f"code{bit}"] = [VDD if (code & (1 << bit)) else 0.0 for code in held]
     data["out"] = [0.6] * len(time)
+    data["overrange"] = [0.0] * len(time)
     data["i_pred_ctat"] = [-ratio * reference] * len(time)
     data["i_pred_ref"] = [reference] * len(time)
     return data
@@ -76,6 +77,13 @@ def test_code_is_sampled_during_done_not_before():
 def test_testmode_code():
     data = make_run([128], [64], preload=128)
     assert codes.testmode_figures(data)["code"] == 64
+
+
+def test_overrange_conversion_fails():
+    data = make_run([128, 32, 96], [68, 17, 51])
+    data["overrange"] = [VDD] * len(data["time"])
+    with pytest.raises(codes.MeasureError):
+        codes.chan_figures(data)
 
 
 def test_missing_conversion_fails():

@@ -82,7 +82,7 @@ def clock_period(data, threshold):
 
 def conversions(data):
     """Every done strobe with its code, its charge length in clocks and out at that moment."""
-    for name in ["time", "vsupply", "clk", "done", "sel_charge", "out"] + [f"code{bit}" for bit in range(CODE_BITS)]:
+    for name in ["time", "vsupply", "clk", "done", "overrange", "sel_charge", "out"] + [f"code{bit}" for bit in range(CODE_BITS)]:
         if name not in data:
             raise MeasureError(f"the waveform file has no column {name}")
     time = data["time"]
@@ -105,7 +105,8 @@ def conversions(data):
         end = max((moment for moment in charge_ends if previous < moment < rise), default=None)
         charge = round((end - start) / period) if start is not None and end is not None and end > start else 0
         previous = rise
-        found.append({"time": rise, "code": signed(bits), "charge_clocks": charge, "out": value_at(time, data["out"], rise)})
+        found.append({"time": rise, "code": signed(bits), "charge_clocks": charge, "out": value_at(time, data["out"], rise),
+                      "overrange": value_at(time, data["overrange"], middle) > threshold})
     return found, period
 
 
@@ -147,6 +148,9 @@ def chan_figures(data, sequence=(128, 32, 96), t1=128):
     missing = [k for k in sequence if k not in by_k]
     if missing:
         raise MeasureError(f"no conversion with a charge of k = {missing} (charges seen: {[c['charge_clocks'] for c in found]})")
+    flagged = [k for k in sequence if by_k[k]["overrange"]]
+    if flagged:
+        raise MeasureError(f"the conversion at k = {flagged} ended with overrange")
     counts = {k: -by_k[k]["code"] for k in sequence}
     prediction = 128 * (t1 / 128) * ratio
     figures["k128_error_lsb"] = counts[128] - prediction
@@ -169,6 +173,8 @@ def testmode_figures(data, t1=128):
     full = [conversion for conversion in found if conversion["charge_clocks"] == t1]
     if not full:
         raise MeasureError(f"no test-mode conversion with a full charge of {t1} clocks")
+    if full[0]["overrange"]:
+        raise MeasureError("the test-mode conversion ended with overrange")
     return {"code": full[0]["code"], "count": TESTMODE_PRELOAD - full[0]["code"]}
 
 

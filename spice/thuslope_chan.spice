@@ -1,0 +1,17 @@
+* thuslope channel analog top
+.subckt thuslope_chan vdd vss vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm
+
+Xbias vdd vss ibias ncas pbias pcas bias_gen
+Xctat vdd vss ibias pbias ictat ctat_unit
+Xref vdd vss vref12 ibias pcas iref itest vcm ref_unit
+Xsteer vdd vss pbias ictat itest iref sum sel_ctat sel_test sel_ref steer
+Xint vdd vss ibias ncas sum sum vcm out integrator
+Xcmp vdd vss ibias out vcm clk cmp comparator
+
+* WIRE LOADS
+Csum sum vss 20f
+Cout out vss 30f
+Cictat ictat vss 10f
+Ciref iref vss 10f
+Citest itest vss 10f
+.ends
