@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vdd) v(clk) v(done) v(overrange) v(sel_ctat) v(out) v(vcm) i(vpctat) i(vpref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
-tran 100n 190u
+tran 100n 200u
 let vsupply = v(vdd)
 let i_pred_ctat = i(vpctat)
 let i_pred_ref = i(vpref)

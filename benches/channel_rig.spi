@@ -13,8 +13,8 @@ Rclk clk_src clk 100
 .include ../spice/ctat_unit.spice
 .include ../spice/ref_unit.spice
 Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm thuslope_chan
-* out starts just above the trip point rather than at a rail, which saves a 100 us search
-.ic v(out)=0.65
+* out starts just above the trip point and sum at vcm rather than at a rail, which saves a 100 us search
+.ic v(out)=0.65 v(xchan.sum)=0.6
 
 * SEQUENCER IN D_COSIM
 * d_cosim lists each vector from its top bit down

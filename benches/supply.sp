@@ -4,21 +4,19 @@
 
 .include channel_rig.spi
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/supply.vvp"]
-
-* The window runs from one done to the next, so each phase counts by its length.
-.meas tran t_first when v(done)={vdd/2} rise=1
-.meas tran t_second when v(done)={vdd/2} rise=2
-.meas tran idd_mean avg i(vdd) from=t_first to=t_second
 .tran {tclk/4} {tstop}
 
 .control
-save v(done) i(vdd)
+save v(vdd) v(done) i(vdd)
+* XSPICE bridges would otherwise drop trtol to 1 for the whole deck
 set xtrtol=7
 run
-if t_second <= t_first
-  echo "error: no whole conversion between two done strobes"
-  quit 1
-end
+
+* The window runs from one done to the next, so each phase counts by its length.
+let half = v(vdd)[0]/2
+meas tran t_first when v(done)=$&half rise=1
+meas tran t_second when v(done)=$&half rise=2
+meas tran idd_mean avg i(vdd) from=$&t_first to=$&t_second
 let idd_ua = -idd_mean*1e6
 let conversion_us = (t_second - t_first)*1e6
 echo "idd_ua = $&idd_ua"

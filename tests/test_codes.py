@@ -12,12 +12,12 @@ def square(time, period):
     return [VDD if (moment % period) < period / 2 else 0.0 for moment in time]
 
 
-def make_run(charges, counts, ratio=0.53, reference=0.5e-6, step=50e-9, preload=0):
+def make_run(charges, counts, ratio=0.53, reference=0.5e-6, step=50e-9, preload=0, back_to_back=False):
     """Synthetic waveforms: each conversion charges for its clocks, discharges for its count, then strobes done."""
     events, moment = [], 10 * PERIOD
     for charge, count in zip(charges, counts):
         events.append((moment, moment + charge * PERIOD, moment + (charge + 2 + count) * PERIOD, preload - count))
-        moment += (charge + count + 6) * PERIOD
+        moment += (charge + count + (2 if back_to_back else 6)) * PERIOD
     end = moment + 10 * PERIOD
     time = [index * step for index in range(int(end / step) + 1)]
     data = {"time": time, "vsupply": [VDD] * len(time), "clk": square(time, PERIOD)}
@@ -66,6 +66,13 @@ def test_chan_reads_k_from_charge_length_in_any_order():
     backward = codes.chan_figures(make_run([96, 32, 128], [51, 18, 68]))
     assert forward["count_k128"] == backward["count_k128"] == 68
     assert forward["count_k32"] == 17 and backward["count_k32"] == 18
+
+
+def test_back_to_back_charge_starts_at_done():
+    # the next charge starts on the edge of the previous done, as the sequencer does
+    data = make_run([128, 32, 96], [68, 17, 51], back_to_back=True)
+    found, _ = codes.conversions(data)
+    assert [conversion["charge_clocks"] for conversion in found] == [128, 32, 96]
 
 
 def test_code_is_sampled_during_done_not_before():

@@ -100,9 +100,10 @@ def conversions(data):
         middle = (rise + fall) / 2
         bits = [int(value_at(time, data[f"code{bit}"], middle) > threshold) for bit in range(CODE_BITS)]
 
-        # the charge of this conversion lies between the previous done and this one
-        start = max((moment for moment in charge_starts if previous < moment < rise), default=None)
-        end = max((moment for moment in charge_ends if previous < moment < rise), default=None)
+        # A back-to-back charge starts on the clock edge of the previous done, so half a clock is allowed.
+        earliest = previous - period / 2
+        start = max((moment for moment in charge_starts if earliest < moment < rise), default=None)
+        end = max((moment for moment in charge_ends if earliest < moment < rise), default=None)
         charge = round((end - start) / period) if start is not None and end is not None and end > start else 0
         previous = rise
         found.append({"time": rise, "code": signed(bits), "charge_clocks": charge, "out": value_at(time, data["out"], rise),
