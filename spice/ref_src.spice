@@ -1,0 +1,107 @@
+* ref_src
+.subckt ref_src vdd vss vref12 ibias pcas x fb iref itest vcm rt=1
+
+* REFERENCE STRING
+* rt stands for R(T)/R(25) because ngspice drops the card's tc1 and tc2 on this resistor
+XR1 x s1 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR2 s1 s2 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR3 s2 s3 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR4 s3 s4 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR5 s4 s5 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR6 s5 s6 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR7 s6 s7 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR8 s7 s8 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR9 s8 s9 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR10 s9 s10 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR11 s10 s11 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR12 s11 vss vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+
+* VCM DIVIDER
+XR13 vref12 vcm vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR14 vcm vss vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, corner near 800 kHz with the divider
+
+* MASTER
+* two units of 7.1/85, five in series each because kit L ends at 20 um; 0.29 V overdrive at tt
+XMP1 m1 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP2 m2 mg m1 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP3 m3 mg m2 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP4 m4 mg m3 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP5 x mg m4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP6 m5 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP7 m6 mg m5 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP8 m7 mg m6 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP9 m8 mg m7 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP10 x mg m8 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+
+* IREF COPY
+XMP11 c1 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP12 c2 mg c1 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP13 c3 mg c2 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP14 c4 mg c3 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP15 ca mg c4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP16 c5 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP17 c6 mg c5 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP18 c7 mg c6 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP19 c8 mg c7 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP20 ca mg c8 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+* pcas puts the copy drains near 1.15 V at every corner, close to the master's 1.2 V
+XMP21 iref pcas ca vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; wide, so iref holds up to 1.0 V
+
+* REPLICA
+* one unit against the master's two, for I_TEST = I_REF/2
+XMP22 h1 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP23 h2 mg h1 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP24 h3 mg h2 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP25 h4 mg h3 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP26 ha mg h4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP27 nin pcas ha vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* NMOS FLIP
+* 2.1/97.5 in five pieces, 0.34 V overdrive at tt and 205 um2; cascodes self-biased from nin leave about 0.33 V on the stacks
+XMN1 n1a nin vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN2 n2a nin n1a vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN3 n3a nin n2a vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN4 n4a nin n3a vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN5 na nin n4a vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN6 nin nin na vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; wide, so itest holds down to 0.45 V
+XMN7 n1b nin vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN8 n2b nin n1b vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN9 n3b nin n2b vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN10 n4b nin n3b vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN11 nb nin n4b vss sky130_fd_pr__nfet_01v8 w=2.1 l=19.5 ad=0.61 as=0.61 pd=4.8 ps=4.8
+XMN12 itest nin nb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* OTA FIRST STAGE
+XMN13 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+* res_high_po has a linear card; xhigh_po here let the operating point run off to kilovolts
+* degeneration lowers the pair's gm, so the loop gain of about 10 in the master fits under a 16 pF Miller cap
+XRSA tail sa vss sky130_fd_pr__res_high_po_0p35 l=860
+XRSB tail sb vss sky130_fd_pr__res_high_po_0p35 l=860
+* fb sits on the output side of the pair because the master inverts, so the loop is negative
+XMN14 da vref12 sa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 16 um2 for matching
+XMN15 n1 fb sb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* the loads carry the same degeneration, so their mismatch is not magnified at the input;
+* lvt keeps the pair out of triode at 1.62 V and -40 C
+XMP28 da da la vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um2 for matching
+XMP29 n1 da lb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRLA vdd la vss sky130_fd_pr__res_high_po_0p35 l=860
+XRLB vdd lb vss sky130_fd_pr__res_high_po_0p35 l=860
+
+* OTA SECOND STAGE
+* sized to need the loads' gate drive plus their degeneration drop at 2 uA, which keeps the systematic offset under 1 mV
+XMP30 mg n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN16 mg ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
+XRZ mg cz vss sky130_fd_pr__res_high_po_0p35 l=215 ; 200 kOhm, zero near the unity-gain frequency
+XCC cz n1 sky130_fd_pr__cap_mim_m3_1 w=90 l=90 ; 16 pF
+
+* WIRE LOADS
+Cwx x vss 5f
+Cwfb fb vss 3f
+Cwn1 n1 vss 3f
+Cwmg mg vss 15f
+Cwnin nin vss 5f
+Cwvcm vcm vss 5f
+Cwi iref vss 5f
+Cwt itest vss 5f
+.ends
