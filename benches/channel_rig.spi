@@ -12,7 +12,7 @@ Rclk clk_src clk 100
 .include ../spice/thuslope_chan.spice
 .include ../spice/ctat_unit.spice
 .include ../spice/ref_unit.spice
-Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm thuslope_chan
+Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm thuslope_chan rt={rt}
 * out starts just above the trip point and sum at vcm rather than at a rail, which saves a 100 us search
 .ic v(out)=0.65 v(xchan.sum)=0.6
 
@@ -32,9 +32,11 @@ Aflags [ddone doverrange dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7
 Vpred vddp 0 {vdd}
 Ibiasp vddp ibiasp 1u
 Xpbias vddp 0 ibiasp ncasp pbiasp pcasp bias_gen
-Xpctat vddp 0 ibiasp pbiasp ictatp ctat_unit
-Xpref vddp 0 vref12 ibiasp pcasp irefp itestp vcmp ref_unit
+Xpctat vddp 0 ibiasp pbiasp ictatp ctat_unit rt={rt}
+Xpref vddp 0 vref12 ibiasp pcasp irefp itestp vcmp ref_unit rt={rt}
 Vpctat hold ictatp 0
 Vpref irefp hold 0
 Vptest hold itestp 0
 Vhold hold 0 0.6
+
+.include string_rt.spi

@@ -8,7 +8,7 @@ Ibias vdd ibias 1u
 Xbias vdd 0 ibias ncas pbias pcas bias_gen
 
 * SOURCE
-Xctat vdd 0 ibias pbias ret fwd ictat ctat_src
+Xctat vdd 0 ibias pbias ret fwd ictat ctat_src rt={rt}
 Vout ictat hold 0
 Vhold hold 0 0.6
 
@@ -19,6 +19,8 @@ Iprobe 0 ret dc 0 ac 0
 
 * start near the working point, because the xhigh_po card can lead op to a false one
 .nodeset v(xctat.e)=0.65 v(xctat.r)=0.65 v(ret)=0.5 v(fwd)=0.5 v(xctat.tail)=1.3 v(xctat.sa)=1.25 v(xctat.sb)=1.25
+
+.include string_rt.spi
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Vref vref12 0 1.2
 Xbias vdd 0 ibias ncas pbias pcas bias_gen
 
 * SOURCE
-Xref vdd 0 vref12 ibias pcas ret fwd iref itest vcm ref_src
+Xref vdd 0 vref12 ibias pcas ret fwd iref itest vcm ref_src rt={rt}
 
 * LOADS
 * outputs held at the integrator's 0.6 V, vcm loaded by a gate of the size of an lvt input device
@@ -25,6 +25,8 @@ Iprobe 0 ret dc 0 ac 0
 
 * start near the working point, because the xhigh_po card can lead op to a false one
 .nodeset v(ret)=1.2 v(fwd)=1.2 v(xref.mg)=0.5 v(xref.sa)=0.5 v(xref.sb)=0.5 v(xref.tail)=0.4 v(vcm)=0.6
+
+.include string_rt.spi
 
 .control
 set num_threads=1

@@ -13,9 +13,11 @@ Xbias vdd 0 ibias ncas pbias pcas bias_gen
 
 * SOURCE
 .include spice/ctat_unit.spice
-Xctat vdd 0 ibias pbias ictat ctat_unit
+Xctat vdd 0 ibias pbias ictat ctat_unit rt={rt}
 Vmeas ictat hold 0
 Vhold hold 0 0.6
+
+.include string_rt.spi
 
 .control
 set num_threads=1
