@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
+The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +48,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - serious
      - Ratio-setting mirrors in strong inversion (overdrive 0.25 V or more, 600 um² PMOS and 200 um² NMOS), the reference master without a cascode, string units at least 1.41 um wide.
      - temp_error_mismatch row, 20 samples
-     - see README results
+     - fixed
    * - R7
      - ngspice drops the string's tc1 and tc2, so the simulated V_EB is off against silicon and the real I_REF spread is hidden.
      - serious
-     - A one-unit R(T) check in make tables, a 'tool:' row in signoff/pending while ngspice returns a flat R, swing and LSB budgeted by hand.
-     - tests/test_tables.py and make tables
-     - open (tool)
+     - A one-unit R(T) check in make tables and a 'tool:' row in signoff/pending while ngspice returns a flat R. Every bench that holds a source lengthens the string units by the card's factor at its own temperature (benches/string_rt.spi).
+     - tests/test_tables.py, make tables, every source bench
+     - open (tool), worked around
    * - R8
      - The supply figure left out the logic and counted the prediction copies.
      - serious
@@ -91,3 +91,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - The dead-source threshold is 16·T1/128 clocks, and the bench's integrator carries the I_REF/gm step.
      - tests/seq_tb.sv, k = 2 and 3 at T1 = 1024
      - fixed in the logic; the real-number model is not built yet
+   * - B1
+     - A comparator stuck low gives code = preload with no flag at k below 16 for as long as k stays the same, because the hold rule cannot tell it from a healthy short charge.
+     - minor
+     - None yet. A change of k forces a trip search, which times out and sets overrange.
+     - tests/seq_tb.sv, comparator stuck low
+     - open

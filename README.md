@@ -4,7 +4,7 @@ thuslope is the temperature channel of one heater site of a gas-sensor chip, on 
 
     code = preload - N2,   N2 = k·(T1/128)·I_CTAT/I_REF
 
-which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. Both currents come from strings of the same res_xhigh_po units, so R cancels in the ratio.
+which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. Both currents come from strings of the same res_xhigh_po units, so R cancels in the ratio. The host reads r as temperature through a fixed quadratic fit made at the typical corner (thuslope/fit_tt.json) and a one-point offset taken at 25 C.
 
 ```
  vref12 ──► ref_src ──I_REF (sourced)──────┐        ┌──────── 40 pF cap_mim_m3_1 ──────┐
@@ -17,9 +17,33 @@ which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. 
  ibias ──► bias_gen ──► every tail and cascode      (SystemVerilog: sequencer, 12-bit up/down counter)
 ```
 
+Each conversion starts where the last one ended, at the comparator's trip point, and both of its ends cross that point downward with I_REF flowing, so the comparator offset, its delay and the logic latency cancel. A trip search runs after reset, after an overrange, when t1_long changes, before a conversion that does not directly follow a done, and before a conversion with a new k that follows a skipped discharge.
+
 ## Results
 
 RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V for the analog blocks and the logic |
+| vref12 | analog in | 1.2 V from the bench; it drives the OTA gates and the vcm divider (two string units, about 3 uA) |
+| ibias | analog in | 1 uA from the bench into an NMOS diode |
+| clk | in | 2.5 MHz for T1 = 128, 20 MHz for T1 = 1024 |
+| rst_n | in | asynchronous assert, synchronous release |
+| start | in | sampled on a rising clock edge while idle; held high it gives back-to-back conversions |
+| k[7:0] | in | coefficient 0 to 128; a larger value is clamped to 128 and flagged |
+| preload[11:0] | in | signed setpoint term, two's complement |
+| t1_long | in | 0 selects T1 = 128, 1 selects T1 = 1024 |
+| test_mode | in | the half-scale replica of I_REF replaces I_CTAT |
+| code[11:0] | out | signed result, held until the next done; saturates at -2048 and 2047, and reads -2048 after a fault |
+| done | out | one-clock strobe when code is new |
+| busy | out | high from start to done and during a trip search |
+| k_error | out | k was above 128 for this conversion |
+| overrange | out | a trip search or a discharge timed out, cmp stayed low after a charge of 16·T1/128 clocks or more, or the count saturated; reloaded at every done |
+
+k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a change during a conversion takes effect at the next one.
 
 ## Using it
 
@@ -27,21 +51,28 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 
 | command | what it does |
 |---|---|
-| `make chan` | builds the sequencer image and runs one whole-channel conversion on transistors (`make chan CORNER=ss VDD=1.62 T=125 K=32`), printing the code beside k·I_CTAT/I_REF of the same corner |
+| `make chan` | builds the sequencer image and runs one whole-channel conversion on transistors, for example `make chan CORNER=ss VDD=1.62 T=125 K=32`, and prints the code beside k·I_CTAT/I_REF of the same corner's sources |
 | `make check` | installs pytest if it is missing, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thuslope.toml` |
 
-Other targets: `make testmode` prints the test-mode code against 64, `make tables` writes the gm/ID, pnp, delay and string R(T) tables to build/tables.
+`make testmode` prints the test-mode code against 64. `make tables` writes gm/ID, V_EB, inverter delay and string R(T) tables to build/tables and says whether ngspice follows the card's R(T).
 
-`signoff` is the sign-off command that the project needs. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. CI runs `.ci/run`, which calls `make check`.
+`signoff` is the sign-off command that the project needs. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI runs `.ci/run`, which calls `make check`.
+
+## Simulation notes
+
+- ngspice drops tc1 and tc2 of res_xhigh_po, whose body resistance is an expression. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature (benches/string_rt.spi), and the fit was made the same way.
+- The sequencer runs in ngspice's d_cosim (Icarus) in the channel benches, behind XSPICE bridges. Its supply current is therefore missing from the supply figure until the synthesized netlist runs on transistors.
+- The channel decks set `xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit and doubles the run time. reltol stays at 1e-4.
+- The channel benches start the integrator at 0.65 V with `.ic` rather than at a rail, so the first trip search is short.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | spice/ | one leaf subcircuit a file, the channel top and the source wiring |
-| benches/ | ngspice decks, one a bench, and the host side of the channel benches |
+| benches/ | ngspice decks, one a bench, the shared rig of the channel decks, and the host side of the channel benches |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner |
-| tests/ | pytest tests, the sequencer's Icarus testbench |
+| tests/ | pytest tests, the sequencer's Icarus testbench, planted faults |
 | signoff/ | configuration, the copy of the locked limits, pending list |
-| doc/ | plan review table and design notes |
+| doc/ | plan review table and design-failure notes |
