@@ -2,7 +2,7 @@
 .subckt comparator vdd vss ibias inp inn clk cmp
 
 * PREAMPLIFIER TAIL
-* local low-overdrive diode leaves the tail in saturation above a 0.6 V lvt pair at 1.62 V
+* local low-overdrive diode leaves the tail in saturation above a 0.6 V lvt pair at 1.62 V, and also biases the latch tail
 XMNTB ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPTB ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPT tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -30,8 +30,11 @@ XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * STRONGARM LATCH
 * PMOS tail, so the latch evaluates while clk is low and resets its nodes to vss while clk is high
-* the tail is kept weak on purpose. With a 2 um tail xset and xrst rose so fast at fast_hot that their Cgs kicked the opposite outputs harder than the signal, and small decisions came out inverted.
-XMPLT latchtail clkl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The tail is a 4 uA copy of ptail with the clock switch below it, not a bare switch. A switched tail put the
+* whole supply across the latch pair, which then resolved within 1 ns at about 1 V of overdrive, so at fast_hot
+* a few mV at prem and prep moved its currents by well under 1% and decisions below 5 mV went either way.
+XMPLC lsrc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPLT latchtail clkl lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL1 xset prem latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL2 xrst prep latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPL3 oset orst xset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,6 +77,8 @@ Cwtail tail vss 2f
 Cwprem prem vss 3f
 Cwprep prep vss 3f
 Cwclk clkl vss 5f
+Cwlsrc lsrc vss 2f
+Cwlt latchtail vss 1f
 Cwxs xset vss 1f
 Cwxr xrst vss 1f
 Cwos oset vss 2f
