@@ -1,4 +1,4 @@
-"""Small helpers for running the kit's models in ngspice outside signoff."""
+"""The kit's model library and error lines of ngspice runs made outside signoff."""
 
 import os
 import re

@@ -21,7 +21,29 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (no block is drawn yet) with estimated wire loads, simulated by `signoff run signoff/thuslope.toml` in a clean clone through `.ci/run` on 2026-12-21, unless the row says otherwise. The verdict of that run was SIGNOFF OPEN: every row that can run is met, and the rows whose benches are not built yet are on the pending list.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| code_typical, k = 128 error | ±1 LSB at tt | +0.33 LSB | | |
+| code_corners, k = 128 error | ±2 LSB | +0.33 LSB | -0.60 LSB | +0.62 LSB |
+| scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | 0.00 LSB |
+| scale_k96 | ±2 LSB | -0.50 LSB | +0.75 LSB | -1.00 LSB |
+| test_mode code | 62 to 66 | 64 | 64 | 64 |
+| supply_current, 2.5 MHz, logic excluded | 80 uA at tt | 33.0 uA | | |
+| supply at 20 MHz, logic excluded (printed only) | | 34.4 uA | | |
+| temp_error | 3.0 C | 0.14 C | 0.73 C | 0.17 C |
+| temp_error_mismatch, worst of 20 samples | 3.0 C | 1.71 C (sample 17) | | |
+| pm_integrator | 55 deg | 77.4 deg | 80.0 deg | 72.8 deg |
+| pm_ctat | 55 deg | 83.5 deg | 75.6 deg | 86.4 deg |
+| pm_ref | 55 deg | 75.8 deg | 74.6 deg | 70.3 deg |
+| startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 278 nA |
+| startup_time, ramp 1 us / 1 ms | 100 us | 15.3 / 3.5 us | 21.1 / 3.3 us | 15.1 / 6.0 us |
+| comparator_decisions (project row), 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 |
+
+The 20 MHz supply figure comes from `signoff sim signoff/thuslope.toml supply_20mhz --corner tt`, run after the deck's stop time was lengthened (the clean-clone run stopped that deck before its second done). The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them.
+
+Not built yet, and listed in `signoff/pending`: the real-number model and its rows (model_agreement, the two stretch rows), the logic bench around the model, the OpenROAD flow of the sequencer, the drawn and extracted integrator and comparator, the circuit fault that moves a model figure, the layout fault, and the logic on transistors in the supply bench. Until the core is drawn, the code rows are met on the schematic and not on an extracted layout.
 
 ## Ports
 
