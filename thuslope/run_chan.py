@@ -30,7 +30,7 @@ def deck(process, vdd, temperature, image, stop_us, testmode):
     body = re.sub(r"(?m)^tran 20n \S+", f"tran 20n {stop_us}u", body)
     body = re.sub(r"(?m)^wrdata \S+", "wrdata run.txt", body)
     body = body.replace(".control\n", ".control\nset num_threads=1\n")
-    header = [f"thuslope one conversion at {process} {vdd} V {temperature} C", spice.kit_lib(process), f".temp {temperature}",
+    header = [f"thuslope one conversion at {process} {vdd} V {temperature} C", spice.kit_lib(process), ".option reltol=1e-4", f".temp {temperature}",
               f".param vdd={vdd}", *(f".include {ROOT / 'spice' / (leaf + '.spice')}" for leaf in LEAVES)]
     return "\n".join(header) + "\n" + body
 
