@@ -4,12 +4,13 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from thuslope import codes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]
+CONFIG = ROOT / "signoff/thuslope.toml"
 
 
 def build_image(folder, k, testmode):
@@ -22,16 +23,30 @@ def build_image(folder, k, testmode):
     return image
 
 
+def substitute(pattern, replacement, text):
+    """One substitution that must match exactly once, so a changed bench cannot pass through unnoticed."""
+    result, count = re.subn(pattern, replacement, text)
+    if count != 1:
+        raise ValueError(f"the bench deck has {count} lines matching {pattern!r}, expected one")
+    return result
+
+
 def deck(process, vdd, temperature, image, stop_us, testmode):
+    # the leaves and simulator options are the ones that signoff uses
+    config = tomllib.loads(CONFIG.read_text())
+    leaves = config["library"]["cells"]
+    options = config.get("spice", {}).get("options", "")
+
     bench = (ROOT / ("benches/testmode.sp" if testmode else "benches/chan.sp")).read_text()
     body = bench.split("\n", 1)[1]
-    body = body.replace(".include channel_rig.spi", f".include {ROOT / 'benches/channel_rig.spi'}")
-    body = re.sub(r'sim_args=\["[^"]*"\]', f'sim_args=["{image}"]', body)
-    body = re.sub(r"(?m)^tran 20n \S+", f"tran 20n {stop_us}u", body)
-    body = re.sub(r"(?m)^wrdata \S+", "wrdata run.txt", body)
-    body = body.replace(".control\n", ".control\nset num_threads=1\n")
-    header = [f"thuslope one conversion at {process} {vdd} V {temperature} C", spice.kit_lib(process), ".option reltol=1e-4", f".temp {temperature}",
-              f".param vdd={vdd}", *(f".include {ROOT / 'spice' / (leaf + '.spice')}" for leaf in LEAVES)]
+    body = substitute(r"(?m)^\.include channel_rig\.spi$", f".include {ROOT / 'benches/channel_rig.spi'}", body)
+    body = substitute(r'sim_args=\["[^"]*"\]', f'sim_args=["{image}"]', body)
+    body = substitute(r"(?m)^tran (\S+) \S+$", rf"tran \g<1> {stop_us}u", body)
+    body = substitute(r"(?m)^wrdata \S+", "wrdata run.txt", body)
+    body = substitute(r"(?m)^\.control$", ".control\nset num_threads=1", body)
+    header = [f"thuslope one conversion at {process} {vdd} V {temperature} C", spice.kit_lib(process),
+              *([f".option {options}"] if options else []), f".temp {temperature}", f".param vdd={vdd}",
+              *(f".include {ROOT / 'spice' / (leaf + '.spice')}" for leaf in leaves)]
     return "\n".join(header) + "\n" + body
 
 
