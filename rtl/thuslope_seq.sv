@@ -31,6 +31,7 @@ module thuslope_seq (
   localparam logic [2:0] DISCHARGE     = 3'd7;
 
   localparam logic signed [12:0] CODE_MIN = -13'sd2048;
+  localparam logic [11:0]        CODE_FAULT = 12'h7FF;
 
   // RESET RELEASE
   logic [1:0] reset_sync;
@@ -257,7 +258,9 @@ module thuslope_seq (
       test_q    <= test_mode;
     end
 
-  // Every fault reports negative full scale, which a heater loop reads as too hot.
+  // Every fault reports positive full scale with overrange. The code grows with temperature above
+  // the setpoint, so the site's controller reads a fault as far too hot and turns the heater off.
+  // A true count beyond the negative end still saturates at -2048 with overrange.
   // overrange is reloaded with each conversion's own status at its done.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -265,10 +268,11 @@ module thuslope_seq (
       k_error   <= 1'b0;
       overrange <= 1'b0;
     end else if (finish) begin
-      code      <= fault ? 12'h800 : result;
+      code      <= fault ? CODE_FAULT : result;
       k_error   <= k_over;
       overrange <= fault || saturated;
     end else if (fault) begin
+      code      <= CODE_FAULT;
       overrange <= 1'b1;
     end
 

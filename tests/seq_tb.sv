@@ -170,7 +170,7 @@ module seq_tb;
     raw        = conv_preload - n2;
     saturated  = raw < -2048;
     expected   = saturated ? -2048 : raw;
-    fault_seen = overrange && code == 12'h800;
+    fault_seen = overrange && code == 12'h7FF;
     last_code  = $signed(code);
     last_n2    = n2;
 
@@ -538,7 +538,7 @@ module seq_tb;
     allow_ms(5);
     cmp_stuck = 2;
     assert_reset("stuck comparator");
-    `CHECK(overrange && code == 12'd0, "power-up search times out with overrange");
+    `CHECK(overrange && code == 12'h7FF, "power-up search times out with overrange and the fault code");
     fault_mode = FAULT_REQUIRED;
     convert(1, 128, 0);
     cmp_stuck  = 1;

@@ -59,7 +59,7 @@ Not built yet, and listed in `signoff/pending`: the real-number model and its ro
 | preload[11:0] | in | signed setpoint term, two's complement |
 | t1_long | in | 0 selects T1 = 128, 1 selects T1 = 1024 |
 | test_mode | in | the half-scale replica of I_REF replaces I_CTAT |
-| code[11:0] | out | signed result, held until the next done; saturates at -2048 and 2047, and reads -2048 after a fault |
+| code[11:0] | out | signed result, held until the next done; a count beyond the negative end saturates at -2048 with overrange. Every fault (time-out, dead source, stuck comparator) reads 2047 with overrange, because the code grows with temperature above the setpoint and the site's controller must turn the heater off |
 | done | out | one-clock strobe when code is new |
 | busy | out | high from start to done and during a trip search |
 | k_error | out | k was above 128 for this conversion |
