@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 
-.PHONY: all deps cosim tables chan testmode test signoff check pending clean
+.PHONY: all deps cosim tables chan testmode crossings test signoff check pending clean
 
 all: cosim
 
@@ -41,6 +41,11 @@ chan: deps
 
 testmode: deps
 	$(PYTHON) -m thuslope.run_chan --process $(CORNER) --vdd $(VDD) --temp $(T) --k 128 --testmode
+
+# CROSSINGS OF THE RANGES
+# outside CI; writes doc/crossings.md, failures too
+crossings: cosim
+	$(PYTHON) -m thuslope.crossings
 
 # TESTS AND SIGN-OFF
 test: deps cosim

@@ -1,0 +1,48 @@
+* test-mode replica ratio 128*I_TEST/I_REF of ref_src, outputs held at the sum voltage
+
+.param vdd=1.8
+
+* SUPPLY, BIAS AND REFERENCE
+* ramped from zero, so the point is the settled end of a power-up transient
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Ibias vdd ibias pwl(0 0 1u 1u)
+Vref vref12 0 pwl(0 0 1u 1.2)
+Xbias vdd 0 ibias ncas pbias pcas bias_gen
+
+* SOURCE
+.include spice/ref_unit.spice
+Xref vdd 0 vref12 ibias pcas iref itest vcm ref_unit rt={rt}
+
+* OUTPUTS HELD AT 0.6 V
+Viref hold iref 0
+Vitest itest hold 0
+Vhold hold 0 pwl(0 0 1u 0.6)
+
+.include string_rt.spi
+
+.control
+set num_threads=1
+option method=gear
+save v(xref.top) i(viref) i(vitest)
+tran 1u 100u 0 5u
+
+* SETTLED POINT
+let last = length(time) - 1
+let vx = v(xref.top)[last]
+let iref = -i(viref)[last]
+let itest = -i(vitest)[last]
+meas tran itest_90 find i(vitest) at=90u
+let drift = abs(itest + itest_90) / itest
+if (abs(vx - 1.2) > 0.02) | (iref < 5e-8) | (itest < 2.5e-8) | (drift > 1e-5)
+  echo "error: no settled operating point, x = $&vx iref = $&iref itest = $&itest"
+  quit 1
+end
+
+let code = 128 * itest / iref
+let iref_na = iref * 1e9
+let itest_na = itest * 1e9
+echo "iref_na = $&iref_na"
+echo "itest_na = $&itest_na"
+echo "code = $&code"
+.endc
+.end
