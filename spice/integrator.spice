@@ -38,36 +38,27 @@ XMPPB pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 
 XCL out vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * FEEDBACK CAPACITOR
-* 20 equal units of 2 pF
-XCF0 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF1 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF2 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF3 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF4 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF5 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF6 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF7 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF8 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF9 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF10 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF11 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF12 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF13 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF14 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF15 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF16 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF17 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF18 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCF19 out sum sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 20 equal units of 2 pF, drawn directly because the generator stops at 30 um
+* top plate (capm) on sum, so the metal3 bottom plate with its larger parasitic hangs on out
+XCF0 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF1 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF2 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF3 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF4 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF5 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF6 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF7 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF8 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF9 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF10 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF11 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF12 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF13 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF14 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF15 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF16 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF17 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF18 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCF19 sum out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* WIRE LOADS
-Cwsum sum vss 10f
-Cwinm inm vss 3f
-Cwout out vss 10f
-Cwtail tail vss 3f
-Cwfl foldl vss 3f
-Cwfr foldr vss 3f
-Cwmir mirror vss 3f
-Cwpt ptail vss 2f
-Cwpc pcascode vss 2f
 .ends
