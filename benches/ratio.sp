@@ -30,6 +30,7 @@ set num_threads=1
 let tc1 = -2.47e-3
 let tc2 = 2.7e-6
 echo "# temp_c ratio ictat_a iref_a rt" > ratio.dat
+let offset_125 = 1e3
 
 let step = 0
 while step < 34
@@ -62,8 +63,18 @@ while step < 34
   end
   let ratio = ictat / iref
   echo "$temp_text $&ratio $&ictat $&iref $factor_text" >> ratio.dat
+
+  * CTAT OTA OFFSET AT 125 C
+  if tc = 125
+    let offset_125 = (vr - ve) * 1e3
+  end
   let step = step + 1
 end
 echo "ratio steps = 34"
+if abs(offset_125) > 999
+  echo "error: no CTAT offset at 125 C"
+  quit 1
+end
+echo "offset_125_mv = $&offset_125"
 .endc
 .end

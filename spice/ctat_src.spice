@@ -66,15 +66,17 @@ XRSB tail sb vss sky130_fd_pr__res_high_po_0p35 l=430
 XMP17 da e sa vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; weak inversion, Vsg near 0.5 V
 XMP18 n1 r sb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * the loads carry the same degeneration, so their mismatch is not magnified at the input
-XMN13 da da la vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 um2 for matching
-XMN14 n1 da lb vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt at W/L = 1 holds the load stack near 0.6 V at ff and 125 C, where the pair's sources sit
+* at only 0.84 V. Regular 2/8 loads put the pair in triode there.
+XMN13 da da la vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 um2 for matching
+XMN14 n1 da lb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLA la vss vss sky130_fd_pr__res_high_po_0p35 l=430
 XRLB lb vss vss sky130_fd_pr__res_high_po_0p35 l=430
 
 * OTA SECOND STAGE
 XMP19 og pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 2 uA
-* sized to need the loads' gate drive plus their degeneration drop at 2 uA, which keeps the systematic offset near 1 mV
-XMN15 og n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sized to need the loads' gate drive plus their degeneration drop at 2 uA, so n1 sits within 60 mV of da
+XMN15 og n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XRZ og cz vss sky130_fd_pr__res_high_po_0p35 l=215 ; 200 kOhm, zero near the unity-gain frequency
 XCC cz n1 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
 

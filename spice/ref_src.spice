@@ -8,18 +8,18 @@ XR2 s1 s2 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR3 s2 s3 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR4 s3 s4 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR5 s4 s5 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
-XR6 s5 s6 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
-XR7 s6 s7 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR6 s5 vcm vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
+XR7 vcm s7 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR8 s7 s8 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR9 s8 s9 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR10 s9 s10 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR11 s10 s11 vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 XR12 s11 vss vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 
-* VCM DIVIDER
-XR13 vref12 vcm vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
-XR14 vcm vss vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
-XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, corner near 800 kHz with the divider
+* VCM
+* vcm is the string's mid-tap, so it draws nothing from vref12. The capacitor sits inside the
+* forcing loop, and a larger one costs phase margin.
+XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF
 
 * MASTER
 * two units of 7.1/85, five in series each because kit L ends at 20 um; 0.29 V overdrive at tt
@@ -82,14 +82,16 @@ XRSB tail sb vss sky130_fd_pr__res_high_po_0p35 l=860
 XMN14 da vref12 sa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 16 um2 for matching
 XMN15 n1 fb sb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * the loads carry the same degeneration, so their mismatch is not magnified at the input;
-* lvt keeps the pair out of triode at 1.62 V and -40 C
-XMP28 da da la vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um2 for matching
-XMP29 n1 da lb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt at W/L = 2 leaves the pair 150 mV beyond saturation at ss, 1.62 V and -40 C
+XMP28 da da la vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 for matching
+XMP29 n1 da lb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRLA vdd la vss sky130_fd_pr__res_high_po_0p35 l=860
 XRLB vdd lb vss sky130_fd_pr__res_high_po_0p35 l=860
 
 * OTA SECOND STAGE
-* sized to need the loads' gate drive plus their degeneration drop at 2 uA, which keeps the systematic offset under 1 mV
+* two 1/2 devices, sized to need the loads' gate drive plus their degeneration drop at 2 uA,
+* which keeps the systematic offset within 2 mV
+XMP31 mg n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP30 mg n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN16 mg ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
 XRZ mg cz vss sky130_fd_pr__res_high_po_0p35 l=215 ; 200 kOhm, zero near the unity-gain frequency
