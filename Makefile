@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 
-.PHONY: all deps cosim tables chan testmode crossings test signoff check pending clean
+.PHONY: all deps cosim gds core tables chan testmode crossings test signoff check pending clean
 
 all: cosim
 
@@ -31,6 +31,19 @@ $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $^
 
+# DRAWN CORE
+# build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators
+gds:
+	$(PYTHON) -m thuslope.layout
+	$(PYTHON) -m thuslope.layout_comparator --no-png
+
+# drawn blocks signed off alone, then the channel rerun on their extraction
+core: gds cosim
+	signoff run signoff/integrator.toml
+	signoff run signoff/comparator.toml
+	signoff sim signoff/thuslope.toml chan
+	signoff sim signoff/thuslope.toml testmode
+
 # SIZING TABLES
 tables:
 	$(PYTHON) -m thuslope.tables
@@ -44,22 +57,25 @@ testmode: deps
 
 # CROSSINGS OF THE RANGES
 # outside CI; writes doc/crossings.md, failures too
-crossings: cosim
+crossings: cosim gds
 	$(PYTHON) -m thuslope.crossings
 
 # TESTS AND SIGN-OFF
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
-	signoff run signoff/thuslope.toml
+# every configuration runs, and any failure fails the target
+signoff: cosim gds
+	@status=0; for config in integrator comparator thuslope; do \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 check: test
 	$(MAKE) --no-print-directory pending
-	signoff run signoff/thuslope.toml
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

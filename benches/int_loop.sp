@@ -4,9 +4,10 @@ integrator loop gain by Tian's probe
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Xbias vdd 0 ibias ncas pbias pcas bias_gen
+* vcm as the reference string's mid-tap: two 1.2 MOhm halves and its 2 pF
 Vcm vcmsrc 0 0.6
-Rcm vcmsrc vcm 100k
-Ccm vcm 0 10p
+Rcm vcmsrc vcm 600k
+Ccm vcm 0 2p
 
 * INTEGRATOR
 * 1 GH from out to sum closes the DC path and is open from a few hertz up

@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
+The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. D1 to D4 came from a review of the first cut, when the whole channel converted at the three corners on the schematic, and each was shown by a run. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,27 @@ The plan was reviewed before design work by readers who had only the specificati
      - None yet. A change of k forces a trip search, which times out and sets overrange.
      - tests/seq_tb.sv, comparator stuck low
      - open
+   * - D1
+     - The CTAT OTA's offset moved with supply and temperature. V(r) - V(e) was 0.6 mV at tt and 10.8 mV at ff, 1.62 V and 125 C, and the ratio bench at fast_hot on 1.62 V gave 1.12 C nominal and 3.54 C in the worst of 20 samples. At 125 C the pair's sources sit only about 0.84 V up, and the regular-threshold loads held the drains at 0.75 V, so one side of the pair was in triode.
+     - serious
+     - nfet_01v8_lvt loads of the same area (4/4) and an lvt second-stage device sized so that n1 stays within 60 mV of da. The reference OTA had the same weakness at ss, 1.62 V and -40 C and got lvt 8/4 loads. The ratio bench prints V(r) - V(e) at 125 C (offset_125_mv), -0.38 mV at fast_hot on 1.62 V. The same run now gives 0.34 C nominal and 1.95 C in the worst of 20 samples (ratio bench, schematic).
+     - temp_error_fast_low_supply and temp_error_fast_low_supply_mismatch (project rows, fast_hot at 1.62 V)
+     - fixed
+   * - D2
+     - A dead source, a time-out or a stuck comparator returned -2048. The code grows with c·(T - T_set), so the site's PID controller read a fault as far below the setpoint and drove the heater at full power.
+     - serious
+     - Every fault returns 2047 with overrange, so the controller reads it as far too hot and turns the heater off. A power-up search that times out also loads 2047. A true count beyond the negative end still saturates at -2048 with overrange.
+     - tests/seq_tb.sv checks the code of every fault (comparator stuck high and low, dead I_CTAT, I_REF and I_TEST, power-up time-out) and the bottom saturation
+     - fixed
+   * - D3
+     - Start-up was shown only from a supply ramp, and the source also started without its start-up circuit, so no run showed the circuit was needed.
+     - moderate
+     - A start from the zero-current state (pass and mirror gates at vdd, emitter, string top and flip gate at vss, set with .ic) at every corner. With the start-up device's drain left open the source stayed off at tt and slow_cold (under 1 pA) and started from leakage at fast_hot only after 128 us, so a planted fault disconnects that device.
+     - startup_zero_current and startup_zero_time (project rows, 273, 242 and 276 nA, settled in 31 to 36 us), fault startup_open
+     - fixed
+   * - D4
+     - The vcm divider drew about 3 uA from the 1.2 V reference that every heater site shares.
+     - minor
+     - vcm is the reference string's mid-tap, with its 2 pF kept. The capacitor then sits inside the forcing loop and took pm_ref down to 60.7 degrees at fast_hot, so the reference OTA's loads became lvt 8/4, which restored 69.6 degrees.
+     - pm_ref row, ref_loop bench, and the code rows through the channel benches
+     - fixed

@@ -31,10 +31,24 @@ def substitute(pattern, replacement, text):
     return result
 
 
-def deck(process, vdd, temperature, image, stop_us, testmode):
-    # the leaves and simulator options are the ones that signoff uses
+def leaf_netlists(config, extract=True):
+    """Each leaf's netlist as signoff simulates it: the extraction of a drawn leaf, else its schematic."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    netlists = {}
+    for leaf in config["library"]["cells"]:
+        if leaf not in drawn:
+            netlists[leaf] = ROOT / "spice" / f"{leaf}.spice"
+            continue
+        if extract:
+            subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT)), leaf], cwd=ROOT, check=True,
+                           capture_output=True, text=True)
+        netlists[leaf] = ROOT / "build/extracted" / f"{leaf}.spice"
+    return netlists
+
+
+def deck(process, vdd, temperature, image, stop_us, testmode, netlists):
+    # the simulator options are the ones that signoff uses
     config = tomllib.loads(CONFIG.read_text())
-    leaves = config["library"]["cells"]
     options = config.get("spice", {}).get("options", "")
 
     bench = (ROOT / ("benches/testmode.sp" if testmode else "benches/chan.sp")).read_text()
@@ -46,7 +60,7 @@ def deck(process, vdd, temperature, image, stop_us, testmode):
     body = substitute(r"(?m)^\.control$", ".control\nset num_threads=1", body)
     header = [f"thuslope one conversion at {process} {vdd} V {temperature} C", spice.kit_lib(process),
               *([f".option {options}"] if options else []), f".temp {temperature}", f".param vdd={vdd}",
-              *(f".include {ROOT / 'spice' / (leaf + '.spice')}" for leaf in leaves)]
+              *(f".include {path}" for path in netlists.values())]
     return "\n".join(header) + "\n" + body
 
 
@@ -65,7 +79,8 @@ def main(argv=None):
     folder = ROOT / "build/run_chan" / name
     folder.mkdir(parents=True, exist_ok=True)
     image = build_image(folder, options.k, options.testmode)
-    (folder / "run.sp").write_text(deck(options.process, options.vdd, options.temp, image, 130, options.testmode))
+    netlists = leaf_netlists(tomllib.loads(CONFIG.read_text()))
+    (folder / "run.sp").write_text(deck(options.process, options.vdd, options.temp, image, 130, options.testmode, netlists))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode or spice.has_error(done.stdout + done.stderr):
@@ -85,7 +100,9 @@ def main(argv=None):
         return 1
     code = full[0]["code"]
     preload = codes.TESTMODE_PRELOAD if options.testmode else 0
-    print(f"corner {options.process} {options.vdd:g} V {options.temp:g} C, k = {options.k}, T1 = 128, schematic")
+    extracted = [leaf for leaf, path in netlists.items() if "extracted" in path.parts]
+    print(f"corner {options.process} {options.vdd:g} V {options.temp:g} C, k = {options.k}, T1 = 128, "
+          f"extracted: {', '.join(extracted) or 'none'}, every other leaf schematic")
     if options.testmode:
         print(f"code = {code}   (expected 64, row 62 to 66)")
     else:

@@ -13,7 +13,7 @@ which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. 
    │                                        ▲  ▲            ▲ (PMOS-input                      ▲ clk
    │ ctat_src ──I_CTAT (sunk)───────────────┘  │            │  folded cascode)                 │
    │  (pnp_05v5, string, start-up)             │            vcm 0.6 V                          │
-   └──► vcm 0.6 V (two string units)           sel_ctat sel_test sel_ref ◄── thuslope_seq ◄────┘
+   └──► vcm 0.6 V (mid-tap of the ref string)  sel_ctat sel_test sel_ref ◄── thuslope_seq ◄────┘
  ibias ──► bias_gen ──► every tail and cascode      (SystemVerilog: sequencer, 12-bit up/down counter)
 ```
 
@@ -50,7 +50,7 @@ Not built yet, and listed in `signoff/pending`: the real-number model and its ro
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V for the analog blocks and the logic |
-| vref12 | analog in | 1.2 V from the bench; it drives the OTA gates and the vcm divider (two string units, about 3 uA) |
+| vref12 | analog in | 1.2 V from the bench; it drives OTA gates only, and vcm is the reference string's mid-tap |
 | ibias | analog in | 1 uA from the bench into an NMOS diode |
 | clk | in | 2.5 MHz for T1 = 128, 20 MHz for T1 = 1024 |
 | rst_n | in | asynchronous assert, synchronous release |
