@@ -11,10 +11,11 @@ Ibias vdd ibias 1u
 Xbias vdd 0 ibias ncas pbias pcas bias_gen
 
 * VCM NETWORK
+* the reference string's mid-tap, six units above and six below, with its 2 pF
 Vref vref12 0 1.2
 Rref vref12 vtop 1k
-XRtop vtop inn 0 sky130_fd_pr__res_xhigh_po_1p41 l=135
-XRbot inn 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=135
+XRtop vtop inn 0 sky130_fd_pr__res_xhigh_po_1p41 l=810
+XRbot inn 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=810
 XCcm inn 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * gate of the integrator input pair
 XMload vdd inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -21,7 +21,7 @@ CROSSINGS = [
     ("fast_slow_passives", "fast transistors, slow passives", "ff", 1.98, 125, "high"),
 ]
 
-BENCHES = ["ratio", "ctat_loop", "ref_loop", "int_loop", "startup", "cmp_ramp", "chan"]
+BENCHES = ["ratio", "ctat_loop", "ref_loop", "int_loop", "startup", "startup_zero", "replica", "cmp_ramp", "chan"]
 
 
 class ReportError(Exception):
@@ -79,14 +79,17 @@ def figures_line(output, bench, corner):
 def run_one(crossing, bench):
     name = crossing[0]
     config = FOLDER / f"{name}.toml"
-    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", name],
+    out = FOLDER / f"{name}.{bench}"
+    # nominal netlists only, one core a run
+    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", name, "--samples", "0",
+                           "-j", "1", "--out", str(out.relative_to(ROOT))],
                           cwd=ROOT, capture_output=True, text=True, timeout=7200)
     output = done.stdout + done.stderr
     (FOLDER / f"{name}.{bench}.log").write_text(output)
     result = {"crossing": name, "bench": bench, "failed": done.returncode != 0, "rows": [], "figures": ""}
     try:
         result["figures"] = figures_line(output, bench, name)
-        result["rows"] = read_table(ROOT / f"build/signoff/{name}.sim.{bench}/spec/table.md")
+        result["rows"] = read_table(out / "spec/table.md")
     except ReportError as error:
         result["failed"] = True
         result["figures"] = f"{error}; " + " ".join(output.strip().splitlines()[-2:])
