@@ -14,11 +14,15 @@ XMPB prep inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd
 XMNLA prem prem vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNLB prep prep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cross-coupled pair at 0.6 of the diode width cancels part of the load conductance, for a gain near 3
-XMNXA prem prep vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMNXB prep prem vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* cross-coupled pair at 0.8 of the diode width cancels most of the load conductance, for a gain near 5
+* Every twin-capacitance imbalance behind the preamplifier is divided by this gain.
+XMNXA prem prep vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMNXB prep prem vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * small caps damp the kick from the latch input drains, which swing rail to rail
+* Larger caps divide the clock kick on prem and prep but slow the preamplifier. At 8 um a side its 33 ns time
+* constant at slow_cold lagged the bench's ramp by 1 mV (schematic).
+* bottom plate on vss, so its plate-to-substrate capacitance stays off the preamplifier outputs
 XCKA prem vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCKB prep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
@@ -33,14 +37,18 @@ XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * The tail is a 4 uA copy of ptail with the clock switch below it, not a bare switch. A switched tail put the
 * whole supply across the latch pair, which then resolved within 1 ns at about 1 V of overdrive, so at fast_hot
 * a few mV at prem and prep moved its currents by well under 1% and decisions below 5 mV went either way.
+* The switch stays below the mirror. Above it, the mirror held the pair to 4 uA from the edge, which cut the
+* offset from a latch imbalance by 4 but took 14 ns to decide 1 mV at slow_cold (schematic).
 XMPLC lsrc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMPLT latchtail clkl lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL1 xset prem latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL2 xrst prep latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL3 oset orst xset vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPL4 orst oset xrst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL5 oset orst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNL6 orst oset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide pair at lower overdrive, and its drains add to xset and xrst, so a twin imbalance there counts less
+XMPL1 xset prem latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPL2 xrst prep latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w=2 cross-coupled pair puts more device capacitance on oset and orst against the same wiring imbalance
+XMPL3 oset orst xset vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPL4 orst oset xrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL5 oset orst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNL6 orst oset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNR1 xset clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNR2 xrst clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNR3 oset clkl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -70,20 +78,4 @@ XMNB1 qbuf q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XMPB2 cmp qbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 cmp qbuf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-Cwinp inp vss 3f
-Cwinn inn vss 3f
-Cwtail tail vss 2f
-Cwprem prem vss 3f
-Cwprep prep vss 3f
-Cwclk clkl vss 5f
-Cwlsrc lsrc vss 2f
-Cwlt latchtail vss 1f
-Cwxs xset vss 1f
-Cwxr xrst vss 1f
-Cwos oset vss 2f
-Cwor orst vss 2f
-Cwq q vss 2f
-Cwqb qb vss 2f
-Cwcmp cmp vss 5f
 .ends

@@ -1,0 +1,73 @@
+# Drawn comparator decided one way whatever the input
+
+The first drawn comparator passed DRC and LVS, but on its extracted netlist the cmp_ramp bench counted 43 wrong decisions of 105 at tt (53 at fast_hot, worst 19.8 mV), the same at 2.5 and 20 MHz. A waveform dump showed oset winning every evaluation, even with 26 mV between prem and prep. The layout was one row with two routing channels, and the tracks of oset and orst ran beside different neighbours over the clock buffer and SR latch. oset picked up 6.3 fF from clk, clkb and clkl against 1.2 fF on orst, and the clock edge that starts the evaluation decided.
+
+The latch is now drawn mirrored about XMPLT, with the right half flipped. The set inverter sits on the orst side and the reset inverter on the oset side, so both cross-coupled nets keep their gates on one side and their drains on the other. The latch nets and the preamplifier outputs are routed first with three empty tracks on either side, twin nets get mirrored spines, and each clock spine sits at its drains, outside the latch. Extracted, oset and orst then see 0.39 and 0.38 fF from clkl. In `signoff run signoff/comparator.toml` (extracted) tt and slow_cold counted no wrong decisions at either clock rate, but fast_hot still counted 11 at 2.5 MHz and 10 at 20 MHz, worst 4.7 mV, so the row is not met yet. The remaining imbalance is about 0.4 fF between xrst and orst against xset and oset, plus orst to prem. It comes from the common-centroid latch pair, which cannot be mirrored.
+
+## Second attempt: twin capacitances measured and rerouted
+
+We measured the offset with a 0.1 mV-a-clock version of cmp_ramp (same input networks, 20 MHz) on build/extracted/comparator.spice from `python3 -m thuslope.layout_comparator --no-png && signoff extract signoff/comparator.toml comparator`. The drawn state gives -4.7 mV at fast_hot (-4.85 mV at 2.5 MHz), -0.15 mV at tt and +0.55 mV at slow_cold. The schematic without wire loads gives -0.01 mV at fast_hot. With every twin capacitance of the extracted netlist replaced by the mean of the pair, fast_hot falls to 0.00 mV, so the whole offset is capacitive imbalance.
+
+Restoring one twin pair at a time on that averaged netlist (fast_hot, 20 MHz) shows where the offset comes from:
+
+| Twin pair | Difference (fF) | Offset (mV) |
+|---|---|---|
+| clkl to prem and prep | 0.37 | beyond 6 |
+| xrst and xset to vss | 0.49 | beyond 6 |
+| orst and oset to vss | 0.60 | -5.3 |
+| rstb-xset against setb-xrst | 0.24 | +3.7 |
+| xrst and xset to vdd | 0.23 | -3.6 |
+| orst and oset to vdd | 0.37 | -3.2 |
+| orst-prem against oset-prep | 0.32 | -2.4 |
+| orst-xrst against oset-xset | 0.38 | +1.8 |
+| setb and rstb, q and qb, prem and prep to vss | up to 2.8 | under 0.2 |
+
+The latch nodes therefore have to match within about 0.03 fF, and clkl to prem and prep closer still, for an offset under 0.5 mV. The clock kick on prem and prep is the worst because the preamplifier outputs are slow to recover. At fast_hot the contributions no longer cancel as they happen to at tt.
+
+Each of these was drawn, extracted and measured the same way (offset at 20 MHz, extracted):
+
+| Change | fast_hot (mV) | tt (mV) | What was left |
+|---|---|---|---|
+| latch pair ABBA, tail, BAAB, 8 units, w 4 um a side | -7.3 | -2.7 | xset and xrst both span the pair on separate tracks, latchtail-xrst 4.74 against 3.30 fF |
+| latch pair A A, tail, B B, w 4 um | beyond +8 | +3.9 | vdd spine crosses the xset track, oset and orst drains on tracks 0 and 4 |
+| drawn pattern, latch pair w 4 um | +1.2 | +2.0 | as before, with the latch less sensitive |
+| A A, tail, B B with w 4 um, oset and orst spines 0.7 um either side of the axis on their drain side, no other spine over the latch, twins allowed on neighbouring tracks | +5.5 | +1.9 | prem, prep and rstb routes |
+| the same with w 1 um | +6.3 | +2.5 | as above |
+
+The fourth brought oset and orst, and xset and xrst, to within 0.1 fF of each other to vss and to clkl. What remains comes from the floorplan. The preamplifier sits at the far left, so prep crosses the left half of the latch on its own track (orst-prem 0.53 against oset-prep 0.20 fF), and the SR latch sits at the right, so rstb crosses the latch while setb does not. None of the changes beat the drawn state, which is kept.
+
+The next layout must put the preamplifier on the latch axis too (its pair split as ABBA on one side and BAAB on the other), draw one NAND of the SR latch on each side so setb and rstb are mirror images, and cross oset and orst over the axis by a short layer swap. A single row with one pair of routing channels cannot give twins that cross the axis equal tracks, so this needs either a second row or a router that assigns twin tracks in mirrored pairs.
+
+## Third attempt: a comparator less sensitive to twin imbalance
+
+We first made the circuit less sensitive and measured it on the schematic at fast_hot (20 MHz, 0.1 mV a clock where the offset is small, up to 0.5 mV steps otherwise). A fixed 0.3 fF was added on one side only, between the nets named below, and the shift of the trip point was read:
+
+| Schematic | clkl to prem (mV) | xset to vss (mV) | oset to vss (mV) | 1 mV decision at slow_cold (ns) | preamplifier time constant at slow_cold (ns) |
+|---|---|---|---|---|---|
+| before | -13.0 | +18.5 | +10.5 | 4.6 | 2.4 |
+| kick caps 6 um a side | -3.0 | +17.0 | +10.0 | | |
+| cross-coupled loads w 0.8 (gain 3 to 5.6) | -7.8 | +11.5 | +6.5 | | 4.9 |
+| latch pair w 4 | -12.5 | +10.5 | +7.0 | | |
+| clock switch above the tail mirror | -2.3 | +4.4 | +2.2 | 13.6 | 2.4 |
+| switch above, loads w 0.8, latch w 4 and 2 | -2.4 | +1.2 | +0.6 | 16 | 5.3 |
+| kept: loads w 0.8, latch pair w 8, latch cross pairs w 2 | -6.0 | +2.7 | +1.5 | 5.2 | 5.8 |
+
+Two levers were rejected. Kick caps of 8 um a side with the higher gain and a w 8 latch pair gave a 33 ns time constant at slow_cold, and cmp_ramp (schematic, 2.3 mV a clock) then counted 2 wrong decisions at 20 MHz because prem and prep lagged the ramp by about 1 mV. Moving the clock switch above the mirror stops the charge on the mirror's drain from rushing into the pair, which is the largest single gain, but the latch then runs on 4 uA from the edge and took 14 ns to decide 1 mV at slow_cold and 24 ns at fast_hot once extracted. The kept design decides in 5.2 ns at slow_cold and passes `signoff sim signoff/thuslope.toml cmp_ramp --corner X` (schematic) with no wrong decision at tt, slow_cold and fast_hot, at 2.5 and 20 MHz. Its static supply current is unchanged, since only widths changed.
+
+The drawn floorplan was kept (one row, latch mirrored about XMPLT), with the plan following the new widths. Extracted (`python3 -m thuslope.layout_comparator && signoff extract signoff/comparator.toml comparator`, then the 0.1 mV-a-clock deck), the trip point is now a band rather than a single flip:
+
+| Corner | Extracted trip band (mV) | Centre (mV) |
+|---|---|---|
+| fast_hot | +0.45 to +0.92 | +0.68 |
+| tt | +0.33 to +0.80 | +0.57 |
+| slow_cold | +0.49 to +0.72 | +0.61 |
+
+With every twin capacitance averaged, the fast_hot band moves to -0.25 to +0.22 mV, so the centre is still capacitive imbalance and the width comes from the previous decision, which the schematic does not show. `signoff run signoff/comparator.toml` (extracted) passes DRC and LVS and misses the row by a few decisions near the band:
+
+| Corner | 2.5 MHz wrong (worst mV) | 20 MHz wrong (worst mV) |
+|---|---|---|
+| tt | 3 (1.05) | 0 |
+| slow_cold | 1 (0.65) | 0 |
+| fast_hot | 1 (0.85) | 2 (0.58) |
+
+This is the best state so far by extracted fast_hot offset (+0.68 mV against -4.7 mV), and it is kept. The mirror-symmetric floorplan of the second attempt's conclusion (preamplifier pair as ABBA and BAAB on the latch axis, one NAND and one output inverter on each side, twin tracks assigned in mirrored pairs, vss shields beside clock wires) has not been drawn yet. It remains the next step, With the less sensitive circuit the latch nodes must match within about 0.05 fF for 0.5 mV, but clkl to prem and prep still within about 0.025 fF.
