@@ -77,3 +77,11 @@ def test_report_keeps_misses_and_failed_runs():
     assert "| ratio | largest error | at most 3 | 3.4 C | missed on the schematic |" in text
     assert "| chan | | | ngspice: error | run failed |" in text
     assert "make crossings" in text.splitlines()[2]
+
+
+def test_escaped_bar_stays_in_its_cell(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst | Unit | Status |\n|---|---|---|---|---|\n"
+                    "| largest \\|error\\| | at most 3 | 0.34 | C | met on the schematic |\n")
+    rows = crossings.read_table(path)
+    assert rows == [{"Row": "largest |error|", "Limit": "at most 3", "Worst": "0.34", "Unit": "C", "Status": "met on the schematic"}]

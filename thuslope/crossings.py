@@ -45,6 +45,12 @@ def crossing_config(crossing):
     ])
 
 
+def cells_of(line):
+    """The cells of one Markdown table line, where an escaped bar belongs to the text."""
+    inner = line.strip()[1:-1] if line.strip().endswith("|") else line.strip()[1:]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
+
+
 def read_table(path):
     """Rows of the spec/table.md that signoff sim leaves: Row, Limit, Worst, Unit, Where, Least, Greatest, Status."""
     path = Path(path)
@@ -53,13 +59,13 @@ def read_table(path):
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2:
         raise ReportError(f"{path} holds no table")
-    head = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    head = cells_of(lines[0])
     wanted = ["Row", "Limit", "Worst", "Unit", "Status"]
     if any(name not in head for name in wanted):
         raise ReportError(f"{path}: the table has columns {head}, not {wanted}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(head):
             raise ReportError(f"{path}: a row has {len(cells)} cells under {len(head)} columns")
         rows.append({name: cells[head.index(name)] for name in wanted})
