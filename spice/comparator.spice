@@ -28,7 +28,8 @@ XCKB prep vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * CLOCK BUFFER
 XMPK1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNK1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drawn as two mirrored halves of the smallest NMOS, 0.42 each, so the clock buffer sits on both sides of the axis
+XMNK1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPK2 clkl clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -3,45 +3,82 @@ import pytest
 from thuslope import layout_comparator as layout
 
 
-def test_common_centroid_pairs():
+def halves(groups=None):
+    """Devices left and right of the axis, each counted outwards from the axis."""
+    row = layout.devices(groups)
+    axis = [d.name for d in row].index("XMPLT2")
+    return row[:axis][::-1], row[axis:]
+
+
+def fake_shapes(groups):
+    shapes = {}
+    for device in layout.devices(groups):
+        width = round(200 * (device.w * 0.1 + device.nf * 0.8 + 0.6))
+        shapes[layout.cell_key(device)] = layout.Geometry("cell", (-width, -100, width, 100), [], [], (0, 0, 0, 0))
+    return shapes
+
+
+def test_right_half_is_the_left_half_mirrored_with_twins_swapped():
+    left, right = halves()
+    assert len(right) <= len(left)
+    for a, b in zip(left, right):
+        assert layout.cell_key(a) == layout.cell_key(b), a.name
+        assert (a.flip, b.flip) == (False, True), a.name
+        assert [b.d, b.g, b.s, b.b] == [layout.twin_net(net) for net in (a.d, a.g, a.s, a.b)], a.name
+        assert {a.role, b.role} in ({"A", "B"}, {""}, {"dummy"}), a.name
+    extra = {layout.schematic_name(d) for d in left[len(right):]}
+    assert extra == {"XMPB1", "XMPB2", "XMNB1", "XMNB2"}
+
+
+def test_placement_is_mirror_symmetric():
     groups = layout.plan()
+    shapes = fake_shapes(groups)
+    placed = {device.name: (x, device) for device, x, *_ in layout.place(groups, shapes)}
+
+    def centre(name):
+        x, device = placed[name]
+        bbox = shapes[layout.cell_key(device)].bbox
+        return x + (bbox[2] - bbox[0]) / 400
+
+    axis = (centre("XMPLT1") + centre("XMPLT2")) / 2
+    left, right = halves(groups)
+    for a, b in zip(left, right):
+        assert centre(a.name) - axis == pytest.approx(axis - centre(b.name), abs=1e-6), a.name
+
+
+def test_pairs_are_split_by_the_axis_with_dummies_outside():
+    groups = layout.plan()
+    left, right = halves(groups)
+    axis = len(left) - 0.5
     for pair in ("preamp", "latch"):
         slots = layout.pair_slots(groups, pair)
         a = [slot for slot in slots if slot[1] == "A"]
         b = [slot for slot in slots if slot[1] == "B"]
         assert len(a) == len(b) == 2
-        assert layout.centroid(a) == layout.centroid(b)
+        assert all(index < axis for index, _ in a) and all(index > axis for index, _ in b)
+        assert layout.centroid(a) - axis == pytest.approx(axis - layout.centroid(b))
         assert slots[0][1] == slots[-1][1] == "dummy"
-        assert [role for _, role in slots].count("dummy") == 2
 
 
-def test_pair_units_are_alike_and_mirrored():
-    groups = layout.plan()
-    for pair in ("preamp", "latch"):
-        units = [d for d in layout.devices(groups) if d.pair == pair]
-        assert len({layout.cell_key(d) for d in units}) == 1
-        assert [d.flip for d in units] == [False] * 3 + [True] * 3
+def test_tail_switch_on_the_axis_and_each_twin_on_its_own_side():
+    left, right = halves()
+    assert layout.schematic_name(left[0]) == layout.schematic_name(right[0]) == "XMPLT"
+    names = {layout.schematic_name(d) for d in right}
+    for a, b in layout.DEVICE_TWINS.items():
+        if a != "XCKA":
+            assert b in names and a not in names, b
 
 
-def test_latch_is_mirrored_about_its_tail_switch():
-    groups = layout.plan()
-    row = layout.devices(groups[3:6])
-    centre = [d.name for d in row].index("XMPLT")
-    left, right = row[:centre], row[centre + 1:][::-1]
-    assert len(left) == len(right)
-    for a, b in zip(left, right):
-        assert layout.cell_key(a) == layout.cell_key(b)
-        assert (a.pair, a.flip, b.flip) == (b.pair, False, True)
-        if a.pair == "latch":
-            assert a.role == b.role  # common centroid: A B B A
-        else:
-            assert {a.role, b.role} == {"A", "B"}
-
-
-def test_preamplifier_loads_share_the_pair_axis():
-    slots = layout.pair_slots(layout.plan(), "load") + layout.pair_slots(layout.plan(), "cross")
-    assert sorted(index for index, _ in slots) == [0, 1, 2, 3]
-    assert {role for index, role in slots if index < 2} == {"A"}
+def test_mirror_swaps_names_nets_and_roles():
+    device = layout.mos("XMNL5", "nfet_01v8", 2, 0.15, "oset", "orst", "vss", "vss", role="A", pair="latch_n")
+    twin = layout.mirror(device)
+    assert (twin.name, twin.d, twin.g, twin.s, twin.role, twin.flip) == ("XMNL6", "orst", "oset", "vss", "B", True)
+    unit = layout.mos("XMPPA2", "pfet_01v8_lvt", 2.5, 0.5, "prem", "inp", "tail", "tail", role="A", pair="preamp",
+                      source="XMPA")
+    twin = layout.mirror(unit)
+    assert (twin.name, twin.source, twin.g, twin.d) == ("XMPPB2", "XMPB", "inn", "prep")
+    half = layout.mos("XMPT1", "pfet_01v8", 4, 1, "tail", "ptail", "vdd", "vdd", nf=4, source="XMPT")
+    assert (layout.mirror(half).name, layout.mirror(half).source) == ("XMPT2", "XMPT")
 
 
 def test_centroid_catches_a_lopsided_pattern():
@@ -57,11 +94,10 @@ def test_plan_matches_the_schematic():
     for name, (pins, params) in mosfets.items():
         assert drawn[name] == pytest.approx(params["w"], rel=0.01), name
 
-    units = {d.name: d for d in layout.devices() if d.role != "dummy"}
-    names = {"preamp": {"A": "XMPA", "B": "XMPB"}, "latch": {"A": "XMPL1", "B": "XMPL2"}}
-    for device in units.values():
-        name = names[device.pair][device.role] if device.pair in names else device.name
-        pins, params = schematic[name]
+    for device in layout.devices():
+        if device.role == "dummy":
+            continue
+        pins, params = schematic[layout.schematic_name(device)]
         assert [device.d, device.g, device.s, device.b] == pins[:4], device.name
         assert device.l == params["l"], device.name
         assert device.model in pins[4], device.name
@@ -87,11 +123,47 @@ def test_schematic_has_no_wire_loads():
 
 
 def test_tracks_share_only_disjoint_intervals():
-    tracks = layout.assign_tracks({"a": (0, 5), "b": (3, 8), "c": (6, 9), "d": (5.5, 5.6)})
+    def single(intervals):
+        return layout.assign_units({net: [(0, x1, x2)] for net, (x1, x2) in intervals.items()})
+
+    tracks = single({"a": (0, 5), "b": (3, 8), "c": (6, 9), "d": (5.5, 5.6)})
     assert tracks["a"] != tracks["b"]
     assert tracks["c"] == tracks["a"]
     assert tracks["d"] not in (tracks["a"], tracks["b"])
-    assert tracks == layout.assign_tracks({"d": (5.5, 5.6), "c": (6, 9), "b": (3, 8), "a": (0, 5)})
+    assert tracks == single({"d": (5.5, 5.6), "c": (6, 9), "b": (3, 8), "a": (0, 5)})
+
+
+def test_crossing_twins_take_mirrored_tracks():
+    spans = {"prem": (-10, 5), "prep": (-5, 10), "xset": (-8, -2), "xrst": (2, 8), "vdd": (-9, 9)}
+    units, crossings = layout.channel_units(spans, 0)
+    assert crossings == ["prem"]
+    assert [(s.net, s.slot) for s in units["xset"]] == [("xset", 0), ("xrst", 0)]
+    segments = {(s.net, s.slot): (s.x1, s.x2) for s in units["prem"]}
+    slot = layout.CROSS_SLOT
+    assert segments[("prem", 0)] == (-10, layout.CROSS_NEAR) and segments[("prem", slot)] == (layout.CROSS_NEAR, 5)
+    assert segments[("prep", 0)] == (layout.CROSS_FAR, 10) and segments[("prep", slot)] == (-5, -layout.CROSS_FAR)
+    with pytest.raises(RuntimeError):
+        layout.channel_units({"oset": (-5, 0.5), "orst": (-0.5, 5)}, 0)
+    units, crossings = layout.channel_units({"inp": (5, 8), "inn": (-8, -5)}, 0)
+    assert crossings == [] and [(s.net, s.slot) for s in units["inn"]] == [("inn", 0), ("inp", 0)]
+
+
+def test_units_keep_their_shield_tracks():
+    units = {"prem": [(0, -10, 0.3), (4, 0.3, 5)], "vdd": [(0, -9, 9)], "clk": [(0, 20, 30)]}
+    bases = layout.assign_units(units, ["prem"])
+    assert bases["prem"] == 0
+    assert bases["vdd"] == 4 + layout.SHIELD_TRACKS + 1
+    assert bases["clk"] == 0
+
+
+def test_track_of_finds_the_segment_under_a_pin():
+    channels = {"top": ([("prem", 3, -10, 0.3), ("prem", 7, 0.3, 5)], [])}
+    assert layout.track_of(channels, "top", "prem", -4) == 3
+    assert layout.track_of(channels, "top", "prem", 4) == 7
+    with pytest.raises(RuntimeError):
+        layout.track_of(channels, "top", "prem", 9)
+    with pytest.raises(RuntimeError):
+        layout.track_of(channels, "top", "prep", 0)
 
 
 def test_spines_keep_their_pitch():

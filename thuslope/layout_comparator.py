@@ -39,107 +39,125 @@ class Device:
     nf: int = 1
     role: str = ""  # A or B of a matched pair, or dummy
     pair: str = ""
-    flip: bool = False  # drawn mirrored, for the right half of a symmetric group
+    flip: bool = False  # drawn mirrored, for the right half of the row
+    source: str = ""  # schematic instance that this unit belongs to, when it is not the unit's own name
 
 
-def mos(name, model, w, l, d, g, s, b, nf=1, role="", pair="", flip=False):
-    return Device(name, model, w, l, d, g, s, b, nf, role, pair, flip)
+def mos(name, model, w, l, d, g, s, b, nf=1, role="", pair="", source=""):
+    return Device(name, model, w, l, d, g, s, b, nf, role, pair, False, source)
 
 
-def mirrored(devices):
-    return [Device(**{**device.__dict__, "flip": True}) for device in devices]
+def schematic_name(device):
+    return device.source or device.name
 
 
-def pair_units(prefix, pattern, model, w, l, a, b, dummy, bulk, pair):
-    """Units of a common-centroid pair in row order; a and b are (drain, gate, source) of each half."""
-    units = []
-    counts = {"A": 0, "B": 0, "D": 0}
-    for letter in pattern:
-        counts[letter] += 1
-        index = counts[letter]
-        if letter == "D":
-            units.append(mos(f"{prefix}D{index}", model, w, l, dummy, dummy, dummy, bulk, role="dummy", pair=pair))
-        else:
-            drain, gate, source = a if letter == "A" else b
-            units.append(mos(f"{prefix}{letter}{index}", model, w, l, drain, gate, source, bulk, role=letter, pair=pair))
-    return units
+# TWINS
+# The right half of the row is the left half mirrored with every twin net and twin device swapped.
+NET_TWINS = [("prem", "prep"), ("xset", "xrst"), ("oset", "orst"), ("setb", "rstb"), ("q", "qb"), ("nq", "nqb"),
+             ("inp", "inn")]
+TWIN = {**dict(NET_TWINS), **{b: a for a, b in NET_TWINS}}
+DEVICE_TWINS = {"XMPA": "XMPB", "XMPL1": "XMPL2", "XMNLA": "XMNLB", "XMNXA": "XMNXB", "XMPL3": "XMPL4",
+                "XMNL5": "XMNL6", "XMNR1": "XMNR2", "XMNR3": "XMNR4", "XMPIS": "XMPIR", "XMNIS": "XMNIR",
+                "XMPQ1": "XMPQ3", "XMPQ2": "XMPQ4", "XMNQ1": "XMNQ3", "XMNQ2": "XMNQ4", "XCKA": "XCKB"}
+# output buffer nets, drawn once at the left end
+LOPSIDED = {"qbuf", "cmp"}
+
+
+def twin_net(net):
+    return TWIN.get(net, net)
+
+
+def mirror(device):
+    """The right-half twin of a left-half device."""
+    if device.pair in ("preamp", "latch"):
+        prefix, letter, index = device.name[:-2], device.name[-2], int(device.name[-1])
+        name = prefix + {"A": "B", "B": "A", "D": "D"}[letter] + str(index + 2 if letter == "D" else index)
+    elif device.name in DEVICE_TWINS:
+        name = DEVICE_TWINS[device.name]
+    else:
+        name = device.name[:-1] + "2"
+    role = {"A": "B", "B": "A"}.get(device.role, device.role)
+    return Device(name, device.model, device.w, device.l, twin_net(device.d), twin_net(device.g), twin_net(device.s),
+                  twin_net(device.b), device.nf, role, device.pair, not device.flip,
+                  DEVICE_TWINS.get(device.source, device.source))
 
 
 # DEVICE PLAN
-# Each group is one row segment with its own well; devices of equal geometry in a group abut and share their rings.
-# The latch is mirrored about one axis, right half drawn flipped, so each of its nets sees the same wiring as its twin.
+# One row, mirror-symmetric about the latch tail switch XMPLT, with the output buffer added at the left end. Each
+# group is one row segment with its own well. Shared devices (tail sources, bias, clock buffer) are split in two
+# mirrored halves. In one row a pair can be common-centroid or mapped onto its twin by the mirror, never both, so the
+# pairs are drawn D A A | B B D: equal wiring on the twins decides the extracted offset, gradients do not.
 def plan():
     lvt = "pfet_01v8_lvt"
-    preamp_pair = pair_units("XMPP", "DABBAD", lvt, 2.5, 0.5, ("prem", "inp", "tail"), ("prep", "inn", "tail"),
-                             "tail", "tail", "preamp")
-    latch_pair = pair_units("XMPL", "DABBAD", lvt, 4, 0.35, ("xset", "prem", "latchtail"),
-                            ("xrst", "prep", "latchtail"), "vdd", "vdd", "latch")
     nfet = "nfet_01v8"
     pfet = "pfet_01v8"
-    groups = [
-        ("pfet", "tail", preamp_pair[:3] + mirrored(preamp_pair[3:])),
-        ("nfet", "vss", [
-            mos("XMNXA", nfet, 0.8, 1, "prem", "prep", "vss", "vss", role="A", pair="cross"),
-            mos("XMNLA", nfet, 1, 1, "prem", "prem", "vss", "vss", role="A", pair="load"),
-            *mirrored([mos("XMNLB", nfet, 1, 1, "prep", "prep", "vss", "vss", role="B", pair="load"),
-                       mos("XMNXB", nfet, 0.8, 1, "prep", "prem", "vss", "vss", role="B", pair="cross")]),
-            mos("XMNTB", nfet, 2, 2, "ptail", "ibias", "vss", "vss"),
-        ]),
+    preamp = [mos("XMPPD1", lvt, 2.5, 0.5, "tail", "tail", "tail", "tail", role="dummy", pair="preamp")]
+    preamp += [mos(f"XMPPA{index}", lvt, 2.5, 0.5, "prem", "inp", "tail", "tail", role="A", pair="preamp",
+                   source="XMPA") for index in (1, 2)]
+    latch = [mos("XMPLD1", lvt, 4, 0.35, "vdd", "vdd", "vdd", "vdd", role="dummy", pair="latch")]
+    latch += [mos(f"XMPLA{index}", lvt, 4, 0.35, "xset", "prem", "latchtail", "vdd", role="A", pair="latch",
+                  source="XMPL1") for index in (1, 2)]
+    # inner dummy keeps the gates of XMPL3 (orst) and XMPL4 (oset) away from the pair's gates
+    latch += [mos("XMPLD2", lvt, 4, 0.35, "vdd", "vdd", "vdd", "vdd", role="dummy", pair="latch")]
+    left = [
         ("pfet", "vdd", [
-            mos("XMPTB", pfet, 4, 1, "ptail", "ptail", "vdd", "vdd", nf=2),
-            mos("XMPT", pfet, 4, 1, "tail", "ptail", "vdd", "vdd", nf=8),
-            mos("XMPLC", pfet, 4, 1, "lsrc", "ptail", "vdd", "vdd", nf=8),
-        ]),
-        ("nfet", "vss", [
-            mos("XMNIR", nfet, 0.42, 0.5, "rstb", "orst", "vss", "vss", role="A", pair="inverter_n"),
-            mos("XMNR3", nfet, 0.5, 0.15, "oset", "clkl", "vss", "vss", role="A", pair="reset_o"),
-            mos("XMNR1", nfet, 0.5, 0.15, "xset", "clkl", "vss", "vss", role="A", pair="reset_x"),
-            mos("XMNL5", nfet, 2, 0.15, "oset", "orst", "vss", "vss", role="A", pair="latch_n"),
-        ]),
-        ("pfet", "vdd", [
-            mos("XMPIR", pfet, 1, 0.15, "rstb", "orst", "vdd", "vdd", role="A", pair="inverter_p"),
-            mos("XMPL3", pfet, 2, 0.15, "oset", "orst", "xset", "vdd", role="A", pair="latch_cross"),
-            *latch_pair[:3],
-            mos("XMPLT", pfet, 1, 0.15, "latchtail", "clkl", "lsrc", "vdd"),
-            *mirrored(latch_pair[3:]),
-            *mirrored([mos("XMPL4", pfet, 2, 0.15, "orst", "oset", "xrst", "vdd", role="B", pair="latch_cross"),
-                       mos("XMPIS", pfet, 1, 0.15, "setb", "oset", "vdd", "vdd", role="B", pair="inverter_p")]),
-        ]),
-        ("nfet", "vss", mirrored([
-            mos("XMNL6", nfet, 2, 0.15, "orst", "oset", "vss", "vss", role="B", pair="latch_n"),
-            mos("XMNR2", nfet, 0.5, 0.15, "xrst", "clkl", "vss", "vss", role="B", pair="reset_x"),
-            mos("XMNR4", nfet, 0.5, 0.15, "orst", "clkl", "vss", "vss", role="B", pair="reset_o"),
-            mos("XMNIS", nfet, 0.42, 0.5, "setb", "oset", "vss", "vss", role="B", pair="inverter_n"),
-        ])),
-        ("pfet", "vdd", [
-            mos("XMPK1", pfet, 1, 0.15, "clkb", "clk", "vdd", "vdd"),
-            mos("XMPK2", pfet, 2, 0.15, "clkl", "clkb", "vdd", "vdd"),
             mos("XMPQ1", pfet, 0.5, 0.15, "q", "setb", "vdd", "vdd"),
             mos("XMPQ2", pfet, 0.5, 0.15, "q", "qb", "vdd", "vdd"),
-            mos("XMPQ3", pfet, 0.5, 0.15, "qb", "rstb", "vdd", "vdd"),
-            mos("XMPQ4", pfet, 0.5, 0.15, "qb", "q", "vdd", "vdd"),
-            mos("XMPB1", pfet, 1, 0.15, "qbuf", "q", "vdd", "vdd"),
-            mos("XMPB2", pfet, 2, 0.15, "cmp", "qbuf", "vdd", "vdd"),
         ]),
         ("nfet", "vss", [
-            mos("XMNK1", nfet, 0.5, 0.15, "clkb", "clk", "vss", "vss"),
-            mos("XMNK2", nfet, 1, 0.15, "clkl", "clkb", "vss", "vss"),
-            mos("XMNQ1", nfet, 0.5, 0.15, "q", "setb", "nq", "vss"),
             mos("XMNQ2", nfet, 0.5, 0.15, "nq", "qb", "vss", "vss"),
-            mos("XMNQ3", nfet, 0.5, 0.15, "qb", "rstb", "nqb", "vss"),
-            mos("XMNQ4", nfet, 0.5, 0.15, "nqb", "q", "vss", "vss"),
-            mos("XMNB1", nfet, 0.5, 0.15, "qbuf", "q", "vss", "vss"),
-            mos("XMNB2", nfet, 1, 0.15, "cmp", "qbuf", "vss", "vss"),
+            mos("XMNQ1", nfet, 0.5, 0.15, "q", "setb", "nq", "vss"),
+        ]),
+        ("pfet", "vdd", [
+            mos("XMPTB1", pfet, 4, 1, "ptail", "ptail", "vdd", "vdd", source="XMPTB"),
+            mos("XMPT1", pfet, 4, 1, "tail", "ptail", "vdd", "vdd", nf=4, source="XMPT"),
+        ]),
+        ("pfet", "tail", preamp),
+        ("nfet", "vss", [
+            mos("XMNK11", nfet, 0.42, 0.15, "clkb", "clk", "vss", "vss", source="XMNK1"),
+            mos("XMNK21", nfet, 0.5, 0.15, "clkl", "clkb", "vss", "vss", source="XMNK2"),
+            mos("XMNLA", nfet, 1, 1, "prem", "prem", "vss", "vss", role="A", pair="load"),
+            mos("XMNXA", nfet, 0.8, 1, "prem", "prep", "vss", "vss", role="A", pair="cross"),
+            mos("XMNTB1", nfet, 1, 2, "ptail", "ibias", "vss", "vss", source="XMNTB"),  # quiet gate beside prep
+            mos("XMNR1", nfet, 0.5, 0.15, "xset", "clkl", "vss", "vss", role="A", pair="reset_x"),
+            mos("XMNIS", nfet, 0.42, 0.5, "setb", "oset", "vss", "vss", role="A", pair="inverter_n"),
+            mos("XMNR3", nfet, 0.5, 0.15, "oset", "clkl", "vss", "vss", role="A", pair="reset_o"),
+            mos("XMNL5", nfet, 2, 0.15, "oset", "orst", "vss", "vss", role="A", pair="latch_n"),
         ]),
     ]
-    return groups
+    # the latch tail source, clock buffer and set inverter share the latch well, so lsrc, clkl and oset stay short
+    centre = [
+        mos("XMPLC1", pfet, 4, 1, "lsrc", "ptail", "vdd", "vdd", nf=4, source="XMPLC"),
+        mos("XMPK11", pfet, 0.5, 0.15, "clkb", "clk", "vdd", "vdd", source="XMPK1"),
+        mos("XMPK21", pfet, 1, 0.15, "clkl", "clkb", "vdd", "vdd", source="XMPK2"),
+        mos("XMPIS", pfet, 1, 0.15, "setb", "oset", "vdd", "vdd", role="A", pair="inverter_p"),
+    ]
+    centre += latch + [mos("XMPL3", pfet, 2, 0.15, "oset", "orst", "xset", "vdd", role="A", pair="latch_cross")]
+    # the tail switch is split in two mirrored halves that abut on the axis, both drains at the axis; a two-finger
+    # device would need its second gate contact below the diffusion
+    switch = mos("XMPLT1", pfet, 0.5, 0.15, "latchtail", "clkl", "lsrc", "vdd", source="XMPLT")
+    right = [(kind, well, [mirror(device) for device in reversed(members)]) for kind, well, members in reversed(left)]
+    ends_left = [
+        ("pfet", "vdd", [mos("XMPB2", pfet, 2, 0.15, "cmp", "qbuf", "vdd", "vdd"),
+                         mos("XMPB1", pfet, 1, 0.15, "qbuf", "q", "vdd", "vdd")]),
+        ("nfet", "vss", [mos("XMNB2", nfet, 1, 0.15, "cmp", "qbuf", "vss", "vss"),
+                         mos("XMNB1", nfet, 0.5, 0.15, "qbuf", "q", "vss", "vss")]),
+    ]
+    middle = ("pfet", "vdd", centre + [switch, mirror(switch)] + [mirror(device) for device in reversed(centre)])
+    return ends_left + left + [middle] + right
 
 
-# nets routed first, low in their channel and with SHIELD_TRACKS tracks on either side empty, so that their coupling
-# stays small and close to their twin's; a fraction of a fF from the clock on one latch node is millivolts of offset
-SHIELDED = ["oset", "orst", "xset", "xrst", "latchtail", "prem", "prep", "setb", "rstb"]
-TWINS = {"oset": "orst", "xset": "xrst", "setb": "rstb", "prem": "prep"}
+# nets routed first, in this order, with SHIELD_TRACKS empty tracks on either side; each takes its twin along on
+# mirrored tracks. clkl goes first, next to the devices, so its stubs to the tail switch stay below the crossovers.
+# vdd and vss run between the latch outputs, the preamplifier outputs and setb, so that each swinging net couples
+# equally to prem and prep. Otherwise the kick of one decision is still on prem - prep at the next.
+SHIELDED = ["clkl", "oset", "vdd", "prem", "vss", "setb", "q", "xset", "latchtail"]
 SHIELD_TRACKS = 3
+CROSS_NEAR = 0.3  # left net's layer change, right of the axis
+CROSS_FAR = 1.1  # right net's m4 bridge, either side of the axis
+# Twins that cross run on tracks this far apart. On neighbouring tracks prem and prep coupled so strongly that the
+# preamplifier recovered too slowly from the latch kick.
+CROSS_SLOT = 4
 
 
 # kick caps sit above the preamplifier loads, top plate on the preamplifier output
@@ -155,12 +173,9 @@ def centroid(units):
 
 
 def pair_slots(groups, pair):
-    """Slot index and role of every unit of one matched pair, counted along its own group."""
-    for _, _, members in groups:
-        slots = [(index, device.role) for index, device in enumerate(members) if device.pair == pair]
-        if slots:
-            return slots
-    return []
+    """Slot index and role of every unit of one matched pair, counted along the whole row."""
+    row = devices(groups)
+    return [(index, device.role) for index, device in enumerate(row) if device.pair == pair]
 
 
 # SCHEMATIC
@@ -184,9 +199,7 @@ def schematic_total_width(groups=None):
     for device in devices(groups):
         if device.role == "dummy":
             continue
-        name = device.name
-        if device.pair in ("preamp", "latch"):
-            name = {"preamp": {"A": "XMPA", "B": "XMPB"}, "latch": {"A": "XMPL1", "B": "XMPL2"}}[device.pair][device.role]
+        name = schematic_name(device)
         totals[name] = totals.get(name, 0) + device.w * device.nf
     return totals
 
@@ -348,10 +361,10 @@ def device_pins(device, x, tie, shapes):
         net = device.s if index % 2 == 0 else device.d
         x1, y1, x2, _ = oriented(rect, shape, device, x)
         pins.append(Pin(net, x1, x2, y1, "bottom"))
-    middle = shape.gates[len(shape.gates) // 2]
-    centre = (middle[0] + middle[2]) // 2
-    half = min(middle[2] - middle[0], 60) // 2
-    x1, _, x2, y2 = oriented((centre - half, middle[1], centre + half, middle[3]), shape, device, x)
+    first, last = shape.gates[0], shape.gates[-1]
+    centre = (first[0] + last[2]) // 2
+    half = min(first[2] - first[0], 60) // 2
+    x1, _, x2, y2 = oriented((centre - half, first[1], centre + half, first[3]), shape, device, x)
     pins.append(Pin(device.g, x1, x2, y2, "top"))
     if tie:
         x1, y1, x2, _ = oriented(shape.tie, shape, device, x)
@@ -359,35 +372,40 @@ def device_pins(device, x, tie, shapes):
     return pins
 
 
-def assign_tracks(intervals, shielded=()):
-    """Left-edge track assignment; intervals is {net: (x1, x2)}, returns {net: track}.
+def assign_units(units, shielded=(), late=()):
+    """First-fit track assignment of units that each hold one or more tracks.
 
-    Shielded nets go first, in the order given, and keep SHIELD_TRACKS tracks on either side empty."""
+    units is {name: [(slot, x1, x2)]}, a slot being a track offset within the unit; returns {name: base track}.
+    Shielded units go first, in the order given, and keep SHIELD_TRACKS tracks on either side empty; late ones go
+    last, so they cannot move the others."""
     tracks = []
 
-    def fits(track, x1, x2, guarded):
-        for other in range(track - SHIELD_TRACKS, track + SHIELD_TRACKS + 1):
-            if other < 0 or other >= len(tracks):
-                continue
-            for start, end, shield in tracks[other]:
-                apart = end + INTERVAL_GAP <= x1 or x2 + INTERVAL_GAP <= start
-                if not apart and (other == track or guarded or shield):
-                    return False
+    def fits(base, footprint, guarded):
+        for slot, x1, x2 in footprint:
+            track = base + slot
+            for other in range(track - SHIELD_TRACKS, track + SHIELD_TRACKS + 1):
+                if other < 0 or other >= len(tracks):
+                    continue
+                for start, end, shield in tracks[other]:
+                    apart = end + INTERVAL_GAP <= x1 or x2 + INTERVAL_GAP <= start
+                    if not apart and (other == track or guarded or shield):
+                        return False
         return True
 
-    order = [net for net in shielded if net in intervals]
-    order += sorted((net for net in intervals if net not in order), key=lambda net: (intervals[net][0], net))
+    order = [name for name in shielded if name in units]
+    order += sorted((name for name in units if name not in order),
+                    key=lambda name: (name in late, min(x1 for _, x1, _ in units[name]), name))
     result = {}
-    for net in order:
-        x1, x2 = intervals[net]
-        guarded = net in shielded
-        track = 0
-        while not fits(track, x1, x2, guarded):
-            track += 1
-        while len(tracks) <= track:
-            tracks.append([])
-        tracks[track].append((x1, x2, guarded))
-        result[net] = track
+    for name in order:
+        guarded = name in shielded
+        base = 0
+        while not fits(base, units[name], guarded):
+            base += 1
+        for slot, x1, x2 in units[name]:
+            while len(tracks) <= base + slot:
+                tracks.append([])
+            tracks[base + slot].append((x1, x2, guarded))
+        result[name] = base
     return result
 
 
@@ -400,50 +418,87 @@ def choose_spine(target, low, high, taken):
     raise RuntimeError(f"no free spine between {low} and {high}")
 
 
+@dataclass
+class Segment:
+    net: str
+    slot: int
+    x1: float
+    x2: float
+
+
+def channel_units(spans, axis):
+    """Groups the spans of one channel into track units; twins share a unit, mirrored about the axis.
+
+    Twins that both reach across the axis take two tracks: the left net runs on the first left of the crossover
+    and on the second right of it, the right net the other way round."""
+    units = {}
+    crossings = []
+    for net in sorted(spans):
+        twin = twin_net(net)
+        if twin != net and twin in spans:
+            if sum(spans[net]) > sum(spans[twin]):
+                continue
+            (l1, l2), (r1, r2) = spans[net], spans[twin]
+            if l2 < axis - INTERVAL_GAP / 2 and r1 > axis + INTERVAL_GAP / 2:
+                units[net] = [Segment(net, 0, l1, l2), Segment(twin, 0, r1, r2)]
+                continue
+            if l2 < axis + CROSS_FAR + 0.4 or r1 > axis - CROSS_FAR - 0.4:
+                raise RuntimeError(f"{net} and {twin} cross the axis too little for a crossover")
+            units[net] = [Segment(net, 0, l1, axis + CROSS_NEAR), Segment(net, CROSS_SLOT, axis + CROSS_NEAR, l2),
+                          Segment(twin, 0, axis + CROSS_FAR, r2), Segment(twin, CROSS_SLOT, r1, axis - CROSS_FAR)]
+            crossings.append(net)
+        else:
+            units[net] = [Segment(net, 0, *spans[net])]
+    return units, crossings
+
+
 def route(groups, shapes, cap):
     placed = place(groups, shapes)
     pins = [pin for device, x, tie, _, _ in placed for pin in device_pins(device, x, tie, shapes)]
     row_top = max(um(shapes[cell_key(device)].bbox[3] - shapes[cell_key(device)].bbox[1]) for device, *_ in placed)
 
-    # kick caps above the preamplifier loads, mirrored about the load pair
-    loads = [x + um(shapes[cell_key(d)].bbox[2] - shapes[cell_key(d)].bbox[0]) / 2
-             for d, x, *_ in placed if d.name in ("XMNLA", "XMNLB")]
-    axis = sum(loads) / 2
+    def middle(name):
+        return [x + um(shapes[cell_key(d)].bbox[2] - shapes[cell_key(d)].bbox[0]) / 2
+                for d, x, *_ in placed if d.name == name][0]
 
-    # kick caps above the preamplifier loads; the second is mirrored, so both top plates leave on the outer side
+    axis = snap((middle("XMPLT1") + middle("XMPLT2")) / 2)
+
+    def reflect(x):
+        return snap(2 * axis - x)
+
+    # kick caps above the preamplifier loads, mirrored; both top plates leave on the outer side
     plate = cap[1]
     half = um(plate[2] - plate[0]) / 2
-    taken = []
+    taken = [axis - SPINE_PITCH, axis, axis + SPINE_PITCH]
     caps = []
     for (name, top, bottom), side in zip(CAPS, (-1, 1)):
-        centre = snap(axis + side * (half + 1.5))
+        centre = snap(middle("XMNLA")) if side < 0 else reflect(middle("XMNLA"))
         top_drop = snap(centre + side * (half + 1.6))
         caps.append((name, centre, side, top, bottom, top_drop, centre))
         taken += [top_drop, centre]
         pins += [Pin(top, top_drop - 0.2, top_drop + 0.2, None, "top"), Pin(bottom, centre - 0.2, centre + 0.2, None, "top")]
 
-    # spines first, so the channel intervals can hold them
-    latch_axis = [x + um(shapes[cell_key(d)].bbox[2] - shapes[cell_key(d)].bbox[0]) / 2
-                  for d, x, *_ in placed if d.name == "XMPLT"][0]
+    # spines first, so the channel spans can hold them; a left net and its twin, or a net that is its own mirror
+    # image, get one on each side
     spines = []
-    needed = [net for net in sorted({pin.net for pin in pins}) if len({pin.channel for pin in pins if pin.net == net}) == 2]
-    needed.sort(key=lambda net: net not in ("oset", "xset"))
+    needed = sorted({pin.net for pin in pins if len({p.channel for p in pins if p.net == pin.net}) == 2},
+                    key=lambda net: (net in LOPSIDED, net))
     for net in needed:
-        if net in dict(spines):
-            continue
         xs = [(pin.x1 + pin.x2) / 2 for pin in pins if pin.net == net]
-        twin = TWINS.get(net)
-        if twin in needed and net in ("oset", "xset"):
-            x = choose_spine(sum(xs) / len(xs), min(xs) - 3, max(xs) + 3,
-                             taken + [2 * latch_axis - other for other in taken])
-            taken += [x, snap(2 * latch_axis - x)]
-            spines += [(net, x), (twin, snap(2 * latch_axis - x))]
-            continue
-        # near the drains, so a clock that enters the latch only as a gate keeps its spine out of it
         drains = [(pin.x1 + pin.x2) / 2 for pin in pins if pin.net == net and pin.channel == "bottom"]
-        x = choose_spine(sum(drains) / len(drains), min(xs) - 3, max(xs) + 3, taken)
-        taken.append(x)
-        spines.append((net, x))
+        if net in LOPSIDED:
+            x = choose_spine(sum(drains) / len(drains), min(xs) - 3, max(xs) + 3, taken)
+            taken.append(x)
+            spines.append((net, x))
+            continue
+        if net in TWIN and sum(xs) / len(xs) > axis:
+            continue
+        xs = [x for x in xs if x < axis - 1]
+        drains = [x for x in drains if x < axis - 1] or xs
+        x = choose_spine(sum(drains) / len(drains), min(xs) - 3, min(max(xs) + 3, axis - 2 * SPINE_PITCH),
+                         taken + [reflect(other) for other in taken])
+        taken += [x, reflect(x)]
+        spines += [(net, x), (twin_net(net), reflect(x))]
 
     channels = {}
     for channel in ("top", "bottom"):
@@ -456,11 +511,28 @@ def route(groups, shapes, cap):
             x1, x2 = spans.get(net, (x, x))
             spans[net] = (min(x1, x - SPINE_WIDTH / 2), max(x2, x + SPINE_WIDTH / 2))
         for port in PORTS:
-            if port in spans:
+            if port in spans and port not in TWIN:
                 x1, x2 = spans[port]
                 spans[port] = (x1, max(x2, x1 + 1.0))
-        channels[channel] = (spans, assign_tracks(spans, SHIELDED))
-    return placed, pins, row_top, spines, caps, channels
+        units, crossings = channel_units(spans, axis)
+        footprints = {name: [(segment.slot, segment.x1, segment.x2) for segment in unit] for name, unit in units.items()}
+        bases = assign_units(footprints, SHIELDED, LOPSIDED)
+        segments = [(segment.net, bases[name] + segment.slot, segment.x1, segment.x2)
+                    for name, unit in units.items() for segment in unit]
+        channels[channel] = (segments, [(net, bases[net]) for net in crossings])
+    return placed, pins, row_top, spines, caps, channels, axis
+
+
+def track_of(channels, channel, net, x):
+    """Track of the segment of a net that holds x."""
+    found = [(min(abs(x - x1), abs(x - x2)) if not x1 - 0.01 <= x <= x2 + 0.01 else -1, track)
+             for name, track, x1, x2 in channels[channel][0] if name == net]
+    if not found:
+        raise RuntimeError(f"{net} has no track in the {channel} channel")
+    distance, track = min(found)
+    if distance > 0:
+        raise RuntimeError(f"{net} at {x} lies on no segment of the {channel} channel")
+    return track
 
 
 def track_y(channel, track, row_top):
@@ -497,8 +569,13 @@ def via3(x, y):
             + paint("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16))
 
 
+def via23(x, y):
+    # taller metal3 pad, since a bare via2 and via3 stack is below the metal3 minimum area
+    return via2(x, y) + via3(x, y) + paint("metal3", x - 0.2, y - 0.31, x + 0.2, y + 0.31)
+
+
 def script(groups, shapes, cap, cell_folder, gds):
-    placed, pins, row_top, spines, caps, channels = route(groups, shapes, cap)
+    placed, pins, row_top, spines, caps, channels, axis = route(groups, shapes, cap)
     lines = ["drc off", "snap internal", f"addpath {cell_folder}", f"load {CELL}"]
 
     # DEVICES
@@ -529,28 +606,40 @@ def script(groups, shapes, cap, cell_folder, gds):
     for pin in pins:
         if pin.y is None:
             continue
-        spans, tracks = channels[pin.channel]
-        y = track_y(pin.channel, tracks[pin.net], row_top)
         centre = (pin.x1 + pin.x2) / 2
+        y = track_y(pin.channel, track_of(channels, pin.channel, pin.net, centre), row_top)
         lines += paint("metal1", pin.x1, pin.y, pin.x2, y)
         lines += via1(centre, y)
 
     # TRACKS
-    for channel, (spans, tracks) in channels.items():
-        for net, (x1, x2) in spans.items():
-            y = track_y(channel, tracks[net], row_top)
+    for channel, (segments, _) in channels.items():
+        for net, track, x1, x2 in segments:
+            y = track_y(channel, track, row_top)
             lines += paint("metal2", x1 - 0.2, y - TRACK_WIDTH / 2, x2 + 0.2, y + TRACK_WIDTH / 2)
+
+    # CROSSOVERS
+    # The left net changes track on metal3 just right of the axis, the right net bridges over it on metal4.
+    for channel, (_, crossings) in channels.items():
+        for net, track in crossings:
+            low, high = track_y(channel, track, row_top), track_y(channel, track + CROSS_SLOT, row_top)
+            near, far = axis + CROSS_NEAR, axis + CROSS_FAR
+            lines += via2(near, low) + via2(near, high)
+            lines += paint("metal3", near - SPINE_WIDTH / 2, low, near + SPINE_WIDTH / 2, high)
+            lines += via23(far, low) + via23(2 * axis - far, high)
+            lines += paint("metal4", far - 0.2, low, far + 0.2, high)
+            lines += paint("metal4", 2 * axis - far - 0.2, high - 0.2, far + 0.2, high + 0.2)
 
     # SPINES
     for net, x in spines:
-        top = track_y("top", channels["top"][1][net], row_top)
-        bottom = track_y("bottom", channels["bottom"][1][net], row_top)
+        top = track_y("top", track_of(channels, "top", net, x), row_top)
+        bottom = track_y("bottom", track_of(channels, "bottom", net, x), row_top)
         lines += paint("metal3", x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top)
         lines += via2(x, top) + via2(x, bottom)
 
     # KICK CAPS
     cap_cell, plate, contact = cap
-    cap_y = snap(track_y("top", max(channels["top"][1].values()), row_top) + 1.5 - um(plate[1]))
+    highest = max(track for _, track, _, _ in channels["top"][0])
+    cap_y = snap(track_y("top", highest, row_top) + 1.5 - um(plate[1]))
     for name, centre, side, top, bottom, top_drop, bottom_drop in caps:
         orientation = "h " if side > 0 else ""
         lines += [f"getcell {cap_cell} {orientation}child 0 0 parent {centre:.3f}um {cap_y:.3f}um", f"identify {name}"]
@@ -558,19 +647,22 @@ def script(groups, shapes, cap, cell_folder, gds):
         contact_y = cap_y + (um(contact[1]) + um(contact[3])) / 2
         lines += paint("metal4", inner, contact_y - 0.2, top_drop, contact_y + 0.2)
         lines += via3(top_drop, contact_y)
-        top_track = track_y("top", channels["top"][1][top], row_top)
+        top_track = track_y("top", track_of(channels, "top", top, top_drop), row_top)
         lines += paint("metal3", top_drop - SPINE_WIDTH / 2, top_track, top_drop + SPINE_WIDTH / 2, contact_y)
         lines += via2(top_drop, top_track)
-        bottom_track = track_y("top", channels["top"][1][bottom], row_top)
+        bottom_track = track_y("top", track_of(channels, "top", bottom, bottom_drop), row_top)
         lines += paint("metal3", bottom_drop - SPINE_WIDTH / 2, bottom_track, bottom_drop + SPINE_WIDTH / 2,
                        cap_y + um(plate[1]))
         lines += via2(bottom_drop, bottom_track)
 
     # PORTS
     for number, port in enumerate(PORTS, 1):
-        channel = "top" if port in channels["top"][0] else "bottom"
-        x1, _ = channels[channel][0][port]
-        y = track_y(channel, channels[channel][1][port], row_top)
+        for channel in ("top", "bottom"):
+            found = sorted((x1, track) for net, track, x1, _ in channels[channel][0] if net == port)
+            if found:
+                break
+        x1, track = found[0]
+        y = track_y(channel, track, row_top)
         lines += [box(x1, y - TRACK_WIDTH / 2, x1 + 0.4, y + TRACK_WIDTH / 2), f"label {port} c metal2",
                   f"port make {number}"]
 

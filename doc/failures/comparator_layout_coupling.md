@@ -70,4 +70,33 @@ With every twin capacitance averaged, the fast_hot band moves to -0.25 to +0.22 
 | slow_cold | 1 (0.65) | 0 |
 | fast_hot | 1 (0.85) | 2 (0.58) |
 
-This is the best state so far by extracted fast_hot offset (+0.68 mV against -4.7 mV), and it is kept. The mirror-symmetric floorplan of the second attempt's conclusion (preamplifier pair as ABBA and BAAB on the latch axis, one NAND and one output inverter on each side, twin tracks assigned in mirrored pairs, vss shields beside clock wires) has not been drawn yet. It remains the next step, With the less sensitive circuit the latch nodes must match within about 0.05 fF for 0.5 mV, but clkl to prem and prep still within about 0.025 fF.
+This is the best state so far by extracted fast_hot offset (+0.68 mV against -4.7 mV), and it is kept. The mirror-symmetric floorplan of the second attempt's conclusion (preamplifier pair as ABBA and BAAB on the latch axis, one NAND and one output inverter on each side, twin tracks assigned in mirrored pairs, vss shields beside clock wires) has not been drawn yet. It remains the next step. With the less sensitive circuit the latch nodes must match within about 0.05 fF for 0.5 mV, but clkl to prem and prep still within about 0.025 fF.
+
+## Fourth attempt: mirror floorplan
+
+The row is now mirror-symmetric about the latch tail switch, which is split into two 0.5 um halves that abut on the axis. The right half is the left half mirrored, with every twin device and twin net swapped, so prem, xset, oset, setb, q and nq sit on the left and their twins on the right. Devices without a twin (tail sources, bias mirror, clock buffer) are split into mirrored halves. XMNK1 became two 0.42 um units (0.84 in total) for this. Only the output buffer is drawn once, at the left end on q. In one row a pair can be common-centroid or be mapped onto its twin by the mirror, never both, and the pairs are drawn D A A | B B D: the extracted offset depends on equal wiring, not on gradients. Twin nets are routed as one unit on mirrored tracks. Twins that reach across the axis (prem and prep, oset and orst, q and qb) use two tracks four apart, with a short crossover on the axis. There the left net changes track on metal3 and the right net bridges over it on metal4.
+
+We used a 0.1 mV-a-clock triangle with inn on the cmp_ramp mid-tap network to find the trip points, run on build/extracted/comparator.spice from `python3 -m thuslope.layout_comparator && signoff extract signoff/comparator.toml comparator`. Three problems showed up on the way, and each one gave a band of decisions that depended on the previous decision:
+
+- With the crossing twins on neighbouring tracks, prem and prep shared 9.3 fF. The preamplifier then recovered too slowly from the latch kick, and at fast_hot and 20 MHz the comparator kept its last decision from -0.72 to +0.62 mV. Tracks four apart cut the coupling to 1.7 fF.
+- With the set inverters, clock buffer and XMPLC drawn far from the latch, oset, setb, lsrc and clkb carried 15 to 80 fF. The latch runs on its 4 uA tail copy, and at fast_hot the winning output reached only 1.2 V within the 25 ns evaluation, so setb stayed near 1 V and the SR latch held the old state (band of ±1.2 mV). These devices now share the latch well or the next NMOS group.
+- oset and orst, and setb and rstb, swing rail to rail in every evaluation and fall back at reset. Their wiring coupled more to the opposite preamplifier output than to their own (oset-prep 0.92 fF against oset-prem 0.26 fF). The reset edge therefore left about 1.3 mV on prem - prep that had not decayed 25 ns later, and decisions alternated over about 0.3 mV. With these couplings moved to vss in the netlist the band disappeared. The third attempt had the same imbalance (orst-prem 0.48 fF against oset-prem 0.17 fF), which explains its band. vdd and vss tracks now run between the latch outputs, the preamplifier outputs and setb, a tail-bias half sits between XMNXA and the set inverter, and a dummy separates the latch pair from XMPL3 and XMPL4. The SR latch outputs played no part here, since moving every coupling of q, qb, nq and nqb to vss changed nothing.
+
+Among prem, xset and oset and their twins, the extracted couplings now match within 0.01 fF, except for the following, most of which come from the crossovers:
+
+| Twin pair | Left (fF) | Right (fF) |
+|---|---|---|
+| prem and prep to vss | 14.82 | 14.92 |
+| oset and orst to vss | 7.59 | 7.68 |
+| oset-prem and orst-prep | 0.156 | 0.197 |
+| clkl to oset and orst | 2.338 | 2.312 |
+
+The third attempt had 39 twin pairs that differed by more than 0.03 fF, and this layout has 9. Apart from the four above, they are q, qb, setb and rstb pairs set by the output buffer on q (q to vss 16.8 fF against 12.5 fF). With every twin capacitance averaged, the trip points move by less than 0.02 mV. Trip points, extracted (up and down the triangle):
+
+| Corner | 2.5 MHz (mV) | 20 MHz (mV) |
+|---|---|---|
+| tt | -0.01, +0.01 | -0.03 to +0.17, +0.04 |
+| slow_cold | -0.01, +0.01 | +0.14, -0.09 |
+| fast_hot | +0.08, +0.01 | +0.02, +0.08 |
+
+`signoff run signoff/comparator.toml` (extracted) ends SIGNOFF PASS with no wrong decision at any corner or clock rate. This layout is kept.
