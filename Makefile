@@ -49,10 +49,10 @@ tables:
 	$(PYTHON) -m thuslope.tables
 
 # ONE CONVERSION AT ONE CORNER
-chan: deps
+chan: deps gds
 	$(PYTHON) -m thuslope.run_chan --process $(CORNER) --vdd $(VDD) --temp $(T) --k $(K)
 
-testmode: deps
+testmode: deps gds
 	$(PYTHON) -m thuslope.run_chan --process $(CORNER) --vdd $(VDD) --temp $(T) --k 128 --testmode
 
 # CROSSINGS OF THE RANGES
