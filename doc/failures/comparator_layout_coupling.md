@@ -100,3 +100,20 @@ The third attempt had 39 twin pairs that differed by more than 0.03 fF, and this
 | fast_hot | +0.08, +0.01 | +0.02, +0.08 |
 
 `signoff run signoff/comparator.toml` (extracted) ends SIGNOFF PASS with no wrong decision at any corner or clock rate. This layout is kept.
+
+## Fifth attempt: cross-quad input pairs
+
+The preamplifier pair and the latch pair were redrawn as cross-quads in two-row columns, D A over D B left of the axis and B D over A D right of it, so the mirror with the twins swapped keeps each pair common-centroid in x and in y. The lower unit's gate and the upper unit's sources and drains meet in two small channels between the rows, and each net there climbs on metal3 to an outer channel, left of the axis and mirrored. Every input net then reaches both sides of the axis, so prem and prep, xset and xrst, and inp and inn all need crossovers. Every version had no Magic DRC error, and the two that went through `signoff run` passed its DRC and LVS. Trip points come from the 0.1 mV-a-clock triangle on build/extracted/comparator.spice at 20 MHz (up, down).
+
+| Layout | Row height (um) | fast_hot (mV) | slow_cold (mV) | `signoff run signoff/comparator.toml` |
+|---|---|---|---|---|
+| fourth attempt, kept | 5.3 | +0.02, +0.08 | +0.14, -0.09 | PASS |
+| cross-quads, units w 2.5 and 4 with one finger | 14.6 | -0.22, -0.17 | +0.80, -0.81 | 5 wrong at slow_cold, 20 MHz |
+| the same with two fingers a unit | 10.2 | -0.40, -0.34 | +0.43, -0.49 | 1 wrong at slow_cold, 20 MHz |
+| the same with four fingers a unit | 8.2 | -0.38, -0.32 | +0.57, -0.61 | not run |
+
+Two faults were fixed on the way. A crossing unit is named after whichever twin starts further left, so the prep-named unit of the bottom channel lost its shield tracks and ran beside clkb (clkb-prem 6.5 fF). Shields now follow both twins. A prem and prep crossover in the bottom channel ran beside the tail switch's stubs on the axis (latchtail-prep 0.91 against latchtail-prem 0.78 fF). Each side then took its own spine in the bottom channel instead, and the fast_hot offset fell from -0.5 to -0.2 mV.
+
+The slow_cold failure is memory, not imbalance. With every twin capacitance of the one-finger layout averaged, slow_cold still flips at +0.80 and -0.80 mV. The columns raise the row, so every gate stub and spine grows, and the nets that cross the axis run the whole latch. Against the fourth attempt, prem rose from 26.7 to 36.9 fF, latchtail from 16.6 to 23.8 fF, xset from 13.5 to 16.4 fF and oset from 19.6 to 22.3 fF (two fingers). On that averaged netlist, scaling the caps of oset, orst, xset, xrst, latchtail, setb and rstb by 0.8 cut the band to ±0.3 mV, and scaling prem and prep by 0.69 only to ±0.7 mV. Four fingers a unit made the row shorter but wider, which added horizontal track, and the band grew. The fourth attempt's layout is kept. The remaining imbalance of the cross-quads is the crossovers themselves (xset and xrst to vss 5.97 against 6.09 fF). The right net's metal4 bridge leaves the left net with about 2 um more metal2.
+
+A cross-quad layout that meets the row has to keep the latch nodes near their fourth-attempt capacitances. One way is to put the cross-quad columns in the bottom channel's place, below the row, so the single-row devices keep their short stubs. Another is to let xset and xrst cross between the rows of the latch columns instead of in the bottom channel.
