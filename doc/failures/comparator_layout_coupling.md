@@ -117,3 +117,28 @@ Two faults were fixed on the way. A crossing unit is named after whichever twin 
 The slow_cold failure is memory, not imbalance. With every twin capacitance of the one-finger layout averaged, slow_cold still flips at +0.80 and -0.80 mV. The columns raise the row, so every gate stub and spine grows, and the nets that cross the axis run the whole latch. Against the fourth attempt, prem rose from 26.7 to 36.9 fF, latchtail from 16.6 to 23.8 fF, xset from 13.5 to 16.4 fF and oset from 19.6 to 22.3 fF (two fingers). On that averaged netlist, scaling the caps of oset, orst, xset, xrst, latchtail, setb and rstb by 0.8 cut the band to ±0.3 mV, and scaling prem and prep by 0.69 only to ±0.7 mV. Four fingers a unit made the row shorter but wider, which added horizontal track, and the band grew. The fourth attempt's layout is kept. The remaining imbalance of the cross-quads is the crossovers themselves (xset and xrst to vss 5.97 against 6.09 fF). The right net's metal4 bridge leaves the left net with about 2 um more metal2.
 
 A cross-quad layout that meets the row has to keep the latch nodes near their fourth-attempt capacitances. One way is to put the cross-quad columns in the bottom channel's place, below the row, so the single-row devices keep their short stubs. Another is to let xset and xrst cross between the rows of the latch columns instead of in the bottom channel.
+
+## Sixth attempt: common-centroid pairs in one row
+
+Both input pairs were drawn in the single row as A B B A left of the axis and B A A B right of it, four units a side (1.25 um for the preamplifier and 2 um for the latch), with a dummy at each outer end. The mirror with the twins swapped then keeps each pair common-centroid in x however far its group sits from the axis, and one row centres it in y. A three-unit pattern (A B B left, A A B right) is common-centroid only when the units abut the axis. Our groups sit 8 to 30 um from it, so that pattern was dropped once the plan test showed its centroids apart. The preamplifier group was moved next to the latch well and the preamplifier loads to its side, to keep the crossing spans short.
+
+Every input net now reaches both sides of the axis (prem, prep, xset, xrst, inp and inn), so each crosses on the axis. Extracted (`python3 -m thuslope.layout_comparator && signoff extract signoff/comparator.toml comparator`), prem rose from 26.7 to 49.3 fF, xset from 13.5 to 25.8 fF, latchtail from 16.6 to 31.4 fF and inp from 1.8 to 24.2 fF. DRC and LVS passed for every version. `signoff run signoff/comparator.toml` gave these wrong decisions at 20 MHz (none at 2.5 MHz):
+
+| Layout | prem (fF) | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| fourth attempt, kept | 26.7 | 0 | 0 | 0 |
+| three units a side, first routing | 45.6 | 1 (0.55 mV) | 0 | 0 |
+| three units a side, inp and inn kept 8 um from q and qb, loads beside the preamplifier | 45.5 | 0 | 0 | 1 (0.63 mV) |
+| A B B A and B A A B, the same routing | 49.3 | 1 (0.50 mV) | 2 (1.32 mV) | 0 |
+
+On the last layout the 0.1 mV-a-clock triangle (extracted, 20 MHz) flips at +0.54 mV going up and -0.29 mV going down at slow_cold. At fast_hot the decisions alternate from -0.34 to +0.86 mV going up and from +0.73 to -0.47 mV going down.
+
+Three couplings were found on the way, each by moving it to vss or scaling it in the extracted netlist and rerunning the cmp_ramp deck:
+
+- inn sits on the bench's common-mode network (about 2 pF behind 0.6 MOhm), so charge from a net that holds the last decision stays there for microseconds. 0.3 fF between inn and q gave a wrong decision at slow_cold. With inp and inn kept 14 tracks (8.4 um) from q and qb, Magic extracts no coupling between them.
+- The preamplifier tail, routed past the clock buffer, took 15 fF from clkb and 7.5 fF from ibias, against 9 fF each from clk and clkb in the fourth attempt, where the two clock phases cancel. That gave the wrong decision at tt. Shielding tail cut both but made slow_cold far worse (up to 8 wrong, 3.6 mV), so it was left unshielded.
+- What remains is preamplifier memory from the prem and prep wiring. With every prem and prep capacitance scaled by 0.6, the wrong decision went away at each corner where this was tried (tt, slow_cold and fast_hot, on the three-unit layouts), while 0.8 was not enough at fast_hot. Averaging every twin capacitance, removing the kick caps, or moving every coupling of inp and inn to vss did not help at fast_hot. Narrower cross-coupled loads (0.6 and 0.7 um, so less gain and a faster preamplifier) made slow_cold worse (4 wrong, 2.4 mV, at 0.6 um).
+
+The decks that reproduce the sign-off figures off-line must set `ngbehavior=hsa` (in a .spiceinit beside the deck), as `signoff run` does. Without it the same slow_cold deck and netlist counted 0 instead of 1 wrong decision.
+
+A single row with common-centroid pairs doubles the wiring of every input net, and the preamplifier outputs then recover too slowly. The fourth attempt's layout is kept. A common-centroid layout that meets the row must keep prem and prep near 27 fF, for example with the preamplifier pair drawn on the axis (where prem and prep cross only a short span) or in columns below the row. It must also keep inp and inn 8 um from q and qb, and keep the tail away from the clock buffer.
