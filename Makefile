@@ -35,7 +35,6 @@ $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 # build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators
 gds:
 	$(PYTHON) -m thuslope.layout
-	$(PYTHON) -m thuslope.layout_comparator --no-png
 
 # drawn blocks signed off alone, then the channel rerun on their extraction
 core: gds cosim

@@ -1,20 +1,20 @@
 import pytest
 
-from thuslope import layout_comparator as layout
+from thuslope import layout
 
 
 def halves(groups=None):
     """Devices left and right of the axis, each counted outwards from the axis."""
-    row = layout.devices(groups)
+    row = layout.comparator_devices(groups)
     axis = [d.name for d in row].index("XMPLT2")
     return row[:axis][::-1], row[axis:]
 
 
 def fake_shapes(groups):
     shapes = {}
-    for device in layout.devices(groups):
+    for device in layout.comparator_devices(groups):
         width = round(200 * (device.w * 0.1 + device.nf * 0.8 + 0.6))
-        shapes[layout.cell_key(device)] = layout.Geometry("cell", (-width, -100, width, 100), [], [], (0, 0, 0, 0))
+        shapes[layout.cell_key(device)] = layout.MosGeometry("cell", (-width, -100, width, 100), [], [], (0, 0, 0, 0))
     return shapes
 
 
@@ -31,7 +31,7 @@ def test_right_half_is_the_left_half_mirrored_with_twins_swapped():
 
 
 def test_placement_is_mirror_symmetric():
-    groups = layout.plan()
+    groups = layout.comparator_plan()
     shapes = fake_shapes(groups)
     placed = {device.name: (x, device) for device, x, *_ in layout.place(groups, shapes)}
 
@@ -47,7 +47,7 @@ def test_placement_is_mirror_symmetric():
 
 
 def test_pairs_are_split_by_the_axis_with_dummies_outside():
-    groups = layout.plan()
+    groups = layout.comparator_plan()
     left, right = halves(groups)
     axis = len(left) - 0.5
     for pair in ("preamp", "latch"):
@@ -56,7 +56,7 @@ def test_pairs_are_split_by_the_axis_with_dummies_outside():
         b = [slot for slot in slots if slot[1] == "B"]
         assert len(a) == len(b) == 2
         assert all(index < axis for index, _ in a) and all(index > axis for index, _ in b)
-        assert layout.centroid(a) - axis == pytest.approx(axis - layout.centroid(b))
+        assert layout.pair_centroid(a) - axis == pytest.approx(axis - layout.pair_centroid(b))
         assert slots[0][1] == slots[-1][1] == "dummy"
 
 
@@ -82,8 +82,8 @@ def test_mirror_swaps_names_nets_and_roles():
 
 
 def test_centroid_catches_a_lopsided_pattern():
-    assert layout.centroid([(1, "A"), (2, "A")]) != layout.centroid([(3, "B"), (4, "B")])
-    assert layout.centroid([(1, "A"), (4, "A")]) == layout.centroid([(2, "B"), (3, "B")])
+    assert layout.pair_centroid([(1, "A"), (2, "A")]) != layout.pair_centroid([(3, "B"), (4, "B")])
+    assert layout.pair_centroid([(1, "A"), (4, "A")]) == layout.pair_centroid([(2, "B"), (3, "B")])
 
 
 def test_plan_matches_the_schematic():
@@ -94,7 +94,7 @@ def test_plan_matches_the_schematic():
     for name, (pins, params) in mosfets.items():
         assert drawn[name] == pytest.approx(params["w"], rel=0.01), name
 
-    for device in layout.devices():
+    for device in layout.comparator_devices():
         if device.role == "dummy":
             continue
         pins, params = schematic[layout.schematic_name(device)]
@@ -104,7 +104,7 @@ def test_plan_matches_the_schematic():
 
 
 def test_dummies_are_shorted_to_one_net():
-    for device in layout.devices():
+    for device in layout.comparator_devices():
         if device.role == "dummy":
             assert device.d == device.g == device.s == device.b
 
@@ -195,7 +195,7 @@ string FIXED_BBOX -158 -176 158 176
 def test_device_geometry_from_a_mag_file(tmp_path):
     path = tmp_path / "device.mag"
     path.write_text(MAG)
-    shape = layout.geometry("device", path)
+    shape = layout.cell_geometry("device", path)
     assert shape.bbox == (-158, -176, 158, 176)
     assert shape.stripes == [(-67, -81, -21, 19), (21, -81, 67, 19)]
     assert shape.gates == [(-29, 51, 29, 97)]
@@ -208,4 +208,4 @@ def test_garbled_inputs_fail(tmp_path):
     path = tmp_path / "device.mag"
     path.write_text(MAG.replace("string FIXED_BBOX -158 -176 158 176\n", ""))
     with pytest.raises(KeyError):
-        layout.geometry("device", path)
+        layout.cell_geometry("device", path)

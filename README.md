@@ -45,6 +45,15 @@ The 20 MHz supply figure uses T1 = 128 to keep the run short. The k = 128 errors
 
 Not built yet, and listed in `signoff/pending`: the real-number model and its rows (model_agreement, the two stretch rows), the logic bench around the model, the OpenROAD flow of the sequencer, the drawn and extracted integrator and comparator, the circuit fault that moves a model figure, the layout fault, and the logic on transistors in the supply bench. Until the core is drawn, the code rows are met on the schematic and not on an extracted layout.
 
+## Drawn core
+
+The integrator and the comparator are drawn by `thuslope/layout.py`, which places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
+
+- Integrator (doc/integrator_layout.png, 68,996 um²). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is 20 MIM units of 31.5 x 31.5 um inside a ring of 22 dummy units with both plates on vss. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic.
+- Comparator (doc/comparator_layout.png). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. COMPARATOR_PAIRS
+
+Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. The extracted feedback capacitance is therefore about 1.75 pF (4.4%) high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
+
 ## Ports
 
 | port | direction | description |

@@ -142,3 +142,5 @@ Three couplings were found on the way, each by moving it to vss or scaling it in
 The decks that reproduce the sign-off figures off-line must set `ngbehavior=hsa` (in a .spiceinit beside the deck), as `signoff run` does. Without it the same slow_cold deck and netlist counted 0 instead of 1 wrong decision.
 
 A single row with common-centroid pairs doubles the wiring of every input net, and the preamplifier outputs then recover too slowly. The fourth attempt's layout is kept. A common-centroid layout that meets the row must keep prem and prep near 27 fF, for example with the preamplifier pair drawn on the axis (where prem and prep cross only a short span) or in columns below the row. It must also keep inp and inn 8 um from q and qb, and keep the tail away from the clock buffer.
+
+The comparator's drawing has since moved into thuslope/layout.py beside the integrator's, unchanged, so the commands above now read `python3 -m thuslope.layout`.
