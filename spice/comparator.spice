@@ -5,19 +5,23 @@
 * local low-overdrive diode leaves the tail in saturation above a 0.6 V lvt pair at 1.62 V, and also biases the latch tail
 XMNTB ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPTB ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPT tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 8x copy of ptail rather than 4x, so the preamplifier outputs recover faster from the longer wiring
+* of the common-centroid pairs
+XMPT tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * PREAMPLIFIER
 * diode loads hold the latch gates at low impedance, which keeps the kick off inp
 XMPA prem inp tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPB prep inn tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMNLA prem prem vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNLB prep prep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* twice the width for twice the tail current, so prem and prep keep their voltage
+XMNLA prem prem vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNLB prep prep vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cross-coupled pair at 0.8 of the diode width cancels most of the load conductance, for a gain near 5
+* cross-coupled pair at 0.8 of the diode width cancels most of the load conductance, for a gain near 5, and
+* doubles with the loads
 * Every twin-capacitance imbalance behind the preamplifier is divided by this gain.
-XMNXA prem prep vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMNXB prep prem vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMNXA prem prep vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMNXB prep prem vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * small caps damp the kick from the latch input drains, which swing rail to rail
 * Larger caps divide the clock kick on prem and prep but slow the preamplifier. At 8 um a side its 33 ns time
@@ -35,12 +39,15 @@ XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * STRONGARM LATCH
 * PMOS tail, so the latch evaluates while clk is low and resets its nodes to vss while clk is high
-* The tail is a 4 uA copy of ptail with the clock switch below it, not a bare switch. A switched tail put the
+* The tail is a 6x copy of ptail with the clock switch below it, not a bare switch. A switched tail put the
 * whole supply across the latch pair, which then resolved within 1 ns at about 1 V of overdrive, so at fast_hot
 * a few mV at prem and prep moved its currents by well under 1% and decisions below 5 mV went either way.
 * The switch stays below the mirror. Above it, the mirror held the pair to 4 uA from the edge, which cut the
 * offset from a latch imbalance by 4 but took 14 ns to decide 1 mV at slow_cold (schematic).
-XMPLC lsrc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 6x rather than 4x. With the wiring of the common-centroid pairs and the faster preamplifier, a 4x tail left the
+* winning output near 1 V at the end of the evaluation at slow_cold, so the SR latch held the last decision up to
+* 1.4 mV (extracted). An 8x tail left 0.6 mV of offset at fast_hot.
+XMPLC lsrc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMPLT latchtail clkl lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide pair at lower overdrive, and its drains add to xset and xrst, so a twin imbalance there counts less
 XMPL1 xset prem latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -46,7 +46,7 @@ def test_placement_is_mirror_symmetric():
         assert centre(a.name) - axis == pytest.approx(axis - centre(b.name), abs=1e-6), a.name
 
 
-def test_pairs_are_split_by_the_axis_with_dummies_outside():
+def test_input_pairs_are_common_centroid_with_dummies_at_the_ends():
     groups = layout.comparator_plan()
     left, right = halves(groups)
     axis = len(left) - 0.5
@@ -54,18 +54,26 @@ def test_pairs_are_split_by_the_axis_with_dummies_outside():
         slots = layout.pair_slots(groups, pair)
         a = [slot for slot in slots if slot[1] == "A"]
         b = [slot for slot in slots if slot[1] == "B"]
-        assert len(a) == len(b) == 2
-        assert all(index < axis for index, _ in a) and all(index > axis for index, _ in b)
-        assert layout.pair_centroid(a) - axis == pytest.approx(axis - layout.pair_centroid(b))
+        assert len(a) == len(b) == 4
+        assert layout.pair_centroid(a) == pytest.approx(axis) and layout.pair_centroid(b) == pytest.approx(axis)
+        assert any(index < axis for index, _ in a) and any(index > axis for index, _ in a)
         assert slots[0][1] == slots[-1][1] == "dummy"
+        assert {role for _, role in slots[1:-1]} <= {"A", "B", "dummy"}
+
+
+def test_input_units_share_one_row_so_the_pairs_are_centred_in_y():
+    row = layout.comparator_devices()
+    for pair in ("preamp", "latch"):
+        units = [device for device in row if device.pair == pair]
+        assert len({(device.model, device.w, device.l, device.nf) for device in units}) == 1, pair
 
 
 def test_tail_switch_on_the_axis_and_each_twin_on_its_own_side():
     left, right = halves()
     assert layout.schematic_name(left[0]) == layout.schematic_name(right[0]) == "XMPLT"
-    names = {layout.schematic_name(d) for d in right}
+    names = {layout.schematic_name(d) for d in right if d.pair not in ("preamp", "latch")}
     for a, b in layout.DEVICE_TWINS.items():
-        if a != "XCKA":
+        if a not in ("XCKA", "XMPA", "XMPL1"):
             assert b in names and a not in names, b
 
 

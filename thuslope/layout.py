@@ -516,6 +516,8 @@ SPINE_PITCH = 1.1
 SPINE_WIDTH = 0.4
 PAD = 0.26  # via1 and via2 drawn size in Magic
 CAP_SIDE = 2.0
+PREAMP_UNIT = 1.25  # four units of each preamplifier input
+LATCH_UNIT = 2  # four units of each latch input
 
 
 @dataclass(frozen=True)
@@ -551,6 +553,7 @@ TWIN = {**dict(NET_TWINS), **{b: a for a, b in NET_TWINS}}
 DEVICE_TWINS = {"XMPA": "XMPB", "XMPL1": "XMPL2", "XMNLA": "XMNLB", "XMNXA": "XMNXB", "XMPL3": "XMPL4",
                 "XMNL5": "XMNL6", "XMNR1": "XMNR2", "XMNR3": "XMNR4", "XMPIS": "XMPIR", "XMNIS": "XMNIR",
                 "XMPQ1": "XMPQ3", "XMPQ2": "XMPQ4", "XMNQ1": "XMNQ3", "XMNQ2": "XMNQ4", "XCKA": "XCKB"}
+TWIN_DEVICE = {**DEVICE_TWINS, **{b: a for a, b in DEVICE_TWINS.items()}}
 # output buffer nets, drawn once at the left end
 LOPSIDED = {"qbuf", "cmp"}
 
@@ -571,26 +574,37 @@ def mirror(device):
     role = {"A": "B", "B": "A"}.get(device.role, device.role)
     return Mos(name, device.model, device.w, device.l, twin_net(device.d), twin_net(device.g), twin_net(device.s),
                   twin_net(device.b), device.nf, role, device.pair, not device.flip,
-                  DEVICE_TWINS.get(device.source, device.source))
+                  TWIN_DEVICE.get(device.source, device.source))
 
 
 # DEVICE PLAN
 # One row, mirror-symmetric about the latch tail switch XMPLT, with the output buffer added at the left end. Each
 # group is one row segment with its own well. Shared devices (tail sources, bias, clock buffer) are split in two
-# mirrored halves. In one row a pair can be common-centroid or mapped onto its twin by the mirror, never both, so the
-# pairs are drawn D A A | B B D: equal wiring on the twins decides the extracted offset, gradients do not.
+# mirrored halves. Each input pair is drawn A B B A left of the axis and B A A B right of it, with dummies at the
+# outer ends, so the mirror with the twins swapped keeps the pair common-centroid wherever its group sits.
+
+# INPUT PAIR UNITS
+UNIT_PINS = {("preamp", "A"): ("prem", "inp", "tail", "tail", "XMPA"),
+             ("preamp", "B"): ("prep", "inn", "tail", "tail", "XMPB"),
+             ("latch", "A"): ("xset", "prem", "latchtail", "vdd", "XMPL1"),
+             ("latch", "B"): ("xrst", "prep", "latchtail", "vdd", "XMPL2")}
+
+
+def unit(prefix, letter, index, w, l, pair):
+    d, g, s, b, source = UNIT_PINS[(pair, letter)]
+    return mos(f"{prefix}{letter}{index}", "pfet_01v8_lvt", w, l, d, g, s, b, role=letter, pair=pair, source=source)
+
+
 def comparator_plan():
     lvt = "pfet_01v8_lvt"
     nfet = "nfet_01v8"
     pfet = "pfet_01v8"
-    preamp = [mos("XMPPD1", lvt, 2.5, 0.5, "tail", "tail", "tail", "tail", role="dummy", pair="preamp")]
-    preamp += [mos(f"XMPPA{index}", lvt, 2.5, 0.5, "prem", "inp", "tail", "tail", role="A", pair="preamp",
-                   source="XMPA") for index in (1, 2)]
-    latch = [mos("XMPLD1", lvt, 4, 0.35, "vdd", "vdd", "vdd", "vdd", role="dummy", pair="latch")]
-    latch += [mos(f"XMPLA{index}", lvt, 4, 0.35, "xset", "prem", "latchtail", "vdd", role="A", pair="latch",
-                  source="XMPL1") for index in (1, 2)]
+    preamp = [mos("XMPPD1", lvt, PREAMP_UNIT, 0.5, "tail", "tail", "tail", "tail", role="dummy", pair="preamp")]
+    preamp += [unit("XMPP", letter, index, PREAMP_UNIT, 0.5, "preamp") for index, letter in enumerate("ABBA", 1)]
+    latch = [mos("XMPLD1", lvt, LATCH_UNIT, 0.35, "vdd", "vdd", "vdd", "vdd", role="dummy", pair="latch")]
+    latch += [unit("XMPL", letter, index, LATCH_UNIT, 0.35, "latch") for index, letter in enumerate("ABBA", 1)]
     # inner dummy keeps the gates of XMPL3 (orst) and XMPL4 (oset) away from the pair's gates
-    latch += [mos("XMPLD2", lvt, 4, 0.35, "vdd", "vdd", "vdd", "vdd", role="dummy", pair="latch")]
+    latch += [mos("XMPLD2", lvt, LATCH_UNIT, 0.35, "vdd", "vdd", "vdd", "vdd", role="dummy", pair="latch")]
     left = [
         ("pfet", "vdd", [
             mos("XMPQ1", pfet, 0.5, 0.15, "q", "setb", "vdd", "vdd"),
@@ -602,24 +616,24 @@ def comparator_plan():
         ]),
         ("pfet", "vdd", [
             mos("XMPTB1", pfet, 4, 1, "ptail", "ptail", "vdd", "vdd", source="XMPTB"),
-            mos("XMPT1", pfet, 4, 1, "tail", "ptail", "vdd", "vdd", nf=4, source="XMPT"),
+            mos("XMPT1", pfet, 4, 1, "tail", "ptail", "vdd", "vdd", nf=8, source="XMPT"),
         ]),
-        ("pfet", "tail", preamp),
         ("nfet", "vss", [
             mos("XMNK11", nfet, 0.42, 0.15, "clkb", "clk", "vss", "vss", source="XMNK1"),
             mos("XMNK21", nfet, 0.5, 0.15, "clkl", "clkb", "vss", "vss", source="XMNK2"),
-            mos("XMNLA", nfet, 1, 1, "prem", "prem", "vss", "vss", role="A", pair="load"),
-            mos("XMNXA", nfet, 0.8, 1, "prem", "prep", "vss", "vss", role="A", pair="cross"),
-            mos("XMNTB1", nfet, 1, 2, "ptail", "ibias", "vss", "vss", source="XMNTB"),  # quiet gate beside prep
+            mos("XMNTB1", nfet, 1, 2, "ptail", "ibias", "vss", "vss", source="XMNTB"),
             mos("XMNR1", nfet, 0.5, 0.15, "xset", "clkl", "vss", "vss", role="A", pair="reset_x"),
             mos("XMNIS", nfet, 0.42, 0.5, "setb", "oset", "vss", "vss", role="A", pair="inverter_n"),
             mos("XMNR3", nfet, 0.5, 0.15, "oset", "clkl", "vss", "vss", role="A", pair="reset_o"),
             mos("XMNL5", nfet, 2, 0.15, "oset", "orst", "vss", "vss", role="A", pair="latch_n"),
+            mos("XMNXA", nfet, 1.6, 1, "prem", "prep", "vss", "vss", role="A", pair="cross"),
+            mos("XMNLA", nfet, 2, 1, "prem", "prem", "vss", "vss", role="A", pair="load"),
         ]),
+        ("pfet", "tail", preamp),
     ]
     # the latch tail source, clock buffer and set inverter share the latch well, so lsrc, clkl and oset stay short
     centre = [
-        mos("XMPLC1", pfet, 4, 1, "lsrc", "ptail", "vdd", "vdd", nf=4, source="XMPLC"),
+        mos("XMPLC1", pfet, 4, 1, "lsrc", "ptail", "vdd", "vdd", nf=6, source="XMPLC"),
         mos("XMPK11", pfet, 0.5, 0.15, "clkb", "clk", "vdd", "vdd", source="XMPK1"),
         mos("XMPK21", pfet, 1, 0.15, "clkl", "clkb", "vdd", "vdd", source="XMPK2"),
         mos("XMPIS", pfet, 1, 0.15, "setb", "oset", "vdd", "vdd", role="A", pair="inverter_p"),
@@ -643,8 +657,11 @@ def comparator_plan():
 # mirrored tracks. clkl goes first, next to the devices, so its stubs to the tail switch stay below the crossovers.
 # vdd and vss run between the latch outputs, the preamplifier outputs and setb, so that each swinging net couples
 # equally to prem and prep. Otherwise the kick of one decision is still on prem - prep at the next.
-SHIELDED = ["clkl", "oset", "vdd", "prem", "vss", "setb", "q", "xset", "latchtail"]
+SHIELDED = ["clkl", "oset", "vdd", "prem", "vss", "setb", "q", "inp", "xset", "latchtail"]
 SHIELD_TRACKS = 3
+# inn sits on the 2 pF common-mode network, so a few tenths of a fF from q or qb hold a memory of the last decision
+# for microseconds; inp and inn keep wider gaps
+WIDE_SHIELD = {"q": 7, "inp": 14}
 CROSS_NEAR = 0.3  # left net's layer change, right of the axis
 CROSS_FAR = 1.1  # right net's m4 bridge, either side of the axis
 # Twins that cross run on tracks this far apart. On neighbouring tracks prem and prep coupled so strongly that the
@@ -872,15 +889,13 @@ def assign_units(units, shielded=(), late=()):
     last, so they cannot move the others."""
     tracks = []
 
-    def fits(base, footprint, guarded):
+    def fits(base, footprint, guard):
         for slot, x1, x2 in footprint:
             track = base + slot
-            for other in range(track - SHIELD_TRACKS, track + SHIELD_TRACKS + 1):
-                if other < 0 or other >= len(tracks):
-                    continue
-                for start, end, shield in tracks[other]:
+            for other, intervals in enumerate(tracks):
+                for start, end, shield in intervals:
                     apart = end + INTERVAL_GAP <= x1 or x2 + INTERVAL_GAP <= start
-                    if not apart and (other == track or guarded or shield):
+                    if not apart and abs(other - track) <= max(guard, shield):
                         return False
         return True
 
@@ -889,14 +904,14 @@ def assign_units(units, shielded=(), late=()):
                     key=lambda name: (name in late, min(x1 for _, x1, _ in units[name]), name))
     result = {}
     for name in order:
-        guarded = name in shielded
+        guard = WIDE_SHIELD.get(name, SHIELD_TRACKS) if name in shielded else 0
         base = 0
-        while not fits(base, units[name], guarded):
+        while not fits(base, units[name], guard):
             base += 1
         for slot, x1, x2 in units[name]:
             while len(tracks) <= base + slot:
                 tracks.append([])
-            tracks[base + slot].append((x1, x2, guarded))
+            tracks[base + slot].append((x1, x2, guard))
         result[name] = base
     return result
 

@@ -50,7 +50,7 @@ Not built yet, and listed in `signoff/pending`: the real-number model and its ro
 The integrator and the comparator are drawn by `thuslope/layout.py`, which places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
 
 - Integrator (doc/integrator_layout.png, 68,996 um²). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is 20 MIM units of 31.5 x 31.5 um inside a ring of 22 dummy units with both plates on vss. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic.
-- Comparator (doc/comparator_layout.png). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are drawn D A A | B B D, which is mirror-symmetric but not common-centroid, so a gradient across the pair gives offset. Common-centroid pairs were drawn twice and missed the comparator's row by a few decisions at 20 MHz, because the wiring that crosses the axis slows the preamplifier's recovery (doc/failures/comparator_layout_coupling.md). The item stays in `signoff/pending`. A static offset cancels in the conversion, which starts and ends at the trip point.
+- Comparator (doc/comparator_layout.png). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
 
 Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. The extracted feedback capacitance is therefore about 1.75 pF (4.4%) high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
 

@@ -143,4 +143,25 @@ The decks that reproduce the sign-off figures off-line must set `ngbehavior=hsa`
 
 A single row with common-centroid pairs doubles the wiring of every input net, and the preamplifier outputs then recover too slowly. The fourth attempt's layout is kept. A common-centroid layout that meets the row must keep prem and prep near 27 fF, for example with the preamplifier pair drawn on the axis (where prem and prep cross only a short span) or in columns below the row. It must also keep inp and inn 8 um from q and qb, and keep the tail away from the clock buffer.
 
+## Seventh attempt: faster preamplifier and a stronger latch tail
+
+The sixth attempt's layout is kept (both input pairs A B B A left of the axis and B A A B right of it), and the circuit was changed to live with its wiring. The preamplifier tail XMPT is now an 8x copy of ptail instead of 4x (w 64), with the diode loads XMNLA and XMNLB at w 2 and the cross-coupled XMNXA and XMNXB at w 1.6, so prem and prep keep their voltage and the load ratio stays 0.8. The kick caps and the input pair are unchanged. The latch tail source XMPLC is now a 6x copy (w 48). The plan draws XMPT and XMPLC as eight and six fingers a half, so the row gets longer but not taller. Extracted, prem is 49.9 fF, xset 26.0 fF and latchtail 31.4 fF.
+
+The faster preamplifier alone made slow_cold worse. `signoff sim signoff/thuslope.toml cmp_ramp --corner slow_cold` (extracted comparator) counted 6 wrong decisions at 20 MHz, worst 2.7 mV, against 2 (1.3 mV) with the sixth attempt's sizes, and scaling every prem and prep capacitance by 0.6 no longer helped. The trip points below come from the 0.1 mV-a-clock triangle at 20 MHz on build/extracted/comparator.spice (`python3 -m thuslope.layout_comparator && signoff extract signoff/comparator.toml comparator`), going up and then down, with `ngbehavior=hsa`.
+
+| Comparator | slow_cold (mV) | fast_hot (mV) |
+|---|---|---|
+| sixth attempt's sizes | +0.54, -0.29 | |
+| XMPT 8x, latch tail 4x | +1.46, -1.17 | |
+| the same with the input pair at w 10 | +1.40, -0.93 | +0.21, +0.18 to +0.37 |
+| the same with the loads at l 0.5 (w 1 and 0.8) | +1.66, -1.27 | |
+| XMPT 8x, latch tail 8x | +0.11, +0.02 | +0.27, +0.01 |
+| XMPT 8x, latch tail 6x, kept | +0.07, +0.12 | 0.00 to +0.38, +0.33 to -0.04 |
+
+This was not preamplifier memory. Sampled 2 ns before each evaluation, prem - prep followed the input on a straight line in both directions. It was the latch running out of time. With the 4x tail and the 8x preamplifier, the winning output reached only about 1.0 V by the end of the 25 ns evaluation at 1.5 mV input (1.14 V with the sixth attempt's sizes), so setb fell only to about 1.45 V and the SR latch kept the last decision up to 1.4 mV. With every capacitance of xset, xrst, oset, orst, latchtail, setb and rstb scaled by 0.6, the band closed (+0.05, +0.12 mV). Moving every coupling of q, qb, nq, nqb, qbuf and cmp, or every coupling between the latch nodes and prem and prep, to vss left it at about ±1.2 mV. We did not find why the faster preamplifier slows the latch. The preamplifier gain at slow_cold, read from the same samples, fell from about 5.2 to 3.8, but restoring it with a w 10 input pair did not help.
+
+A stronger latch tail fixes it. The 8x tail left one wrong decision at fast_hot and 20 MHz (0.60 mV) in `signoff run signoff/comparator.toml`, as the third attempt found for a strong tail. The 6x tail is kept. `signoff run signoff/comparator.toml` ends SIGNOFF PASS with DRC and LVS clean and no wrong decision at tt, slow_cold or fast_hot, at 2.5 or 20 MHz. `signoff sim signoff/thuslope.toml cmp_ramp --corner X` (extracted comparator in that configuration) also counts none at the three corners. The schematic, run through the same cmp_ramp decks with the comparator leaf swapped in, counts none at either clock rate at the three corners. At tt and 20 MHz the extracted trip point alternates from +0.02 to +0.20 mV going up and from +0.25 to +0.07 mV going down. The margin is therefore the fast_hot band, which reaches +0.38 mV against the bench's 0.5 mV.
+
+The mean supply current of the cmp_ramp deck at 20 MHz (bias generator and its 1 uA included) rose from 29.8 to 34.2 uA at fast_hot on the extracted netlists, and from 12.1 to 15.5 uA at tt on the schematics. The sixth attempt's conclusion that prem and prep must stay near 27 fF therefore did not hold once the latch tail was raised. The fault patch tests/faults/comparator_layout_slip.patch now wires the A units of the preamplifier pair to inn, and `signoff extract` then fails LVS.
+
 The comparator's drawing has since moved into thuslope/layout.py beside the integrator's, unchanged, so the commands above now read `python3 -m thuslope.layout`.
