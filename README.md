@@ -78,14 +78,14 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Using it
 
-Two commands set up and run everything on a fresh machine of this kind (SKY130 under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 and the `signoff` command on the path):
+Two commands set up and run everything on a fresh machine of this kind (SKY130 under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout and the `signoff` command on the path):
 
 | command | what it does |
 |---|---|
 | `make chan` | builds the sequencer image and runs one whole-channel conversion on transistors, for example `make chan CORNER=ss VDD=1.62 T=125 K=32`, and prints the code beside k·I_CTAT/I_REF of the same corner's sources |
-| `make check` | installs pytest if it is missing, runs the tests, prints `signoff/pending` and runs `signoff run signoff/thuslope.toml` |
+| `make check` | installs pytest if it is missing, runs the tests, prints `signoff/pending`, draws the core and runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml |
 
-`make testmode` prints the test-mode code against 64. `make tables` writes gm/ID, V_EB, inverter delay and string R(T) tables to build/tables and says whether ngspice follows the card's R(T).
+`make testmode` prints the test-mode code against 64. Both run on the extracted integrator and comparator. `make gds` draws the core, `make core` also signs off both drawn blocks and reruns the chan and testmode benches on them, and `make crossings` runs each block's shortest bench at the four crossings of the ranges and writes doc/crossings.md. `make tables` writes gm/ID, V_EB, inverter delay and string R(T) tables to build/tables and says whether ngspice follows the card's R(T).
 
 `signoff` is the sign-off command that the project needs. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI runs `.ci/run`, which calls `make check`.
 
@@ -103,7 +103,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | spice/ | one leaf subcircuit a file, the channel top and the source wiring |
 | benches/ | ngspice decks, one a bench, the shared rig of the channel decks, and the host side of the channel benches |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner |
+| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, layout of the drawn core, crossing runs |
 | tests/ | pytest tests, the sequencer's Icarus testbench, planted faults |
-| signoff/ | configuration, the copy of the locked limits, pending list |
-| doc/ | plan review table and design-failure notes |
+| signoff/ | the channel's configuration and one for each drawn block, the copy of the locked limits, pending list |
+| doc/ | plan review table, design-failure notes, the crossing results and the pictures of the drawn blocks (made by `python3 -m thuslope.layout --png`) |
