@@ -21,36 +21,45 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-All figures below come from the schematic netlists (no block is drawn yet) with estimated wire loads, simulated by `signoff run signoff/thuslope.toml` in a clean clone through `.ci/run` on 2026-12-21, unless the row says otherwise. The verdict of that run was SIGNOFF OPEN: every row that can run is met, and the rows whose benches are not built yet are on the pending list.
+The figures below come from one run of `.ci/run` in a clean clone of commit b1ea75b on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, 21 minutes on 8 cores). The integrator and comparator configurations ended SIGNOFF PASS, and the channel's ended SIGNOFF OPEN, with only the model, logic and flow rows open (see `signoff/pending`). The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| code_typical, k = 128 error | ±1 LSB at tt | +0.33 LSB | | |
-| code_corners, k = 128 error | ±2 LSB | +0.33 LSB | -0.60 LSB | +0.62 LSB |
-| scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | 0.00 LSB |
-| scale_k96 | ±2 LSB | -0.50 LSB | +0.75 LSB | -1.00 LSB |
-| test_mode code | 62 to 66 | 64 | 64 | 64 |
-| supply_current, 2.5 MHz, logic excluded | 80 uA at tt | 33.0 uA | | |
-| supply at 20 MHz, logic excluded (printed only) | | 34.4 uA | | |
-| temp_error | 3.0 C | 0.14 C | 0.73 C | 0.17 C |
-| temp_error_mismatch, worst of 20 samples | 3.0 C | 1.71 C (sample 17) | | |
-| pm_integrator | 55 deg | 77.4 deg | 80.0 deg | 72.8 deg |
-| pm_ctat | 55 deg | 83.5 deg | 75.6 deg | 86.4 deg |
-| pm_ref | 55 deg | 75.8 deg | 74.6 deg | 70.3 deg |
-| startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 278 nA |
-| startup_time, ramp 1 us / 1 ms | 100 us | 15.3 / 3.5 us | 21.1 / 3.3 us | 15.1 / 6.0 us |
-| comparator_decisions (project row), 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 |
+| row | limit | tt | slow_cold | fast_hot | netlist |
+|---|---|---|---|---|---|
+| code_typical, k = 128 error | ±1 LSB at tt | +0.72 LSB | | | extracted core |
+| code_corners, k = 128 error | ±2 LSB | +0.72 LSB | +0.73 LSB | +0.22 LSB | extracted core |
+| scale_k32 | ±2 LSB | -0.50 LSB | -1.00 LSB | +0.25 LSB | extracted core |
+| scale_k96 | ±2 LSB | -0.50 LSB | 0.00 LSB | -0.25 LSB | extracted core |
+| test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
+| supply_current, 2.5 MHz, logic excluded | 80 uA at tt | 37.4 uA | | | extracted core |
+| supply at 20 MHz, logic excluded (printed only) | | 46.9 uA | | | extracted core |
+| temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
+| temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C (sample 17) | | | sources, schematic |
+| temp_error_fast_low_supply (project row, ff at 1.62 V) | 3.0 C | | | 0.34 C | sources, schematic |
+| the same, worst of 20 samples (project row) | 3.0 C | | | 1.95 C (sample 17) | sources, schematic |
+| test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples (project row) | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
+| pm_integrator | 55 deg | 76.2 deg | 79.2 deg | 71.9 deg | extracted integrator (integrator.toml) |
+| pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
+| pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
+| startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
+| startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
+| startup_zero_current, from the zero-current state (project row) | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
+| startup_zero_time (project row) | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
+| comparator_decisions (project row), 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 | extracted comparator (comparator.toml and thuslope.toml) |
 
-The 20 MHz supply figure uses T1 = 128 to keep the run short. The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them.
+The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The supply figures rose by about 4 uA when the comparator's preamplifier and latch tail were made stronger for the drawn layout. The 20 MHz supply figure uses T1 = 128 to keep the run short. The three planted faults of the channel's configuration (ref_miller_cap, startup_open, hold_one_clock) and the layout fault of each drawn block (a floating dummy MIM ring in the integrator, crossed preamplifier halves in the comparator) were all caught in the same run.
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its rows (model_agreement, the two stretch rows), the logic bench around the model, the OpenROAD flow of the sequencer, the drawn and extracted integrator and comparator, the circuit fault that moves a model figure, the layout fault, and the logic on transistors in the supply bench. Until the core is drawn, the code rows are met on the schematic and not on an extracted layout.
+The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C (about 50 mV across it against 120 mV of saturation voltage), which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
+
+doc/crossings.md holds each block's shortest bench at the four crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and transistors against passives), made by `make crossings`. Every row was met there.
+
+Not built yet, and listed in `signoff/pending`: the real-number model and its rows (model_agreement, the two stretch rows), the logic bench around the model, the OpenROAD flow of the sequencer, the circuit fault that moves a model figure, and the logic on transistors in the supply bench.
 
 ## Drawn core
 
 The integrator and the comparator are drawn by `thuslope/layout.py`, which places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
 
-- Integrator (doc/integrator_layout.png, 68,996 um²). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is 20 MIM units of 31.5 x 31.5 um inside a ring of 22 dummy units with both plates on vss. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic.
-- Comparator (doc/comparator_layout.png). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
+- Integrator (doc/integrator_layout.png, 68,996 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is 20 MIM units of 31.5 x 31.5 um inside a ring of 22 dummy units with both plates on vss. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic.
+- Comparator (doc/comparator_layout.png, 16,300 um²). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
 
 Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. The extracted feedback capacitance is therefore about 1.75 pF (4.4%) high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
 
