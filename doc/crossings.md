@@ -15,15 +15,15 @@ Each block's shortest bench ran once with `signoff sim` at the crossings of the 
 
 | bench | row | limit | figure | status |
 |---|---|---|---|---|
-| chan | k = 128 count N2 less k*(T1/128)*I_CTAT/I_REF from the same corner's source currents, T1 = 128 at 2.5 MHz, zero preload, core extracted | at least -1, at most 1 | 0.32826 LSB | met on the schematic |
-| chan | the same k = 128 error at every corner | at least -2, at most 2 | 0.32826 LSB | met on the schematic |
-| chan | k = 32 count less 32/128 of the k = 128 count of the same run | at least -2, at most 2 | 0 LSB | met on the schematic |
-| chan | k = 96 count less 96/128 of the k = 128 count of the same run | at least -2, at most 2 | 0 LSB | met on the schematic |
+| chan | k = 128 count N2 less k*(T1/128)*I_CTAT/I_REF from the same corner's source currents, T1 = 128 at 2.5 MHz, zero preload, core extracted | at least -1, at most 1 | -0.67174 LSB | met on the schematic |
+| chan | the same k = 128 error at every corner | at least -2, at most 2 | -0.67174 LSB | met on the schematic |
+| chan | k = 32 count less 32/128 of the k = 128 count of the same run | at least -2, at most 2 | 0.25 LSB | met on the schematic |
+| chan | k = 96 count less 96/128 of the k = 128 count of the same run | at least -2, at most 2 | 0.75 LSB | met on the schematic |
 | ratio | largest |error| from -40 to 125 C of the schematic I_CTAT/I_REF through the fixed typical fit, after a one-point offset correction at 25 C | at most 3 | 0.2889 C | met on the schematic |
 | ratio | largest |error| from -40 to 125 C of the schematic I_CTAT/I_REF through the fixed typical fit, after a one-point offset correction at 25 C, ff at 1.62 V | at most 3 | 0.8093 C | met on the schematic |
 | ctat_loop | phase margin of the loop that forces V_EB across the CTAT string | at least 55 | 61.025 deg | met on the schematic |
 | ref_loop | phase margin of the loop that forces 1.2 V across the reference string | at least 55 | 79.869 deg | met on the schematic |
-| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 78.091 deg | met on the schematic |
+| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 78.031 deg | met on the schematic |
 | startup | CTAT output current 200 us after a supply ramp from 0 V | at least 100 | 242.42 nA | met on the schematic |
 | startup | time from the end of the supply ramp until the CTAT current stays within 1% of its final value | at most 100 | 11.532 us | met on the schematic |
 | startup_zero | CTAT output current 200 us after a start on a steady supply from the zero-current state (pass and mirror gates at vdd, emitter, string top and flip gate at vss) | at least 100 | 242.42 nA | met on the schematic |
@@ -32,15 +32,15 @@ Each block's shortest bench ran once with `signoff sim` at the crossings of the 
 
 Printed figures:
 
-- chan: source_ratio=0.65368, clock_period_ns=400, lsb_at_out_mv=3.7089, k128_error_lsb=0.32826, code_k128=-84, count_k128=84, residue_end_k128_lsb=-1.5811, code_k32=-21, count_k32=21, k32_error_lsb=0, residue_end_k32_lsb=-1.6423, residue_start_k32_lsb=-1.5811, code_k96=-63, count_k96=63, k96_error_lsb=0, residue_end_k96_lsb=-1.8516, residue_start_k96_lsb=-1.6423, prediction_k128=83.672, prediction_fraction_k128=0.67174
+- chan: source_ratio=0.65368, clock_period_ns=400, lsb_at_out_mv=3.7089, k128_error_lsb=-0.67174, code_k128=-83, count_k128=83, residue_end_k128_lsb=-1.2778, code_k32=-21, count_k32=21, k32_error_lsb=0.25, residue_end_k32_lsb=-1.4025, residue_start_k32_lsb=-1.2778, code_k96=-63, count_k96=63, k96_error_lsb=0.75, residue_end_k96_lsb=-1.597, residue_start_k96_lsb=-1.4025, prediction_k128=83.672, prediction_fraction_k128=0.67174
 - ratio: ictat_90=-2.4245e-07..-2.0471e-07, offset_125_mv=0.12679, temp_error_c=0.2889; (vdd=1.62) ictat_90=-2.4191e-07..-2.0464e-07, offset_125_mv=-0.014742, temp_error_c=0.8093
 - ctat_loop: ugf_hz=2.0534e+05..2.0534e+05, phase_deg=-118.97, pm_deg=61.025, dc_gain_db=89.446
 - ref_loop: ugf_hz=60462..60462, phase_deg=-100.13, pm_deg=79.869, dc_gain_db=92.01
-- int_loop: ugf_hz=9.0917e+06..9.0917e+06, phase_deg=-101.91, pm_deg=78.091, dc_gain_db=71.988
+- int_loop: ugf_hz=8.8893e+06..8.8893e+06, phase_deg=-101.97, pm_deg=78.031, dc_gain_db=71.988
 - startup: (ramp_us=1) ictat_200=2.4242e-07, ictat_na=242.42, last_out=1.2532e-05, settle_us=11.532; (ramp_us=1000) ictat_200=2.4242e-07, ictat_na=242.42, last_out=0.0010032, settle_us=3.196
 - startup_zero: ictat_200=2.4242e-07, ictat_na=242.42, last_out=3.3669e-05, settle_us=33.669
 - replica: itest_90=-1.854e-07, iref_na=370.89, itest_na=185.4, code=63.984
-- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=104, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=103, worst_wrong_mv=0
+- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=103, worst_wrong_mv=0
 
 ## fast and hot, low supply
 
@@ -54,7 +54,7 @@ Printed figures:
 | ratio | largest |error| from -40 to 125 C of the schematic I_CTAT/I_REF through the fixed typical fit, after a one-point offset correction at 25 C, ff at 1.62 V | at most 3 | 0.3384 C | met on the schematic |
 | ctat_loop | phase margin of the loop that forces V_EB across the CTAT string | at least 55 | 86.975 deg | met on the schematic |
 | ref_loop | phase margin of the loop that forces 1.2 V across the reference string | at least 55 | 66.537 deg | met on the schematic |
-| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 73.407 deg | met on the schematic |
+| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 73.473 deg | met on the schematic |
 | startup | CTAT output current 200 us after a supply ramp from 0 V | at least 100 | 276.08 nA | met on the schematic |
 | startup | time from the end of the supply ramp until the CTAT current stays within 1% of its final value | at most 100 | 15.869 us | met on the schematic |
 | startup_zero | CTAT output current 200 us after a start on a steady supply from the zero-current state (pass and mirror gates at vdd, emitter, string top and flip gate at vss) | at least 100 | 276.08 nA | met on the schematic |
@@ -63,15 +63,15 @@ Printed figures:
 
 Printed figures:
 
-- chan: source_ratio=0.36329, clock_period_ns=400, lsb_at_out_mv=7.5969, k128_error_lsb=-0.50076, code_k128=-46, count_k128=46, residue_end_k128_lsb=-2.0476, code_k32=-12, count_k32=12, k32_error_lsb=0.5, residue_end_k32_lsb=-2.4502, residue_start_k32_lsb=-2.0476, code_k96=-35, count_k96=35, k96_error_lsb=0.5, residue_end_k96_lsb=-2.5569, residue_start_k96_lsb=-2.4502, prediction_k128=46.501, prediction_fraction_k128=0.50076
+- chan: source_ratio=0.36329, clock_period_ns=400, lsb_at_out_mv=7.5969, k128_error_lsb=-0.50076, code_k128=-46, count_k128=46, residue_end_k128_lsb=-2.1902, code_k32=-12, count_k32=12, k32_error_lsb=0.5, residue_end_k32_lsb=-2.598, residue_start_k32_lsb=-2.1902, code_k96=-35, count_k96=35, k96_error_lsb=0.5, residue_end_k96_lsb=-2.7018, residue_start_k96_lsb=-2.598, prediction_k128=46.501, prediction_fraction_k128=0.50076
 - ratio: ictat_90=-3.2723e-07..-2.7598e-07, offset_125_mv=-0.38261, temp_error_c=0.3384; (vdd=1.62) ictat_90=-3.2723e-07..-2.7598e-07, offset_125_mv=-0.38261, temp_error_c=0.3384
 - ctat_loop: ugf_hz=56844..56844, phase_deg=-93.025, pm_deg=86.975, dc_gain_db=75.785
 - ref_loop: ugf_hz=39546, phase_deg=-113.46, pm_deg=66.537, dc_gain_db=78.694
-- int_loop: ugf_hz=7.0795e+06..7.0795e+06, phase_deg=-106.59, pm_deg=73.407, dc_gain_db=68.421
+- int_loop: ugf_hz=6.9168e+06..6.9168e+06, phase_deg=-106.53, pm_deg=73.473, dc_gain_db=68.421
 - startup: (ramp_us=1) ictat_200=2.7608e-07, ictat_na=276.08, last_out=1.6869e-05, settle_us=15.869; (ramp_us=1000) ictat_200=2.7608e-07, ictat_na=276.08, last_out=0.0010051, settle_us=5.118
 - startup_zero: ictat_200=2.7608e-07, ictat_na=276.08, last_out=3.5646e-05, settle_us=35.646
 - replica: itest_90=-3.7965e-07, iref_na=759.69, itest_na=379.65, code=63.967
-- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0
+- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=104, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0
 
 ## slow transistors, fast passives
 
@@ -85,7 +85,7 @@ Printed figures:
 | ratio | largest |error| from -40 to 125 C of the schematic I_CTAT/I_REF through the fixed typical fit, after a one-point offset correction at 25 C, ff at 1.62 V | at most 3 | 0.491 C | met on the schematic |
 | ctat_loop | phase margin of the loop that forces V_EB across the CTAT string | at least 55 | 73.635 deg | met on the schematic |
 | ref_loop | phase margin of the loop that forces 1.2 V across the reference string | at least 55 | 62.15 deg | met on the schematic |
-| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 77.885 deg | met on the schematic |
+| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 77.849 deg | met on the schematic |
 | startup | CTAT output current 200 us after a supply ramp from 0 V | at least 100 | 326.84 nA | met on the schematic |
 | startup | time from the end of the supply ramp until the CTAT current stays within 1% of its final value | at most 100 | 14.735 us | met on the schematic |
 | startup_zero | CTAT output current 200 us after a start on a steady supply from the zero-current state (pass and mirror gates at vdd, emitter, string top and flip gate at vss) | at least 100 | 326.84 nA | met on the schematic |
@@ -94,15 +94,15 @@ Printed figures:
 
 Printed figures:
 
-- chan: source_ratio=0.64933, clock_period_ns=400, lsb_at_out_mv=5.0332, k128_error_lsb=-0.11483, code_k128=-83, count_k128=83, residue_end_k128_lsb=-1.8119, code_k32=-21, count_k32=21, k32_error_lsb=0.25, residue_end_k32_lsb=-2.0363, residue_start_k32_lsb=-1.8119, code_k96=-62, count_k96=62, k96_error_lsb=-0.25, residue_end_k96_lsb=-1.6699, residue_start_k96_lsb=-2.0363, prediction_k128=83.115, prediction_fraction_k128=0.11483
+- chan: source_ratio=0.64933, clock_period_ns=400, lsb_at_out_mv=5.0332, k128_error_lsb=-0.11483, code_k128=-83, count_k128=83, residue_end_k128_lsb=-1.5437, code_k32=-21, count_k32=21, k32_error_lsb=0.25, residue_end_k32_lsb=-1.7738, residue_start_k32_lsb=-1.5437, code_k96=-62, count_k96=62, k96_error_lsb=-0.25, residue_end_k96_lsb=-1.4024, residue_start_k96_lsb=-1.7738, prediction_k128=83.115, prediction_fraction_k128=0.11483
 - ratio: ictat_90=-3.2682e-07..-2.7554e-07, offset_125_mv=-0.8344, temp_error_c=0.491; (vdd=1.62) ictat_90=-3.2682e-07..-2.7554e-07, offset_125_mv=-0.8344, temp_error_c=0.491
 - ctat_loop: ugf_hz=1.5375e+05..1.5375e+05, phase_deg=-106.36, pm_deg=73.635, dc_gain_db=72.728
 - ref_loop: ugf_hz=72151..72151, phase_deg=-117.85, pm_deg=62.15, dc_gain_db=83.65
-- int_loop: ugf_hz=9.7255e+06..9.7255e+06, phase_deg=-102.11, pm_deg=77.885, dc_gain_db=71.487
+- int_loop: ugf_hz=9.4929e+06..9.4929e+06, phase_deg=-102.15, pm_deg=77.849, dc_gain_db=71.487
 - startup: (ramp_us=1) ictat_200=3.2684e-07, ictat_na=326.84, last_out=1.5735e-05, settle_us=14.735; (ramp_us=1000) ictat_200=3.2684e-07, ictat_na=326.84, last_out=0.0010016, settle_us=1.609
 - startup_zero: ictat_200=3.2684e-07, ictat_na=326.84, last_out=2.8727e-05, settle_us=28.727
 - replica: itest_90=-2.5158e-07, iref_na=503.32, itest_na=251.58, code=63.98
-- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=103, worst_wrong_mv=0
+- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=104, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=103, worst_wrong_mv=0
 
 ## fast transistors, slow passives
 
@@ -116,7 +116,7 @@ Printed figures:
 | ratio | largest |error| from -40 to 125 C of the schematic I_CTAT/I_REF through the fixed typical fit, after a one-point offset correction at 25 C, ff at 1.62 V | at most 3 | 0.3425 C | met on the schematic |
 | ctat_loop | phase margin of the loop that forces V_EB across the CTAT string | at least 55 | 98.541 deg | met on the schematic |
 | ref_loop | phase margin of the loop that forces 1.2 V across the reference string | at least 55 | 83.368 deg | met on the schematic |
-| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 73.767 deg | met on the schematic |
+| int_loop | phase margin of the integrator loop with its 40 pF and the comparator load | at least 55 | 73.811 deg | met on the schematic |
 | startup | CTAT output current 200 us after a supply ramp from 0 V | at least 100 | 205.25 nA | met on the schematic |
 | startup | time from the end of the supply ramp until the CTAT current stays within 1% of its final value | at most 100 | 27.399 us | met on the schematic |
 | startup_zero | CTAT output current 200 us after a start on a steady supply from the zero-current state (pass and mirror gates at vdd, emitter, string top and flip gate at vss) | at least 100 | 205.25 nA | met on the schematic |
@@ -125,12 +125,12 @@ Printed figures:
 
 Printed figures:
 
-- chan: source_ratio=0.36778, clock_period_ns=400, lsb_at_out_mv=5.5783, k128_error_lsb=-0.075469, code_k128=-47, count_k128=47, residue_end_k128_lsb=-1.4572, code_k32=-12, count_k32=12, k32_error_lsb=0.25, residue_end_k32_lsb=-1.6444, residue_start_k32_lsb=-1.4572, code_k96=-36, count_k96=36, k96_error_lsb=0.75, residue_end_k96_lsb=-2.2355, residue_start_k96_lsb=-1.6444, prediction_k128=47.075, prediction_fraction_k128=0.075469
+- chan: source_ratio=0.36778, clock_period_ns=400, lsb_at_out_mv=5.5783, k128_error_lsb=-0.075469, code_k128=-47, count_k128=47, residue_end_k128_lsb=-1.6527, code_k32=-12, count_k32=12, k32_error_lsb=0.25, residue_end_k32_lsb=-1.8541, residue_start_k32_lsb=-1.6527, code_k96=-36, count_k96=36, k96_error_lsb=0.75, residue_end_k96_lsb=-2.4354, residue_start_k96_lsb=-1.8541, prediction_k128=47.075, prediction_fraction_k128=0.075469
 - ratio: ictat_90=-2.4249e-07..-2.0516e-07, offset_125_mv=0.83249, temp_error_c=0.151; (vdd=1.62) ictat_90=-2.4234e-07..-2.0514e-07, offset_125_mv=0.793, temp_error_c=0.3425
 - ctat_loop: ugf_hz=48292, phase_deg=-81.459, pm_deg=98.541, dc_gain_db=81.821
 - ref_loop: ugf_hz=35629..35629, phase_deg=-96.632, pm_deg=83.368, dc_gain_db=80.974
-- int_loop: ugf_hz=6.4795e+06..6.4796e+06, phase_deg=-106.23, pm_deg=73.767, dc_gain_db=68.326
+- int_loop: ugf_hz=6.3364e+06..6.3364e+06, phase_deg=-106.19, pm_deg=73.811, dc_gain_db=68.326
 - startup: (ramp_us=1) ictat_200=2.0525e-07, ictat_na=205.25, last_out=2.8399e-05, settle_us=27.399; (ramp_us=1000) ictat_200=2.0525e-07, ictat_na=205.25, last_out=0.0010103, settle_us=10.294
 - startup_zero: ictat_200=2.0525e-07, ictat_na=205.25, last_out=4.5815e-05, settle_us=45.815
 - replica: itest_90=-2.7884e-07, iref_na=557.83, itest_na=278.84, code=63.982
-- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=104, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=103, worst_wrong_mv=0
+- cmp_ramp: (fclk=2500000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0; (fclk=20000000.0) wrong_decisions=0, decisions=105, worst_wrong_mv=0
