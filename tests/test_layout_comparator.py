@@ -215,5 +215,5 @@ def test_garbled_inputs_fail(tmp_path):
         layout.schematic_devices(tmp_path / "missing.spice")
     path = tmp_path / "device.mag"
     path.write_text(MAG.replace("string FIXED_BBOX -158 -176 158 176\n", ""))
-    with pytest.raises(KeyError):
+    with pytest.raises(ValueError):
         layout.cell_geometry("device", path)

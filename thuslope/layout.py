@@ -731,23 +731,6 @@ def gencell_tcl(device, instance):
     ])
 
 
-def read_mag_cell(path):
-    layers = {}
-    current = None
-    properties = {}
-    for line in Path(path).read_text().splitlines():
-        found = re.match(r"<< (\S+) >>", line)
-        if found:
-            current = found.group(1)
-            continue
-        if line.startswith("rect ") and current:
-            layers.setdefault(current, []).append(tuple(int(value) for value in line.split()[1:5]))
-        elif line.startswith("string ") and current == "properties":
-            _, key, value = line.split(" ", 2)
-            properties[key] = value
-    return layers, properties
-
-
 @dataclass
 class MosGeometry:
     cell: str
@@ -758,8 +741,7 @@ class MosGeometry:
 
 
 def cell_geometry(cell, path):
-    layers, properties = read_mag_cell(path)
-    bbox = tuple(int(value) for value in properties["FIXED_BBOX"].split())
+    layers, bbox = read_mag(path)
     diffc = sorted(layers.get("ndiffc", []) + layers.get("pdiffc", []))
     stripes = [(x1 - 6, y1 - 12, x2 + 6, y2 + 12) for x1, y1, x2, y2 in diffc]
     gates = sorted((x1 - 12, y1 - 6, x2 + 12, y2 + 6) for x1, y1, x2, y2 in layers["polycont"])
@@ -792,7 +774,7 @@ def cap_geometry(folder):
              "magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 kick {*}$params", "writeall force", "quit -noprompt"]
     run_magic(folder, "caps.tcl", lines)
     cell = re.search(r"use (\S+)\s+kick", (folder / "capgen.mag").read_text()).group(1)
-    layers, _ = read_mag_cell(folder / f"{cell}.mag")
+    layers, _ = read_mag(folder / f"{cell}.mag")
     plate = bounds(layers["metal3"])
     contact = bounds(layers["mimcapcontact"])
     return cell, plate, contact
