@@ -21,7 +21,7 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit b1ea75b on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, 21 minutes on 8 cores). The integrator and comparator configurations ended SIGNOFF PASS, and the channel's ended SIGNOFF OPEN, with only the model, logic and flow rows open (see `signoff/pending`). The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics.
+The figures below come from `.ci/run` in a clean clone of commit 1d1448f on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, 18.5 minutes on 8 cores). An earlier clean-clone run of b1ea75b, whose drawn layouts are the same, gave the same figures. The integrator and comparator configurations ended SIGNOFF PASS, and the channel's ended SIGNOFF OPEN, with only the model, logic and flow rows open (see `signoff/pending`). The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
