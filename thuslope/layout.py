@@ -785,15 +785,10 @@ def bounds(rects):
 
 
 def run_magic(folder, name, lines):
+    body = [line for line in lines if line != "quit -noprompt"]
     script = folder / name
-    script.write_text("\n".join(lines) + "\n")
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), name], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
-    (folder / (name + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"magic failed on {script}, see {name}.log")
-    return result.stdout
+    script.write_text("\n".join(body + ["puts \"LAYOUT DONE\"", "quit -noprompt"]) + "\n")
+    return magic(script, folder)
 
 
 # PLACEMENT AND ROUTING
