@@ -17,7 +17,7 @@ deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # COSIMULATION IMAGES
-cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp
+cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/single.vvp
 
 $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
@@ -26,6 +26,10 @@ $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 $(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=32 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 $^
+
+$(COSIM)/single.vvp: benches/chan_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.CONVERSIONS=1 $^
 
 $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)

@@ -29,7 +29,7 @@ set num_threads=1
 * ngspice drops, so every string unit is lengthened by that factor at each step instead.
 let tc1 = -2.47e-3
 let tc2 = 2.7e-6
-echo "# temp_c ratio ictat_a iref_a rt" > ratio.dat
+echo "# temp_c ratio ictat_a iref_a rt itest_a" > ratio.dat
 let offset_125 = 1e3
 
 let step = 0
@@ -47,7 +47,7 @@ while step < 34
   reset
   set temp = $temp_text
   option method=gear
-  save v(xctat.xsrc.r) v(xctat.xsrc.e) v(xref.top) i(victat) i(viref)
+  save v(xctat.xsrc.r) v(xctat.xsrc.e) v(xref.top) i(victat) i(viref) i(vitest)
   tran 1u 100u 0 5u
   let last = length(time) - 1
   let vr = v(xctat.xsrc.r)[last]
@@ -55,6 +55,7 @@ while step < 34
   let vx = v(xref.top)[last]
   let ictat = -i(victat)[last]
   let iref = -i(viref)[last]
+  let itest = -i(vitest)[last]
   meas tran ictat_90 find i(victat) at=90u
   let drift = abs(ictat + ictat_90) / ictat
   if (abs(vr - ve) > 0.05) | (abs(vx - 1.2) > 0.02) | (ictat < 5e-8) | (iref < 5e-8) | (drift > 1e-5)
@@ -62,7 +63,7 @@ while step < 34
     quit 1
   end
   let ratio = ictat / iref
-  echo "$temp_text $&ratio $&ictat $&iref $factor_text" >> ratio.dat
+  echo "$temp_text $&ratio $&ictat $&iref $factor_text $&itest" >> ratio.dat
 
   * CTAT OTA OFFSET AT 125 C
   if tc = 125
