@@ -7,8 +7,10 @@ export TMPDIR ?= /tmp
 
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
+LOGIC_DIR ?= build/logic
+LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim gds core tables chan testmode crossings test signoff check pending clean
+.PHONY: all deps cosim gds core tables chan testmode crossings logic test signoff check pending clean
 
 all: cosim
 
@@ -58,6 +60,13 @@ testmode: deps gds
 # outside CI; writes doc/crossings.md, failures too
 crossings: cosim gds
 	$(PYTHON) -m thuslope.crossings
+
+# LOGIC BENCH
+# the sequencer with the real-number model; the log is kept beside the image
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/logic_tb.vvp -s logic_tb $(LOGIC_SOURCES)
+	@vvp -n $(LOGIC_DIR)/logic_tb.vvp > $(LOGIC_DIR)/logic.log; status=$$?; cat $(LOGIC_DIR)/logic.log; exit $$status
 
 # TESTS AND SIGN-OFF
 test: deps cosim
