@@ -63,6 +63,7 @@ module model_tb #(
       clocks++;
       if (clocks > 4096) $fatal(1, "no charge after the search");
     end
+    start = 1'b0;
     if ($value$plusargs("residue=%f", residue_start)) begin
       channel.analog.advance();
       channel.analog.settled = residue_start;
@@ -70,7 +71,6 @@ module model_tb #(
     residue_start = channel.analog.out_above_vcm();
 
     @(posedge done);
-    start = 1'b0;
     #(CLOCK_NS / 2);
     residue_end = channel.analog.out_above_vcm();
     $display("code = %0d", $signed(code));
