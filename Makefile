@@ -10,7 +10,7 @@ RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 LOGIC_DIR ?= build/logic
 LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim gds core tables chan testmode crossings logic test signoff check pending clean
+.PHONY: all deps cosim gds core tables chan testmode crossings model logic test signoff check pending clean
 
 all: cosim
 
@@ -59,6 +59,17 @@ chan: deps gds
 
 testmode: deps gds
 	$(PYTHON) -m thuslope.run_chan --process $(CORNER) --vdd $(VDD) --temp $(T) --k 128 --testmode
+
+# REAL-NUMBER MODEL
+# its own tests, then the model bench at one corner: block benches, the model in Icarus, one transistor conversion
+MODEL_CORNER ?= tt
+MODEL_SOURCES := model/thuslope_model.sv model/thuslope_channel_model.sv rtl/thuslope_seq.sv benches/model_tb.sv
+
+model: deps cosim gds
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/model_tb.vvp -s model_tb $(MODEL_SOURCES)
+	$(PYTHON) -m pytest -q tests/test_model.py tests/test_model_bench.py
+	signoff sim signoff/thuslope.toml model --corner $(MODEL_CORNER)
 
 # CROSSINGS OF THE RANGES
 # outside CI; writes doc/crossings.md, failures too
