@@ -6,19 +6,20 @@
 module logic_tb;
 
   // MODEL PARAMETERS
-  // Typical placeholders until the model bench gives measured values for each corner.
-  localparam real I_CTAT     = 0.27e-6;
-  localparam real I_TEST     = 0.25e-6;
-  localparam real I_REF      = 0.50e-6;
-  localparam real C_FB       = 40e-12;
-  localparam real GAIN       = 1e4;
-  localparam real Q_CTAT     = 1e-15;
-  localparam real Q_TEST     = 1e-15;
-  localparam real Q_REF      = 1e-15;
-  localparam real STEP_CTAT  = -3e-3;
-  localparam real STEP_REF   = 5e-3;
-  localparam real V_OS       = 1e-3;
-  localparam real T_CMP      = 3.0;
+  // The fast_hot figures of the model bench (extracted integrator and comparator), where the out offset while
+  // I_REF is in sum and the leakage are largest.
+  localparam real I_CTAT     = 276.1e-9;
+  localparam real I_TEST     = 377.6e-9;
+  localparam real I_REF      = 755.5e-9;
+  localparam real C_FB       = 37.2e-12;
+  localparam real GAIN       = 2600;
+  localparam real Q_CTAT     = 2.6e-15;
+  localparam real Q_TEST     = -0.6e-15;
+  localparam real Q_REF      = 11.6e-15;
+  localparam real STEP_CTAT  = -6.0e-3;
+  localparam real STEP_REF   = 16.8e-3;
+  localparam real V_OS       = 0.24e-3;
+  localparam real T_CMP      = 9.3;
   localparam real I_LEAK_HOT = 100e-12;    // A, bound at 125 C
 
   // CLOCKS
@@ -244,7 +245,9 @@ module logic_tb;
           `CHECK(total >= step + 1.5 - MARGIN,
                 $sformatf("discharged with only %.2f LSB charged", total));
           `CHECK(rec_ref == n2, $sformatf("I_REF in sum for %0d clocks against N2 %0d", rec_ref, n2));
-          `CHECK(out_lsb >= -step - 2.5 - MARGIN && out_lsb <= -step - 1.5 + MARGIN,
+          // half of the reference pair's charge comes with the edge that ends the discharge
+          `CHECK(out_lsb >= -step - 2.5 - MARGIN + 0.5 * Q_REF / lsb_charge
+                 && out_lsb <= -step - 1.5 + MARGIN + 0.5 * Q_REF / lsb_charge,
                 $sformatf("out %.2f LSB from the trip point after a discharge", out_lsb));
           carried = 0.0;
           run_n2                 = run_n2 + n2;

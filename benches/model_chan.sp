@@ -4,6 +4,6 @@ thuslope model bench, trip search then one k = 128 conversion on transistors
 .include channel_rig.spi
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/single.vvp"]
 
-.csparam tstop=106u
+.csparam tstop=112u
 .include channel_record.spi
 .end
