@@ -1,5 +1,6 @@
 """Model bench: block benches at one corner, the real-number model with their parameters, and one transistor conversion."""
 
+import json
 import math
 import os
 import re
@@ -376,6 +377,12 @@ def measure(folder, header, netlist, temperature):
     return rows, ratio, parameters, steering, comparator, noise, transistor
 
 
+def model_code(parameters, folder, residue, t1_long=False, clock=CLOCK):
+    """The model's count of one conversion from a given residue, with a model bench's parameters."""
+    image = compile_model(folder, "model_one", parameters, clock * 1e9, t1_long)
+    return model_conversion(run_model(image, f"+residue={residue:.9e}"))
+
+
 def steering_figures(found, period=CLOCK):
     """The steering pairs' charge at k = 128 in LSB, as the sum of magnitudes of the charge and reference pairs."""
     lsb_charge = found["i_ref_steered"] * period
@@ -420,9 +427,8 @@ def main():
         rows, ratio, parameters, steering, comparator, noise, transistor = measure(folder, header, netlist, float(temperature))
 
         # AGREEMENT AT T1 = 128, 2.5 MHz
-        image = compile_model(folder, "model_128", parameters, CLOCK * 1e9, False)
-        model = model_conversion(run_model(image, f"+residue={transistor['residue_start_v']:.9e}"))
-        free = model_conversion(run_model(image))
+        model = model_code(parameters, folder, transistor["residue_start_v"])
+        free = model_conversion(run_model(compile_model(folder, "model_free", parameters, CLOCK * 1e9, False)))
 
         # SWEEP AT T1 = 1024, 20 MHz
         temperatures = [row[0] for row in rows]
@@ -435,6 +441,7 @@ def main():
     except (ModelError, codes.MeasureError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
+    (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     lsb_128 = parameters["I_REF"] * CLOCK / steering["c_eff"]
     lsb_1024 = parameters["I_REF"] * FAST_CLOCK / steering["c_eff"]
