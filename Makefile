@@ -8,13 +8,13 @@ export TMPDIR ?= /tmp
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 
-.PHONY: all deps cosim gds core tables chan testmode crossings test signoff check pending clean
+.PHONY: all deps cosim gds core tables chan testmode crossings long plots test signoff check pending clean
 
 all: cosim
 
 # PYTHON PACKAGES
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # COSIMULATION IMAGES
 cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp
@@ -30,6 +30,10 @@ $(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
 $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $^
+
+$(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.T1_LONG=1 -Pchan_stim.CONVERSIONS=1 $^
 
 # DRAWN CORE
 # build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators
@@ -58,6 +62,17 @@ testmode: deps gds
 # outside CI; writes doc/crossings.md, failures too
 crossings: cosim gds
 	$(PYTHON) -m thuslope.crossings
+
+# ONE CONVERSION AT T1 = 1024 AND 20 MHZ
+# outside CI; writes doc/long_conversion.md, failures too
+long: deps gds $(COSIM)/chan_long.vvp
+	$(PYTHON) -m thuslope.long_conversion
+
+# DATASHEET PLOTS
+# PNGs in doc/ from the runs of a spec folder, by default the last signoff run of signoff/thuslope.toml
+SPEC ?= build/signoff/thuslope/spec
+plots: deps
+	$(PYTHON) -m thuslope.plots --spec $(SPEC) $(if $(MODEL_SWEEP),--model-sweep $(MODEL_SWEEP))
 
 # TESTS AND SIGN-OFF
 test: deps cosim

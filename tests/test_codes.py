@@ -122,3 +122,21 @@ def test_main_fails_without_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert codes.main(["chan"]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+def test_long_conversion_and_both_residues():
+    # T1 = 1024 at k = 128; out 2 LSB above vcm when the charge starts and 1 LSB below at done
+    data = make_run([1024], [543], ratio=0.53)
+    charge_start = codes.crossings(data["time"], data["sel_charge"], VDD / 2)[0]
+    data["out"] = [0.61 if moment < charge_start + 5 * PERIOD else 0.595 for moment in data["time"]]
+    figures = codes.chan_figures(data, sequence=(128,), t1=1024)
+    assert figures["count_k128"] == 543
+    assert figures["prediction_k128"] == pytest.approx(1024 * 0.53)
+    assert figures["k128_error_lsb"] == pytest.approx(543 - 1024 * 0.53)
+    assert figures["residue_start_k128_lsb"] == pytest.approx(2, abs=1e-6)
+    assert figures["residue_end_k128_lsb"] == pytest.approx(-1, abs=1e-6)
+
+
+def test_long_conversion_is_not_read_at_t1_128():
+    with pytest.raises(codes.MeasureError):
+        codes.chan_figures(make_run([1024], [543]), sequence=(128,))

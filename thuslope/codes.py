@@ -9,6 +9,7 @@ from pathlib import Path
 CODE_BITS = 12
 INTEGRATOR_FARAD = 40e-12
 TESTMODE_PRELOAD = 128
+LONG_T1 = 1024
 
 
 class MeasureError(Exception):
@@ -104,9 +105,11 @@ def conversions(data):
         earliest = previous - period / 2
         start = max((moment for moment in charge_starts if earliest < moment < rise), default=None)
         end = max((moment for moment in charge_ends if earliest < moment < rise), default=None)
-        charge = round((end - start) / period) if start is not None and end is not None and end > start else 0
+        charged = start is not None and end is not None and end > start
+        charge = round((end - start) / period) if charged else 0
         previous = rise
         found.append({"time": rise, "code": signed(bits), "charge_clocks": charge, "out": value_at(time, data["out"], rise),
+                      "out_at_charge": value_at(time, data["out"], start) if charged else None,
                       "overrange": value_at(time, data["overrange"], middle) > threshold})
     return found, period
 
@@ -143,8 +146,11 @@ def chan_figures(data, sequence=(128, 32, 96), t1=128):
     previous_out = None
     for conversion in found:
         k = conversion["charge_clocks"] * 128 // t1
+
+        # A conversion after a trip search starts from where the search left out, which holds until the charge.
+        start = previous_out if previous_out is not None else conversion["out_at_charge"]
         if k in sequence and k not in by_k:
-            by_k[k] = dict(conversion, residue_start=previous_out)
+            by_k[k] = dict(conversion, residue_start=start)
         previous_out = conversion["out"]
     missing = [k for k in sequence if k not in by_k]
     if missing:
@@ -181,13 +187,18 @@ def testmode_figures(data, t1=128):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("chan", "testmode"):
-        print("usage: python3 -m thuslope.codes chan|testmode", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in ("chan", "chan_long", "testmode"):
+        print("usage: python3 -m thuslope.codes chan|chan_long|testmode", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         data = read_table(folder / f"{argv[0]}.txt")
-        figures = chan_figures(data) if argv[0] == "chan" else testmode_figures(data)
+        if argv[0] == "chan":
+            figures = chan_figures(data)
+        elif argv[0] == "chan_long":
+            figures = chan_figures(data, sequence=(128,), t1=LONG_T1)
+        else:
+            figures = testmode_figures(data)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
