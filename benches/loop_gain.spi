@@ -17,6 +17,9 @@ let ti = (1 + iprobe)/(-iprobe)
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loopdb = db(loop)
 let loopdeg = cph(loop)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loopdb loopdeg
 
 * a positive-feedback loop would otherwise read as a wide margin
 let dc_phase = abs(loopdeg[0])
