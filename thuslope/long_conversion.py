@@ -96,7 +96,7 @@ def report(command, result):
         "The prediction is 1024·I_CTAT/I_REF of the prediction copy of the sources in the same run.",
         "",
         f"The {' and '.join(drawn)} are their Magic extractions (capacitance only), as in every channel bench of "
-        f"{CONFIG}, and {', '.join(schematic)} are schematics.",
+        f"{CONFIG}, and {', '.join(schematic[:-1])} and {schematic[-1]} are schematics.",
         "",
         "```",
         " ".join(command),
@@ -114,10 +114,16 @@ def report(command, result):
     lines += ["## Result", "", "| figure | value | unit |", "|---|---|---|"]
     for name, words, unit, digits in FIGURES:
         lines.append(f"| {words} | {figures[name]:.{digits}f} | {unit} |")
+        if name == "residue_end_k128_lsb":
+            balance = figures["residue_start_k128_lsb"] - figures["residue_end_k128_lsb"]
+            lines.append(f"| start residue - end residue | {balance:.3f} | LSB |")
     lines += [
         "",
-        "The residues are out - vcm in LSB at out, where one LSB is I_REF·t_clk/40 pF. With blocks that had no error "
-        "of their own, count - prediction would equal the start residue minus the end residue.",
+        "The residues are out - vcm in LSB at out, where one LSB is I_REF·t_clk/40 pF. They are read as at T1 = 128, "
+        "at the start of the charge and at the done strobe, each about 2 ns after a rising clock edge. With ideal blocks, "
+        "count - prediction would equal the start residue minus the end residue. At 20 MHz out carries a ripple at the "
+        "clock rate from the comparator's clocked stages, which the integrator does not settle within half a clock, "
+        "so both residues depend on the instant at which they are read (doc/failures/long_conversion_residues.md).",
         "",
     ]
     return "\n".join(lines)
