@@ -10,13 +10,13 @@ RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 LOGIC_DIR ?= build/logic
 LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim gds core tables chan testmode crossings model logic test signoff check pending clean
+.PHONY: all deps cosim gds core tables chan testmode crossings model logic long plots test signoff check pending clean
 
 all: cosim
 
 # PYTHON PACKAGES
 deps:
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # COSIMULATION IMAGES
 cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/single.vvp
@@ -36,6 +36,10 @@ $(COSIM)/single.vvp: benches/chan_stim.sv $(RTL)
 $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $^
+
+$(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.T1_LONG=1 -Pchan_stim.CONVERSIONS=1 $^
 
 # DRAWN CORE
 # build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators
@@ -82,6 +86,17 @@ logic:
 	@mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -Wall -o $(LOGIC_DIR)/logic_tb.vvp -s logic_tb $(LOGIC_SOURCES)
 	@vvp -n $(LOGIC_DIR)/logic_tb.vvp > $(LOGIC_DIR)/logic.log; status=$$?; cat $(LOGIC_DIR)/logic.log; exit $$status
+
+# ONE CONVERSION AT T1 = 1024 AND 20 MHZ
+# outside CI; writes doc/long_conversion.md, failures too
+long: deps gds $(COSIM)/chan_long.vvp
+	$(PYTHON) -m thuslope.long_conversion
+
+# DATASHEET PLOTS
+# PNGs in doc/ from the runs of a spec folder, by default the last signoff run of signoff/thuslope.toml
+SPEC ?= build/signoff/thuslope/spec
+plots: deps
+	$(PYTHON) -m thuslope.plots --spec $(SPEC) $(if $(MODEL_SWEEP),--model-sweep $(MODEL_SWEEP))
 
 # TESTS AND SIGN-OFF
 test: deps cosim
