@@ -54,6 +54,9 @@ def deck(process, vdd, temperature, image, stop_us, testmode, netlists):
     bench = (ROOT / ("benches/testmode.sp" if testmode else "benches/chan.sp")).read_text()
     body = bench.split("\n", 1)[1]
     body = substitute(r"(?m)^\.include channel_rig\.spi$", f".include {ROOT / 'benches/channel_rig.spi'}", body)
+    if not testmode:
+        record = (ROOT / "benches/channel_record.spi").read_text().replace("\\", "\\\\")
+        body = substitute(r"(?m)^\.include channel_record\.spi\n", record, body)
     body = substitute(r'sim_args=\["[^"]*"\]', f'sim_args=["{image}"]', body)
     body = substitute(r"(?m)^tran (\S+) \S+$", rf"tran \g<1> {stop_us}u", body)
     body = substitute(r"(?m)^wrdata \S+", "wrdata run.txt", body)
