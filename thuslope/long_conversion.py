@@ -1,6 +1,7 @@
 """One whole-channel conversion at T1 = 1024 and 20 MHz on transistors, written to doc/long_conversion.md."""
 
 import argparse
+import json
 import math
 import re
 import subprocess
@@ -8,6 +9,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+from thuslope import codes, model_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/thuslope.toml"
@@ -17,6 +20,7 @@ BENCH = "chan_long"
 DECK = "benches/chan_long.sp"
 CORNER = "tt"
 MINUTES = 240
+MODEL_PARAMETERS = ROOT / "build/signoff/thuslope/spec/model/tt/model_parameters.json"
 
 # figure, words, unit, digits
 FIGURES = [
@@ -126,7 +130,47 @@ def report(command, result):
         "so both residues depend on the instant at which they are read (doc/failures/long_conversion_residues.md).",
         "",
     ]
+    model = result.get("model")
+    lines += ["## Beside the model", ""]
+    if not model or "error" in model:
+        lines += [f"The model's count of this conversion was not made: {model['error'] if model else 'no parameters'}.", ""]
+        return "\n".join(lines)
+    transistor = model["transistor"]
+    lines += [
+        f"The real-number model runs the same conversion with the parameters of the model bench at tt ({model['parameters']}), "
+        "once from the transistor run's residue half a clock before the charge and once through its own searches from reset. "
+        "Here both residues are read half a clock before the charge and half a clock after done, with no current in sum. "
+        "The clock-rate ripple on out makes the residue that the first model row starts from uncertain by several LSB, "
+        "and the model's own searches do not depend on it.",
+        "",
+        "| run | count | out - vcm before the charge | out - vcm after done |",
+        "|---|---|---|---|",
+        f"| transistors | {transistor['count']:.0f} | {transistor['residue_start_v'] * 1e3:.2f} mV | "
+        f"{transistor['residue_end_v'] * 1e3:.2f} mV |",
+        f"| model from the same residue | {model['from_residue']['count']:.0f} | {model['from_residue']['residue_start_v'] * 1e3:.2f} mV | "
+        f"{model['from_residue']['residue_end_v'] * 1e3:.2f} mV |",
+        f"| model through its own searches | {model['free']['count']:.0f} | {model['free']['residue_start_v'] * 1e3:.2f} mV | "
+        f"{model['free']['residue_end_v'] * 1e3:.2f} mV |",
+        "",
+    ]
     return "\n".join(lines)
+
+
+def beside_model(run_folder, parameters_path):
+    """The model's count of the same conversion, from the transistor run's residue before the charge and from its own
+    search, with the parameters of a model bench run at tt."""
+    parameters_path = Path(parameters_path)
+    if not parameters_path.exists():
+        raise ReportError(f"{parameters_path} is missing; run `make model` or the whole sign-off first")
+    parameters = json.loads(parameters_path.read_text())
+    transistor = model_bench.transistor_conversion(codes.read_table(Path(run_folder) / f"{BENCH}.txt"),
+                                                   model_bench.FAST_CLOCK, 1024)
+    folder = FOLDER / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    from_residue = model_bench.model_code(parameters, folder, transistor["residue_start_v"], True, model_bench.FAST_CLOCK)
+    image = model_bench.compile_model(folder, "model_free", parameters, model_bench.FAST_CLOCK * 1e9, True)
+    free = model_bench.model_conversion(model_bench.run_model(image))
+    return {"transistor": transistor, "from_residue": from_residue, "free": free, "parameters": str(parameters_path)}
 
 
 def run(timeout):
@@ -165,9 +209,21 @@ def run(timeout):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thuslope.long_conversion")
     parser.add_argument("--timeout-minutes", type=float, default=MINUTES + 20)
+    parser.add_argument("--model-parameters", default=MODEL_PARAMETERS)
+    parser.add_argument("--report-only", action="store_true", help="rewrite the report from the last run's result.json")
     options = parser.parse_args(argv)
 
-    command, result = run(options.timeout_minutes * 60)
+    if options.report_only:
+        saved = json.loads((FOLDER / "result.json").read_text())
+        command, result = saved["command"], saved["result"]
+    else:
+        command, result = run(options.timeout_minutes * 60)
+        (FOLDER / "result.json").write_text(json.dumps({"command": command, "result": result}, indent=1) + "\n")
+    if not result["failed"]:
+        try:
+            result["model"] = beside_model(FOLDER / "out" / "spec" / BENCH / CORNER, options.model_parameters)
+        except (ReportError, model_bench.ModelError, codes.MeasureError) as error:
+            result["model"] = {"error": str(error)}
     REPORT.write_text(report(command, result))
     print(f"wrote {REPORT.relative_to(ROOT)} after {result['seconds'] / 60:.1f} minutes")
     if result["failed"]:
@@ -175,6 +231,11 @@ def main(argv=None):
         return 1
     for name, words, unit, digits in FIGURES:
         print(f"  {words} = {result['figures'][name]:.{digits}f} {unit}".rstrip())
+    if "error" in result["model"]:
+        print(f"  model: {result['model']['error']}")
+        return 1
+    print(f"  model count = {result['model']['from_residue']['count']:.0f} from the same residue, "
+          f"{result['model']['free']['count']:.0f} through its own searches")
     return 0
 
 

@@ -218,12 +218,12 @@ def string_noise_lsb(temperature, ratio, i_ref, clock, t1):
 
 
 # TRANSISTOR CONVERSION
-def transistor_conversion(data, period=CLOCK):
+def transistor_conversion(data, period=CLOCK, charge_clocks=128):
     """Count of the first full conversion with out less vcm half a clock before its charge and half a clock after done."""
     found, _ = codes.conversions(data)
-    full = [conversion for conversion in found if conversion["charge_clocks"] == 128]
+    full = [conversion for conversion in found if conversion["charge_clocks"] == charge_clocks]
     if not full:
-        raise ModelError(f"no conversion with a charge of 128 clocks (charges seen: {[c['charge_clocks'] for c in found]})")
+        raise ModelError(f"no conversion with a charge of {charge_clocks} clocks (charges seen: {[c['charge_clocks'] for c in found]})")
     if full[0]["overrange"]:
         raise ModelError("the transistor conversion ended with overrange")
     done = full[0]["time"]
