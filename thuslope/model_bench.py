@@ -8,6 +8,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thuslope import codes
@@ -339,8 +340,16 @@ def sweep_points(lines):
 
 # THE BENCH
 def measure(folder, header, netlist, temperature):
-    figures = {}
+    # The transistor conversion is the longest run, so it goes beside the block benches, one ngspice each.
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        conversion = beside.submit(run_deck, "benches/model_chan.sp", folder, "conversion", header, netlist)
+        blocks = measure_blocks(folder, header, netlist, temperature)
+        run, _ = conversion.result()
+    transistor = transistor_conversion(codes.read_table(run / "chan.txt"))
+    return (*blocks, transistor)
 
+
+def measure_blocks(folder, header, netlist, temperature):
     _, _ = run_deck("benches/ratio.sp", folder, "sources", header, netlist)
     rows = read_sources(Path(folder) / "sources" / "ratio.dat")
     _, ratio, i_ctat, i_ref, _, i_test = at_temperature(rows, temperature)
@@ -362,9 +371,6 @@ def measure(folder, header, netlist, temperature):
             raise ModelError(f"the noise bench printed no {name}")
     noise["string_noise_ratio"] = noise["string_noise_density"] / (4 * BOLTZMANN * (temperature + 273.15) * noise["string_r_ohm"])
 
-    run, _ = run_deck("benches/model_chan.sp", folder, "conversion", header, netlist)
-    transistor = transistor_conversion(codes.read_table(run / "chan.txt"))
-
     c_eff = steering["c_eff"]
     parameters = {
         "I_CTAT": i_ctat, "I_TEST": i_test, "I_REF": i_ref,
@@ -374,7 +380,7 @@ def measure(folder, header, netlist, temperature):
         "V_OS": comparator["v_os"], "T_CMP": comparator["t_cmp"] * 1e9,
         "OUT_START": 0.05,
     }
-    return rows, ratio, parameters, steering, comparator, noise, transistor
+    return rows, ratio, parameters, steering, comparator, noise
 
 
 def model_code(parameters, folder, residue, t1_long=False, clock=CLOCK):
