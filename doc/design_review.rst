@@ -17,19 +17,19 @@ The plan was reviewed before design work by readers who had only the specificati
      - Forty back-to-back k = 0 conversions at tt walk out 200 mV low, because cmp lags out by 1.5 to 2.5 clocks and every discharge lasted at least one clock. The next k = 128 code reads 28 instead of 68.
      - serious
      - Two-clock hold with all currents in the dump after the charge. If cmp is then low, N2 = 0 and the residue is kept. The trip search waits the same two clocks before its first decision.
-     - tests/seq_tb.sv, 300 conversions at k = 0, 1 and 2 then k = 128
+     - tests/seq_tb.sv and the logic bench (benches/logic_tb.sv around the model), 300 conversions at k = 0, 1 and 2 then k = 128
      - fixed
    * - R2
      - A dead source hangs the trip search with busy high, and a comparator stuck low gives code = preload with no flag.
      - serious
      - Trip search time-out after 4·T1 clocks, overrange when cmp is low after a charge of 16·T1/128 clocks or more, and a new trip search after an overrange.
-     - tests/seq_tb.sv, comparator stuck high and low, dead source
+     - tests/seq_tb.sv and the logic bench, comparator stuck high and low, dead I_CTAT, I_TEST and I_REF
      - fixed
    * - R3
      - The carried residue drifts 3 LSB over a 10 ms idle gap at fast_hot, and a change from T1 = 128 to 1024 turns it into 12 new LSB.
      - serious
      - Trip search after reset, after an overrange, when t1_long changes and before any conversion that does not directly follow a done.
-     - tests/seq_tb.sv, 10 ms idle gap with leakage and a change of t1_long
+     - tests/seq_tb.sv and the logic bench, 10 ms idle gaps with 100 pA either way at both T1, and a change of t1_long
      - fixed
    * - R4
      - pfet_01v8 input pairs at a 0.6 V common mode need about 1.10 V with their tail at slow_cold, and 1.02 V is available.
@@ -89,7 +89,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - At T1 = 1024 the I_REF/gm step at out after a discharge leaves cmp low after a short healthy charge, so k = 2 and 3 flag a false overrange.
      - serious
      - The dead-source threshold is 16·T1/128 clocks, and the bench's integrator carries the I_REF/gm step.
-     - tests/seq_tb.sv, k = 2 and 3 at T1 = 1024
+     - tests/seq_tb.sv, and the logic bench with the model bench's fast_hot out offset of 16.8 mV while I_REF is in sum, k = 2 and 3 at T1 = 1024 over 1000 conversions each
      - fixed in the logic; the real-number model is not built yet
    * - B1
      - A comparator stuck low gives code = preload with no flag at k below 16 for as long as k stays the same, because the hold rule cannot tell it from a healthy short charge.
