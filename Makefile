@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 
-.PHONY: all deps cosim gds core tables chan testmode crossings test signoff check pending clean
+.PHONY: all deps cosim gds core tables chan testmode crossings flow test signoff check pending clean
 
 all: cosim
 
@@ -58,6 +58,11 @@ testmode: deps gds
 # outside CI; writes doc/crossings.md, failures too
 crossings: cosim gds
 	$(PYTHON) -m thuslope.crossings
+
+# OPENROAD FLOW
+# the sequencer from RTL to GDS in build/flow, outside make check
+flow:
+	flow/run.sh build/flow
 
 # TESTS AND SIGN-OFF
 test: deps cosim
