@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 
-.PHONY: all deps cosim gds core tables chan testmode crossings flow test signoff check pending clean
+.PHONY: all deps cosim synth gds core tables chan testmode crossings flow test signoff check pending clean
 
 all: cosim
 
@@ -17,7 +17,7 @@ deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # COSIMULATION IMAGES
-cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp
+cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/host_supply.vvp
 
 $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
@@ -30,6 +30,25 @@ $(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
 $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $^
+
+# the host alone, for the decks whose sequencer runs on standard cells
+$(COSIM)/host_supply.vvp: benches/host_stim.sv
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s host_stim -Phost_stim.K_FIRST=32 -Phost_stim.K_SECOND=128 -Phost_stim.CONVERSIONS=2 $^
+
+# SEQUENCER ON STANDARD CELLS
+# the flow's synthesis, then a SPICE subcircuit of the kit's cells; the load-once registers must keep their enable
+# 3 fF a net is the mean net capacitance in the routed sequencer's extraction (6_final.spef of make flow)
+SYNTH := build/synth
+LOAD_ONCE := k_q k_over preload_q t1_q test_q code k_error overrange
+
+synth: $(SYNTH)/thuslope_seq.spice
+
+$(SYNTH)/thuslope_seq.spice: rtl/thuslope_seq.sv flow/config.mk flow/constraint.sdc thuslope/netlist.py
+	rm -rf $(SYNTH)/orfs
+	flow/run.sh $(SYNTH)/orfs synth
+	$(PYTHON) -m thuslope.netlist $(SYNTH)/orfs/results/sky130hd/thuslope_seq/base/1_2_yosys.v $@ \
+	  --wire-ff 3 --load-once $(LOAD_ONCE)
 
 # DRAWN CORE
 # build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators
