@@ -1,0 +1,188 @@
+# thuslope datasheet
+
+thuslope is the temperature channel of one heater site of a gas-sensor chip, on SKY130. It hands the site's PID controller a signed count proportional to c·(T - T_set), with c = k/128 set on an 8-bit pin, so the site needs no multiplier. The channel is a multiplying dual-slope converter. A CTAT current I_CTAT = V_EB/R charges a 40 pF integrator for k·T1/128 clocks, and a reference current I_REF = 1.2 V/R then discharges it back to the comparator's trip point while a 12-bit counter counts down from the host's preload:
+
+    code = preload - N2,   N2 = k·(T1/128)·I_CTAT/I_REF
+
+Both currents come from strings of the same res_xhigh_po units, so R cancels and the ratio is V_EB/1.2 V. Each conversion starts where the last one ended, at the trip point, and both of its ends cross that point downward with I_REF in sum, so the comparator offset, its delay and the logic latency cancel. A back-to-back conversion carries the previous residue, so the quantization of a run of codes averages out.
+
+![Channel and core](core_layout.png)
+
+The analog blocks are hand-written SPICE subcircuits in spice/ (bias_gen, ctat_src, ref_src, steer, integrator, comparator). The sequencer is rtl/thuslope_seq.sv. The integrator and the comparator are drawn (thuslope/layout.py) and every channel figure below simulates their extraction.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V for the analog blocks and the logic |
+| vref12 | analog in | 1.2 V; it drives OTA gates only |
+| ibias | analog in | 1 uA into an NMOS diode |
+| clk | in | 2.5 MHz for T1 = 128, 20 MHz for T1 = 1024 |
+| rst_n | in | asynchronous assert, synchronous release |
+| start | in | sampled on a rising clock edge while idle; held high it gives back-to-back conversions |
+| k[7:0] | in | coefficient 0 to 128; a larger value is clamped to 128 and flags k_error |
+| preload[11:0] | in | signed setpoint term, two's complement |
+| t1_long | in | 0 selects T1 = 128, 1 selects T1 = 1024 |
+| test_mode | in | the half-scale replica of I_REF replaces I_CTAT |
+| code[11:0] | out | signed result, held until the next done |
+| done | out | one-clock strobe when code is new |
+| busy | out | high from start to done and during a trip search |
+| k_error | out | k was above 128 for this conversion |
+| overrange | out | a search or a discharge timed out, cmp stayed low after a charge of 16·T1/128 clocks or more, or the count saturated; reloaded at every done |
+
+k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a change during a conversion takes effect at the next one.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 V to 1.98 V |
+| temperature | -40 C to 125 C |
+| clock | 2.5 MHz at T1 = 128, 20 MHz at T1 = 1024 |
+| vref12 | 1.2 V through 1 kOhm in every bench |
+| ibias | 1 uA |
+| corners | tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) |
+
+## Results
+
+Every figure comes from the sign-off run in a clean clone of commit CICOMMIT (`.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+
+| row | limit | tt | slow_cold | fast_hot | netlist |
+|---|---|---|---|---|---|
+| code_typical, k = 128 count less its prediction | ±1 LSB at tt | +0.72 LSB | | | extracted core |
+| code_corners | ±2 LSB | +0.72 LSB | +0.73 LSB | +0.22 LSB | extracted core |
+| scale_k32 | ±2 LSB | -0.50 LSB | -1.00 LSB | +0.25 LSB | extracted core |
+| scale_k96 | ±2 LSB | -0.50 LSB | 0.00 LSB | -0.25 LSB | extracted core |
+| test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
+| supply_current, 2.5 MHz | 80 uA at tt | 37.4 uA, logic excluded | | | extracted core, sequencer in d_cosim |
+| supply at 20 MHz (printed only) | 80 uA | 46.9 uA, logic excluded | | | extracted core, sequencer in d_cosim |
+| temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
+| temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C | | | sources, schematic |
+| pm_integrator | 55 deg | 76.2 deg | 79.2 deg | 71.9 deg | extracted integrator |
+| pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
+| pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
+| startup_current, ramps of 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
+| startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
+| model_agreement, model count less transistor count | ±1 LSB | 0 | +1 | 0 | model and extracted core |
+| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | +0.11 LSB | -0.11 LSB | +0.13 LSB | model |
+| temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
+| logic_bench, failed checks | 0 | 0 | | | RTL and model in Icarus |
+| logic_checks | at least 100 | 30232 | | | RTL and model in Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and model in Icarus |
+| flow_violations, routing DRC and antenna | 0 | 0 | | | routed sequencer |
+| flow_setup, slow Liberty, 50 ns with 5% derate | 0 ns | 34.85 ns | | | routed sequencer |
+| flow_hold, fast Liberty | 0 ns | 0.13 ns | | | routed sequencer |
+
+The project adds rows of its own in the same configuration, each on a hazard that a run showed.
+
+| project row | limit | tt | slow_cold | fast_hot | netlist |
+|---|---|---|---|---|---|
+| comparator_decisions at 2.5 and 20 MHz, wrong decisions beyond 0.5 mV | 0 | 0 | 0 | 0 | extracted comparator |
+| temp_error_fast_low_supply, ff at 1.62 V and 125 C | 3.0 C | | | 0.34 C | schematic |
+| the same over 20 mismatch samples | 3.0 C | | | 1.95 C | schematic |
+| startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
+| startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
+| test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
+| steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0013 LSB | 0.0008 LSB | 0.047 LSB | schematic steer, extracted core |
+
+The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. The supply figures leave out the logic, because the sequencer runs in ngspice's d_cosim in the channel benches. The synthesized sequencer on the kit's standard cells is built (`make synth`), and its run on transistors is longer than CI allows (see Open items).
+
+Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a floating dummy MIM ring in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
+
+## Temperature transfer
+
+![I_CTAT/I_REF against temperature](ratio_vs_temperature.png)
+
+The host turns the ratio into temperature through the fixed quadratic fit made at tt (thuslope/fit_tt.json) and takes a one-point offset at 25 C. The ratio falls from about 0.65 at -40 C to 0.36 at 125 C.
+
+![Temperature error](temperature_error.png)
+
+The error after the 25 C offset stays within 0.81 C at the three corners (slow_cold is worst at -40 C) and within 1.69 C over the 20 mismatch samples at tt. Most of the slow_cold error comes from the CTAT OTA's tail, which leaves saturation at ss, 1.62 V and -40 C. The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
+
+ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, and the fit was made the same way. Without that correction the simulated V_EB would be off against silicon by +3.3 mV at -40 C and -9.3 mV at 125 C, because the pnp is biased at V_EB/R.
+
+## Code against k
+
+![Count against k](code_vs_k.png)
+
+The k = 32 and 96 counts of the chan bench lie within one count of k/128 times the k = 128 count at every corner.
+
+## Real-number model
+
+model/thuslope_model.sv is the analog part of the channel as its equations: the steered currents, the integrator with finite gain and leakage into sum, the charge of each steering pair, the out offset while a current is in sum (I/gm of the integrator), and a comparator with offset and a decision delay after the falling clock edge. model/thuslope_channel_model.sv puts it under the real sequencer. The model bench (`make model`, `python3 -m thuslope.model_bench`) measures the parameters at each corner on the same netlists as the channel benches, runs one transistor conversion at k = 128 and T1 = 128, and then runs the model in Icarus.
+
+| parameter (model bench) | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| I_CTAT at 0.6 V | 272.5 nA | 241.9 nA | 276.1 nA | ratio |
+| I_REF | 503.5 nA | 371.9 nA | 755.5 nA | ratio |
+| I_TEST | 251.7 nA | 185.9 nA | 377.6 nA | ratio |
+| integrator capacitance from a 0.5 uA bench current | 41.83 pF | 46.70 pF | 37.21 pF | model_steer |
+| integrator DC gain | 71.2 dB | 71.5 dB | 68.3 dB | int_loop |
+| leakage with every current in the dump | 31.5 pA | 22.2 pA | 58.8 pA | model_steer |
+| charge of an I_CTAT / I_REF steering pair | -0.22 / 0.05 fC | -0.06 / -0.05 fC | 2.63 / 11.58 fC | model_steer |
+| out offset while I_CTAT / I_REF is in sum | -5.19 / +9.65 mV | -4.02 / +6.20 mV | -6.04 / +16.79 mV | model_steer |
+| comparator trip point above vcm | 0.17 mV | 0.11 mV | 0.24 mV | model_comparator |
+| comparator decision delay | 9.9 ns | 15.2 ns | 9.3 ns | model_comparator |
+
+The model is held against the transistors on one conversion at each corner. It starts from the transistor run's out half a clock before the charge, and both runs end where their own comparator stops them.
+
+| corner | transistor count | model count | out - vcm after done, transistors / model |
+|---|---|---|---|
+| tt | 70 | 70 | -20.96 / -21.01 mV |
+| slow_cold | 84 | 85 | -10.93 / -14.04 mV |
+| fast_hot | 47 | 47 | -31.59 / -31.09 mV |
+
+At slow_cold both runs carry the same charge. The transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point, where the model's trip point differs by that much. The model run through its own searches from reset gives 0, -1 and 0 against the transistors.
+
+The stretch rows run the model at T1 = 1024 and 20 MHz with each corner's parameters. It sweeps I_CTAT/I_REF in 200 steps over the range that -40 C to 125 C gives at that corner, and at each step it takes the mean count of eight back-to-back conversions after a search. The INL is the largest distance from the least-squares line, and the temperature step is the largest temperature change of one count over the 5 C steps of the ratio bench. The model carries no noise, so these rows are static figures.
+
+One conversion at T1 = 1024 and 20 MHz was also run on transistors at tt, outside CI (`make long`, doc/long_conversion.md, 31.7 minutes). It counted 554 against a prediction of 554.26, and the model, through its own searches with the tt parameters, counted 554 as well. At 20 MHz out carries a ripple at the clock rate from the comparator's clocked stages, which the integrator does not settle within half a clock. It does not move the count, because both ends of the conversion are decided at the same phase.
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of a code is an estimate from .noise. The model bench reads the noise at the comparator's preamplifier outputs, with the integrator driving it in its loop, from 5 kHz (about half the inverse of a conversion, since slower noise cancels between the two crossings of a code) to 1 GHz, and refers it to the input through the preamplifier's gain. Each code makes two decisions, so the code noise is √2 times that voltage over one LSB at out.
+
+The kit's res_xhigh_po body makes no noise in ngspice's .noise (one unit gave 7e-4 of 4kTR, because its voltage-dependent body becomes a behavioural resistor). The estimate therefore adds 4kT/R of both strings by hand, integrated over the charge and the discharge.
+
+| estimate from .noise | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| at the comparator input, integrator and preamplifier | 372 uV rms | 314 uV rms | 565 uV rms |
+| string thermal noise, T1 = 128 / 1024 | 0.003 / 0.021 LSB | 0.003 / 0.022 LSB | 0.002 / 0.018 LSB |
+| one code, T1 = 128 at 2.5 MHz | 0.11 LSB rms | 0.14 LSB rms | 0.10 LSB rms |
+| one code, T1 = 1024 at 20 MHz | 0.87 LSB rms | 1.12 LSB rms | 0.79 LSB rms |
+
+At T1 = 1024 one LSB at out is only 0.4 to 1.0 mV, so a single code there carries close to one count of noise, about 0.5 to 0.7 C. The architecture budgeted 0.1 mV rms for the comparator. The preamplifier's own noise came out three to five times higher than that, so a host that uses T1 = 1024 should average a few codes.
+
+## Integrator loop
+
+![Integrator loop gain](integrator_loop_gain.png)
+
+The loop gain is taken with Tian's probe between sum and the OTA input, with the 40 pF, the steering switches and the comparator as load. The phase margin is 72 to 79 degrees on the extraction. The step near 0.8 Hz comes from the bench's 1 GH inductor, which closes the DC path, resonating with the 40 pF.
+
+## Logic
+
+The sequencer is checked by its own bench (tests/seq_tb.sv) and by the logic bench (benches/logic_tb.sv, `make logic`), a self-checking Icarus bench around the sequencer and the model with the model bench's fast_hot parameters. It runs k = 0, 1 and 2 for 300 back-to-back conversions followed by k = 128, k above 128, preloads at both ends, a reset in each state, idle gaps of 10 ms under ±100 pA of leakage at both T1, changes of t1_long and test_mode, a comparator stuck high and low, dead I_CTAT, I_TEST and I_REF, and k = 2 and 3 at T1 = 1024 with the 16.8 mV out offset of I_REF. The reset test counts every output that is X or Z after a reset.
+
+The stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/run.sh) routes the sequencer with no DRC or antenna violation. It times the design with the ss, 1.60 V, -40 C and ff, 1.95 V, 100 C libraries at a 50 ns clock with a 5% derate. The worst setup slack is 34.85 ns and the worst hold slack 0.13 ns. The flow's own vectorless power estimate at 20 MHz is 396 uW at the fast corner. It takes a default switching activity on every net, so it is far above what the counter and state toggle in use.
+
+## Layout
+
+The drawn core (above) is the integrator at 68,996 um² and the comparator at 16,300 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is 20 MIM units of 31.5 um inside a ring of 22 dummies, with the bottom plates on out and the top plates on sum. The comparator is mirror-symmetric about the latch tail, with its preamplifier and latch pairs common-centroid. Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.4% high. The code does not depend on it.
+
+## Using the channel
+
+- The host loads k with the coefficient c·128 and preload with the same scaling of the setpoint. With preload = k·(T1/128)·r_set, the code is k·(T1/128)·(r_set - r(T)), which is positive above the setpoint, because r falls with temperature.
+- The offset of each part is taken once, at 25 C, by reading r there and storing the difference from the fit. The fit stays fixed.
+- A fault (a search or discharge that times out, a dead source or a stuck comparator) returns 2047 with overrange. The code grows with temperature above the setpoint, so the site's controller reads a fault as far too hot and turns the heater off.
+- A count beyond the negative end saturates at -2048 with overrange.
+- start held high gives back-to-back conversions, which carry the residue and average the quantization. After idle time, a change of t1_long or an overrange the channel makes a new trip search first, so the next code is a single code again.
+- Test mode replaces I_CTAT with I_REF/2. With k = 128 and preload = 128 the code reads 64 at any temperature, which checks the channel at one insertion.
+
+## Open items
+
+signoff/pending lists what is not met yet.
+
+- The supply figure leaves out the logic. The synthesized sequencer on transistors replaces d_cosim only in a deck outside CI.
+- ngspice drops the string's temperature coefficients and its body noise. Both are corrected by hand as described above.
+- The comparator's margin at fast_hot and 20 MHz is thin on the extraction (its trip band reaches 0.38 mV against the bench's 0.5 mV).
+- Finding B1 of the plan review is open. A comparator stuck low at k below 16 gives code = preload with no flag until k changes.
