@@ -1,6 +1,6 @@
 thuslope model bench, comparator trip point and decision delay, inn on the channel's vcm network
 .param fclk=2.5e6 tedge=2n
-.param vcm0=0.59975 span=5m ramp_clocks=100 step=5m
+.param vcm0=0.59975 span=3m ramp_clocks=60 step=5m
 .param tramp={ramp_clocks/fclk} tstop={(2*ramp_clocks+8)/fclk}
 
 * SUPPLY AND BIAS
@@ -34,7 +34,7 @@ Rclk clksrc clk 100
 Xcmp vdd 0 ibias inp inn clk cmp comparator
 Ccmp cmp 0 5f
 
-.tran {1/(400*fclk)} {tstop}
+.tran {1/(200*fclk)} {tstop}
 
 .control
 set wr_singlescale

@@ -8,10 +8,10 @@ thuslope model bench, steering pairs of each source, leakage and a bench current
 * SELECTS
 * Edges one nanosecond after the rising clock, as the sequencer's registers give them. Clock numbers of
 * each on and off edge are in thuslope/model_bench.py.
-.param ref_a_on=34 ref_a_off=58 ref_b_on=64 ref_b_off=70
-.param ctat_a_on=76 ctat_a_off=108 ctat_b_on=114 ctat_b_off=122
-.param test_a_on=128 test_a_off=160 test_b_on=166 test_b_off=174
-.param bench_on=180 bench_off=196 stop=202
+.param ref_a_on=20 ref_a_off=36 ref_b_on=42 ref_b_off=46
+.param ctat_a_on=52 ctat_a_off=72 ctat_b_on=78 ctat_b_off=83
+.param test_a_on=89 test_a_off=109 test_b_on=115 test_b_off=120
+.param bench_on=126 bench_off=136 stop=142
 Vsref sel_ref 0 pwl(0 0 {ref_a_on*tclk+sel_edge} 0 {ref_a_on*tclk+2*sel_edge} {vdd} {ref_a_off*tclk+sel_edge} {vdd}
 + {ref_a_off*tclk+2*sel_edge} 0 {ref_b_on*tclk+sel_edge} 0 {ref_b_on*tclk+2*sel_edge} {vdd} {ref_b_off*tclk+sel_edge} {vdd}
 + {ref_b_off*tclk+2*sel_edge} 0)

@@ -22,7 +22,7 @@ def steering_run(capacitance=42e-12, leak=20e-12, currents=None, charges=None, s
         for on, off in pairs:
             edges.append((on, off, bench.CURRENT_SIGN[source] * currents[source], charges[source], steps[source]))
     edges.append((*bench.BENCH_PAIR, bench_current, 0.0, 0.0))
-    end = 202 * PERIOD
+    end = bench.STEER_CLOCKS * PERIOD
     time = [index * STEP for index in range(int(end / STEP) + 1)]
     values = []
     for moment in time:
@@ -74,7 +74,7 @@ def test_steering_needs_its_column():
 
 
 # COMPARATOR BENCH
-def comparator_run(offset=1e-3, rise_delay=8e-9, fall_delay=12e-9, span=5e-3, ramp_clocks=100):
+def comparator_run(offset=1e-3, rise_delay=8e-9, fall_delay=12e-9, span=3e-3, ramp_clocks=bench.RAMP_CLOCKS):
     """vin up and down a triangle, then a step each way; the decision follows the sign of vin less offset at each
     falling clock edge, after the delay of its direction."""
     end = (2 * ramp_clocks + 8) * PERIOD
@@ -207,7 +207,8 @@ def test_wrap_deck(tmp_path):
     assert lines[1:3] == [f".include {header}", ".include /n.spice"]
     assert lines[3] == f".include {deck.parent / 'rig.spi'}"
     assert lines[4] == f".include {bench.ROOT / 'spice' / 'steer.spice'}"
-    assert str(bench.ROOT) in lines[6]
+    assert 'sim_args=["./cosim.vvp"]' in lines[6]
+    assert (tmp_path / "cosim.vvp").resolve() == bench.ROOT / "x.vvp"
     # the corner's supply comes last, so it wins over the deck's default
     assert lines.index(".param vdd=1.62") > lines.index(".param vdd=1.8")
     assert lines[-1] == ".end" and lines.count(".end") == 1

@@ -25,15 +25,16 @@ SWEEP_CONVERSIONS = 8
 
 # Clock numbers of the steering bench's edges, as in benches/model_steer.sp
 STEER_PAIRS = {
-    "ref": ((34, 58), (64, 70)),
-    "ctat": ((76, 108), (114, 122)),
-    "test": ((128, 160), (166, 174)),
+    "ref": ((20, 36), (42, 46)),
+    "ctat": ((52, 72), (78, 83)),
+    "test": ((89, 109), (115, 120)),
 }
-LEAK_WINDOW = (12, 32)
+LEAK_WINDOW = (6, 18)
+BENCH_PAIR = (126, 136)
+STEER_CLOCKS = 142
 
 # the comparator bench ramps up for this many clocks and down for as many, as in benches/model_comparator.sp
-RAMP_CLOCKS = 100
-BENCH_PAIR = (180, 196)
+RAMP_CLOCKS = 60
 
 # the same current pushed into sum lowers out
 CURRENT_SIGN = {"ctat": 1, "test": 1, "ref": -1}
@@ -239,13 +240,16 @@ def transistor_conversion(data, period=CLOCK, charge_clocks=128):
 
 # RUNNING DECKS
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+COSIM_IMAGE = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 
 
 def wrap_deck(deck, header, netlist, destination):
     """A bench deck with the corner's header and cells in front, as signoff runs it.
 
     An include is found beside the deck or else from the project's root, $ROOT is filled in, and the header's
-    parameters follow the body again, so that a deck's own default (.param vdd=1.8) gives way to the corner."""
+    parameters follow the body again, so that a deck's own default (.param vdd=1.8) gives way to the corner.
+    ngspice lowers the case of a d_cosim image's path, so the image is linked into the run folder under a
+    lower-case name."""
     deck = Path(deck)
     lines = deck.read_text().splitlines()
     if not lines:
@@ -259,6 +263,12 @@ def wrap_deck(deck, header, netlist, destination):
             line = match.group(1) + str(beside if beside.exists() else (ROOT / match.group(2)).resolve())
         if line.strip().lower() == ".end":
             continue
+        match = COSIM_IMAGE.search(line)
+        if match:
+            link = Path(destination).parent / "cosim.vvp"
+            link.unlink(missing_ok=True)
+            link.symlink_to(ROOT / match.group(1))
+            line = COSIM_IMAGE.sub('sim_args=["./cosim.vvp"]', line)
         body.append(line.replace("$ROOT", str(ROOT)))
     body += [line for line in header_lines if line.lower().startswith(".param")]
     body.append(".end")
