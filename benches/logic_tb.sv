@@ -13,12 +13,12 @@ module logic_tb;
   localparam real I_REF      = 755.5e-9;
   localparam real C_FB       = 37.2e-12;
   localparam real GAIN       = 2600;
-  localparam real Q_CTAT     = 2.6e-15;
-  localparam real Q_TEST     = -0.6e-15;
-  localparam real Q_REF      = 11.6e-15;
-  localparam real STEP_CTAT  = -6.0e-3;
+  localparam real Q_CTAT     = -0.42e-15;
+  localparam real Q_TEST     = -0.68e-15;
+  localparam real Q_REF      = 0.82e-15;
+  localparam real STEP_CTAT  = -6.07e-3;
   localparam real STEP_REF   = 16.8e-3;
-  localparam real V_OS       = 0.24e-3;
+  localparam real V_OS       = 0.19e-3;
   localparam real T_CMP      = 9.3;
   localparam real I_LEAK_HOT = 100e-12;    // A, bound at 125 C
 

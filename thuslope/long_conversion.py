@@ -210,6 +210,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thuslope.long_conversion")
     parser.add_argument("--timeout-minutes", type=float, default=MINUTES + 20)
     parser.add_argument("--model-parameters", default=MODEL_PARAMETERS)
+    parser.add_argument("--model-run", help="words that name the run which wrote the model parameters (default: their path)")
     parser.add_argument("--report-only", action="store_true", help="rewrite the report from the last run's result.json")
     options = parser.parse_args(argv)
 
@@ -222,6 +223,8 @@ def main(argv=None):
     if not result["failed"]:
         try:
             result["model"] = beside_model(FOLDER / "out" / "spec" / BENCH / CORNER, options.model_parameters)
+            if options.model_run:
+                result["model"]["parameters"] = options.model_run
         except (ReportError, model_bench.ModelError, codes.MeasureError) as error:
             result["model"] = {"error": str(error)}
     REPORT.write_text(report(command, result))

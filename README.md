@@ -21,7 +21,7 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 1d1448f on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, 18.5 minutes on 8 cores). An earlier clean-clone run of b1ea75b, whose drawn layouts are the same, gave the same figures. The integrator and comparator configurations ended SIGNOFF PASS, and the channel's ended SIGNOFF OPEN, with only the model, logic and flow rows open (see `signoff/pending`). The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics.
+The figures below come from `.ci/run` in a clean clone of commit CICOMMIT on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, CIMINUTES minutes on 8 cores). All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists the logic's supply current on transistors and two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
@@ -34,25 +34,40 @@ The figures below come from `.ci/run` in a clean clone of commit 1d1448f on 2026
 | supply at 20 MHz, logic excluded (printed only) | | 46.9 uA | | | extracted core |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C (sample 17) | | | sources, schematic |
-| temp_error_fast_low_supply (project row, ff at 1.62 V) | 3.0 C | | | 0.34 C | sources, schematic |
-| the same, worst of 20 samples (project row) | 3.0 C | | | 1.95 C (sample 17) | sources, schematic |
-| test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples (project row) | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
-| pm_integrator | 55 deg | 76.2 deg | 79.2 deg | 71.9 deg | extracted integrator (integrator.toml) |
+| pm_integrator | 55 deg | 76.2 deg | 79.2 deg | 71.9 deg | extracted integrator |
 | pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
 | pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
 | startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
-| startup_zero_current, from the zero-current state (project row) | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
-| startup_zero_time (project row) | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
-| comparator_decisions (project row), 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 | extracted comparator (comparator.toml and thuslope.toml) |
+| model_agreement, model count less transistor count | ±1 LSB | 0 | +1 | 0 | model, extracted core |
+| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.12 LSB | +0.12 LSB | +0.12 LSB | model |
+| temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
+| logic_bench, failed checks | 0 | 0 | | | sequencer and model in Icarus |
+| logic_checks | 100 or more | 30229 | | | sequencer and model in Icarus |
+| logic_reset, unknown outputs | 0 | 0 | | | sequencer and model in Icarus |
+| flow_violations | 0 | 0 | | | routed sequencer, sky130hd |
+| flow_setup, slow Liberty, 5% derate | 0 ns | 34.85 ns | | | routed sequencer |
+| flow_hold, fast Liberty, 5% derate | 0 ns | 0.13 ns | | | routed sequencer |
 
-The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The supply figures rose by about 4 uA when the comparator's preamplifier and latch tail were made stronger for the drawn layout. The 20 MHz supply figure uses T1 = 128 to keep the run short. The three planted faults of the channel's configuration (ref_miller_cap, startup_open, hold_one_clock) and the layout fault of each drawn block (a floating dummy MIM ring in the integrator, crossed preamplifier halves in the comparator) were all caught in the same run.
+Project rows in the same configuration:
 
-The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C (about 50 mV across it against 120 mV of saturation voltage), which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
+| row | limit | tt | slow_cold | fast_hot | netlist |
+|---|---|---|---|---|---|
+| comparator_decisions, 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 | extracted comparator |
+| temp_error_fast_low_supply, ff at 1.62 V | 3.0 C | | | 0.34 C | sources, schematic |
+| the same, worst of 20 samples | 3.0 C | | | 1.95 C (sample 17) | sources, schematic |
+| test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
+| startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
+| startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
+| steering_charge, the pair charge that the model takes | 0.07 LSB | 0.0024 LSB | 0.0022 LSB | 0.0041 LSB | extracted core |
 
-doc/crossings.md holds each block's shortest bench at the four crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and transistors against passives), made by `make crossings`. Every row was met there.
+The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its rows (model_agreement, the two stretch rows), the logic bench around the model, the OpenROAD flow of the sequencer, the circuit fault that moves a model figure, and the logic on transistors in the supply bench.
+The supply figures still leave out the logic. The sequencer runs in ngspice's d_cosim in the channel benches, and its synthesized netlist on the kit's standard cells (`make synth`) ran far longer on transistors than CI allows (signoff/pending has the time).
+
+The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C, which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
+
+doc/crossings.md holds each block's shortest bench at the four crossings of the ranges, made by `make crossings`, and doc/long_conversion.md one whole-channel conversion at T1 = 1024 and 20 MHz on transistors, made by `make long` (554 counted against a prediction of 554.26, and 554 from the model).
 
 ## Drawn core
 
@@ -87,21 +102,31 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Using it
 
-Two commands set up and run everything on a fresh machine of this kind (SKY130 under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout and the `signoff` command on the path):
+Two commands set up and run everything on a fresh machine of this kind (SKY130 under `$PDK_ROOT`, ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and the `signoff` command on the path):
 
 | command | what it does |
 |---|---|
 | `make chan` | builds the sequencer image and runs one whole-channel conversion on transistors, for example `make chan CORNER=ss VDD=1.62 T=125 K=32`, and prints the code beside k·I_CTAT/I_REF of the same corner's sources |
-| `make check` | installs pytest if it is missing, runs the tests, prints `signoff/pending`, draws the core and runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml |
+| `make check` | installs pytest and matplotlib if they are missing, runs the tests, prints `signoff/pending`, draws the core and runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml |
 
 `make testmode` prints the test-mode code against 64. Both run on the extracted integrator and comparator. `make gds` draws the core, `make core` also signs off both drawn blocks and reruns the chan and testmode benches on them, and `make crossings` runs each block's shortest bench at the four crossings of the ranges and writes doc/crossings.md. `make tables` writes gm/ID, V_EB, inverter delay and string R(T) tables to build/tables and says whether ngspice follows the card's R(T).
+
+| command | what it does |
+|---|---|
+| `make model` | builds the real-number model, runs its tests, then the model bench at one corner (`MODEL_CORNER=tt`): block benches, one transistor conversion, the model in Icarus |
+| `make logic` | runs the self-checking bench around the sequencer and the model and prints failures, checks and unknown outputs after reset |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
+| `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
+| `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
+| `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |
 
 `signoff` is the sign-off command that the project needs. It is installed on the machine and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI runs `.ci/run`, which calls `make check`.
 
 ## Simulation notes
 
 - ngspice drops tc1 and tc2 of res_xhigh_po, whose body resistance is an expression. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature (benches/string_rt.spi), and the fit was made the same way.
-- The sequencer runs in ngspice's d_cosim (Icarus) in the channel benches, behind XSPICE bridges. Its supply current is therefore missing from the supply figure until the synthesized netlist runs on transistors.
+- The sequencer runs in ngspice's d_cosim (Icarus) in the channel benches, behind XSPICE bridges. Its supply current is therefore missing from the supply figure.
+- ngspice makes the voltage-dependent body of res_xhigh_po a behavioural resistor, which has no noise in .noise. The model bench's noise estimate adds the strings' 4kT/R by hand.
 - The channel decks set `xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit and doubles the run time. reltol stays at 1e-4.
 - The channel benches start the integrator at 0.65 V with `.ic` rather than at a rail, so the first trip search is short.
 
@@ -110,9 +135,11 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | folder | contents |
 |---|---|
 | spice/ | one leaf subcircuit a file, the channel top and the source wiring |
-| benches/ | ngspice decks, one a bench, the shared rig of the channel decks, and the host side of the channel benches |
+| benches/ | ngspice decks, one a bench, the shared rig of the channel decks, the host side of the channel benches, and the Icarus benches of the model and the logic |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, layout of the drawn core, crossing runs |
+| model/ | the real-number model of the analog blocks, and the channel model around the sequencer |
+| flow/ | the stock OpenROAD flow's settings for the sequencer, its SDC and the script that runs it |
+| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, layout of the drawn core, crossing runs, model bench, flow report, netlist writer, plots |
 | tests/ | pytest tests, the sequencer's Icarus testbench, planted faults |
 | signoff/ | the channel's configuration and one for each drawn block, the copy of the locked limits, pending list |
-| doc/ | plan review table, design-failure notes, the crossing results and the pictures of the drawn blocks (made by `python3 -m thuslope.layout --png`) |
+| doc/ | the datasheet and its plots (`make plots`), plan review table, design-failure notes, the crossing and long-conversion results, and the pictures of the drawn blocks (made by `python3 -m thuslope.layout --png`) |

@@ -64,10 +64,10 @@ Every figure comes from the sign-off run in a clean clone of commit CICOMMIT (`.
 | startup_current, ramps of 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
 | model_agreement, model count less transistor count | ±1 LSB | 0 | +1 | 0 | model and extracted core |
-| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | +0.11 LSB | -0.11 LSB | +0.13 LSB | model |
+| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.12 LSB | +0.12 LSB | +0.12 LSB | model |
 | temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
 | logic_bench, failed checks | 0 | 0 | | | RTL and model in Icarus |
-| logic_checks | at least 100 | 30232 | | | RTL and model in Icarus |
+| logic_checks | at least 100 | 30229 | | | RTL and model in Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and model in Icarus |
 | flow_violations, routing DRC and antenna | 0 | 0 | | | routed sequencer |
 | flow_setup, slow Liberty, 50 ns with 5% derate | 0 ns | 34.85 ns | | | routed sequencer |
@@ -83,7 +83,7 @@ The project adds rows of its own in the same configuration, each on a hazard tha
 | startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
 | test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
-| steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0013 LSB | 0.0008 LSB | 0.047 LSB | schematic steer, extracted core |
+| steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0024 LSB | 0.0022 LSB | 0.0041 LSB | schematic steer, extracted core |
 
 The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. The supply figures leave out the logic, because the sequencer runs in ngspice's d_cosim in the channel benches. The synthesized sequencer on the kit's standard cells is built (`make synth`), and its run on transistors is longer than CI allows (see Open items).
 
@@ -116,27 +116,29 @@ model/thuslope_model.sv is the analog part of the channel as its equations: the 
 | I_CTAT at 0.6 V | 272.5 nA | 241.9 nA | 276.1 nA | ratio |
 | I_REF | 503.5 nA | 371.9 nA | 755.5 nA | ratio |
 | I_TEST | 251.7 nA | 185.9 nA | 377.6 nA | ratio |
-| integrator capacitance from a 0.5 uA bench current | 41.83 pF | 46.70 pF | 37.21 pF | model_steer |
+| integrator capacitance from a 0.5 uA bench current | 41.83 pF | 46.71 pF | 37.22 pF | model_steer |
 | integrator DC gain | 71.2 dB | 71.5 dB | 68.3 dB | int_loop |
-| leakage with every current in the dump | 31.5 pA | 22.2 pA | 58.8 pA | model_steer |
-| charge of an I_CTAT / I_REF steering pair | -0.22 / 0.05 fC | -0.06 / -0.05 fC | 2.63 / 11.58 fC | model_steer |
-| out offset while I_CTAT / I_REF is in sum | -5.19 / +9.65 mV | -4.02 / +6.20 mV | -6.04 / +16.79 mV | model_steer |
-| comparator trip point above vcm | 0.17 mV | 0.11 mV | 0.24 mV | model_comparator |
+| drift of out with every current in the dump, as a current | 60 pA | 55 pA | 106 pA | model_steer |
+| charge of an I_CTAT / I_REF steering pair | -0.26 / 0.22 fC | -0.19 / 0.14 fC | -0.42 / 0.82 fC | model_steer |
+| out offset while I_CTAT / I_REF is in sum | -5.19 / +9.65 mV | -4.02 / +6.20 mV | -6.07 / +16.81 mV | model_steer |
+| comparator trip point above vcm | 0.17 mV | 0.11 mV | 0.19 mV | model_comparator |
 | comparator decision delay | 9.9 ns | 15.2 ns | 9.3 ns | model_comparator |
+
+The drift of out with every current in the dump is read from 2.6 to 7.4 us after the bench starts, so it holds the end of the blocks' settling as well as junction leakage, and the model takes it as a constant leakage. Over 90 us of conversion at fast_hot it moves out by 0.26 mV, 0.03 LSB at T1 = 128 and a quarter of an LSB at T1 = 1024.
 
 The model is held against the transistors on one conversion at each corner. It starts from the transistor run's out half a clock before the charge, and both runs end where their own comparator stops them.
 
 | corner | transistor count | model count | out - vcm after done, transistors / model |
 |---|---|---|---|
-| tt | 70 | 70 | -20.96 / -21.01 mV |
-| slow_cold | 84 | 85 | -10.93 / -14.04 mV |
-| fast_hot | 47 | 47 | -31.59 / -31.09 mV |
+| tt | 70 | 70 | -20.96 / -20.96 mV |
+| slow_cold | 84 | 85 | -10.93 / -13.98 mV |
+| fast_hot | 47 | 47 | -31.59 / -31.37 mV |
 
-At slow_cold both runs carry the same charge. The transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point, where the model's trip point differs by that much. The model run through its own searches from reset gives 0, -1 and 0 against the transistors.
+At slow_cold both runs carry the same charge. The transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point, where the model's trip point differs by that much. The model run through its own searches from reset gives 0, -1 and -1 against the transistors.
 
 The stretch rows run the model at T1 = 1024 and 20 MHz with each corner's parameters. It sweeps I_CTAT/I_REF in 200 steps over the range that -40 C to 125 C gives at that corner, and at each step it takes the mean count of eight back-to-back conversions after a search. The INL is the largest distance from the least-squares line, and the temperature step is the largest temperature change of one count over the 5 C steps of the ratio bench. The model carries no noise, so these rows are static figures.
 
-One conversion at T1 = 1024 and 20 MHz was also run on transistors at tt, outside CI (`make long`, doc/long_conversion.md, 31.7 minutes). It counted 554 against a prediction of 554.26, and the model, through its own searches with the tt parameters, counted 554 as well. At 20 MHz out carries a ripple at the clock rate from the comparator's clocked stages, which the integrator does not settle within half a clock. It does not move the count, because both ends of the conversion are decided at the same phase.
+One conversion at T1 = 1024 and 20 MHz was also run on transistors at tt, outside CI (`make long`, doc/long_conversion.md, 31.7 minutes). It counted 554 against a prediction of 554.26, and the model, through its own searches with the tt parameters, counted 554 as well. Started from the transistor run's out before the charge, which the ripple below makes uncertain by several LSB, the model counted 557. At 20 MHz out carries a ripple at the clock rate from the comparator's clocked stages, which the integrator does not settle within half a clock. It does not move the count, because both ends of the conversion are decided at the same phase.
 
 ## Noise
 

@@ -28,3 +28,13 @@ The run took 31.7 minutes of wall time on one core.
 | clock period | 50.00 | ns |
 
 The residues are out - vcm in LSB at out, where one LSB is I_REF·t_clk/40 pF. They are read as at T1 = 128, at the start of the charge and at the done strobe, each about 2 ns after a rising clock edge. With ideal blocks, count - prediction would equal the start residue minus the end residue. At 20 MHz out carries a ripple at the clock rate from the comparator's clocked stages, which the integrator does not settle within half a clock, so both residues depend on the instant at which they are read (doc/failures/long_conversion_residues.md).
+
+## Beside the model
+
+The real-number model runs the same conversion with the parameters of the model bench at tt (signoff run of signoff/thuslope.toml in a clean clone of commit 9194d11), once from the transistor run's residue half a clock before the charge and once through its own searches from reset. Here both residues are read half a clock before the charge and half a clock after done, with no current in sum. The clock-rate ripple on out makes the residue that the first model row starts from uncertain by several LSB, and the model's own searches do not depend on it.
+
+| run | count | out - vcm before the charge | out - vcm after done |
+|---|---|---|---|
+| transistors | 554 | -9.06 mV | -4.57 mV |
+| model from the same residue | 557 | -9.06 mV | -10.61 mV |
+| model through its own searches | 554 | -10.68 mV | -10.43 mV |
