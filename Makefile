@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 COSIM := build/cosim
 RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 
-.PHONY: all deps cosim synth gds core tables chan testmode crossings flow test signoff check pending clean
+.PHONY: all deps cosim synth gds core tables chan testmode crossings supply_logic flow test signoff check pending clean
 
 all: cosim
 
@@ -77,6 +77,18 @@ testmode: deps gds
 # outside CI; writes doc/crossings.md, failures too
 crossings: cosim gds
 	$(PYTHON) -m thuslope.crossings
+
+# SUPPLY WITH THE SEQUENCER ON STANDARD CELLS
+# outside CI, because one run takes far longer than the supply bench with the sequencer in d_cosim
+LOGIC_CONFIG := build/logic/logic.toml
+
+supply_logic: synth cosim gds
+	@mkdir -p build/logic
+	@printf '%s\n' 'include = "signoff/thuslope.toml"' '' \
+	  '[[bench]]' 'name = "supply_logic"' 'deck = "benches/supply_logic.sp"' 'minutes = 240' '' \
+	  '[[bench]]' 'name = "supply_logic_20mhz"' 'deck = "benches/supply_logic_20mhz.sp"' 'minutes = 240' > $(LOGIC_CONFIG)
+	signoff sim $(LOGIC_CONFIG) supply_logic --corner tt --out build/logic/supply_logic
+	signoff sim $(LOGIC_CONFIG) supply_logic_20mhz --corner tt --out build/logic/supply_logic_20mhz
 
 # OPENROAD FLOW
 # the sequencer from RTL to GDS in build/flow, outside make check
