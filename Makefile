@@ -10,7 +10,7 @@ RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 LOGIC_DIR ?= build/logic
 LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim synth gds core tables chan testmode crossings model logic long plots flow test signoff check pending clean
+.PHONY: all deps cosim synth gds core tables chan testmode crossings model logic long plots supply_logic flow test signoff check pending clean
 
 all: cosim
 
@@ -116,6 +116,18 @@ long: deps gds $(COSIM)/chan_long.vvp
 SPEC ?= build/signoff/thuslope/spec
 plots: deps
 	$(PYTHON) -m thuslope.plots --spec $(SPEC) $(if $(MODEL_SWEEP),--model-sweep $(MODEL_SWEEP))
+
+# SUPPLY WITH THE SEQUENCER ON STANDARD CELLS
+# outside CI, because one run takes far longer than the supply bench with the sequencer in d_cosim
+LOGIC_CONFIG := build/supply_logic/supply_logic.toml
+
+supply_logic: synth cosim gds
+	@mkdir -p build/supply_logic
+	@printf '%s\n' 'include = "signoff/thuslope.toml"' '' \
+	  '[[bench]]' 'name = "supply_logic"' 'deck = "benches/supply_logic.sp"' 'minutes = 240' '' \
+	  '[[bench]]' 'name = "supply_logic_20mhz"' 'deck = "benches/supply_logic_20mhz.sp"' 'minutes = 240' > $(LOGIC_CONFIG)
+	signoff sim $(LOGIC_CONFIG) supply_logic --corner tt --out build/supply_logic/supply_logic
+	signoff sim $(LOGIC_CONFIG) supply_logic_20mhz --corner tt --out build/supply_logic/supply_logic_20mhz
 
 # OPENROAD FLOW
 # the sequencer from RTL to GDS in build/flow, outside make check
