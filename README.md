@@ -117,6 +117,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | `make logic` | runs the self-checking bench around the sequencer and the model and prints failures, checks and unknown outputs after reset |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
 | `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
+| `make supply_logic` | the supply benches at 2.5 and 20 MHz with that netlist on transistors in place of d_cosim, outside CI (more than 100 minutes a run on one thread) |
 | `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
 | `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |
 
