@@ -45,7 +45,7 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Results
 
-Every figure comes from the sign-off run in a clean clone of commit CICOMMIT (`.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+Every figure comes from the sign-off run in a clean clone of commit bcdab70 (28.1 minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
@@ -184,7 +184,7 @@ The drawn core (above) is the integrator at 68,996 um² and the comparator at 16
 
 signoff/pending lists what is not met yet.
 
-- The supply figure leaves out the logic. The synthesized sequencer on transistors replaces d_cosim only in a deck outside CI.
+- The supply figure leaves out the logic. The synthesized sequencer on the kit's standard cells replaces d_cosim only in the decks of `make supply_logic`, outside CI, and one run at tt and 2.5 MHz had not finished after 107 minutes on one ngspice thread.
 - ngspice drops the string's temperature coefficients and its body noise. Both are corrected by hand as described above.
 - The comparator's margin at fast_hot and 20 MHz is thin on the extraction (its trip band reaches 0.38 mV against the bench's 0.5 mV).
 - Finding B1 of the plan review is open. A comparator stuck low at k below 16 gives code = preload with no flag until k changes.
