@@ -63,7 +63,7 @@ Project rows in the same configuration:
 
 The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
 
-The supply figures still leave out the logic. The sequencer runs in ngspice's d_cosim in the channel benches, and its synthesized netlist on the kit's standard cells (`make synth`) ran far longer on transistors than CI allows (signoff/pending has the time).
+The supply figures still leave out the logic. The sequencer runs in ngspice's d_cosim in the channel benches, and its synthesized netlist on the kit's standard cells (`make synth`, `make supply_logic`) takes 91 minutes a run on transistors, far longer than CI allows. That run, outside CI at tt and 2.5 MHz, gave 39.85 uA with the logic against 37.40 uA without it (doc/failures/logic_supply_runtime.md).
 
 The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C, which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
 
@@ -117,7 +117,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | `make logic` | runs the self-checking bench around the sequencer and the model and prints failures, checks and unknown outputs after reset |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
 | `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
-| `make supply_logic` | the supply benches at 2.5 and 20 MHz with that netlist on transistors in place of d_cosim, outside CI (more than 100 minutes a run on one thread) |
+| `make supply_logic` | the supply benches at 2.5 and 20 MHz with that netlist on transistors in place of d_cosim, outside CI (91 minutes for the 2.5 MHz run on one thread) |
 | `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
 | `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |
 
