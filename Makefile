@@ -63,7 +63,7 @@ $(SYNTH)/thuslope_seq.spice: rtl/thuslope_seq.sv flow/config.mk flow/constraint.
 # DRAWN CORE
 # build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators
 gds:
-	$(PYTHON) -m thuslope.layout
+	$(PYTHON) -m layout
 
 # drawn blocks signed off alone, then the channel rerun on their extraction
 core: gds cosim

@@ -1,6 +1,6 @@
 import pytest
 
-from thuslope import layout
+from layout import comparator as layout
 
 
 def halves(groups=None):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from thuslope import layout
+from layout import integrator as layout
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice" / "integrator.spice"

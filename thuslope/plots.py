@@ -256,7 +256,7 @@ def loop_plot(spec, out):
 
 def layout_plot(out, pictures):
     files = [input_file(pictures, f"{block}_layout.png") for block in ("integrator", "comparator")]
-    note = "drawn layout of build/gds, rendered by python3 -m thuslope.layout --png"
+    note = "drawn layout of build/gds, rendered by python3 -m layout --png"
 
     figure, axes = pyplot.subplots(1, 2, figsize=(5, 3.6))
     for frame, path in zip(axes, files):

@@ -71,7 +71,7 @@ doc/crossings.md holds each block's shortest bench at the four crossings of the 
 
 ## Drawn core
 
-The integrator and the comparator are drawn by `thuslope/layout.py`, which places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
+The integrator and the comparator are drawn by one script a block, `layout/integrator.py` and `layout/comparator.py`, with `layout/magic.py` for the Magic runs and generated devices they share. Each places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
 
 - Integrator (doc/integrator_layout.png, 68,996 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is 20 MIM units of 31.5 x 31.5 um inside a ring of 22 dummy units with both plates on vss. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic.
 - Comparator (doc/comparator_layout.png, 16,300 um²). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
@@ -140,7 +140,8 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number model of the analog blocks, and the channel model around the sequencer |
 | flow/ | the stock OpenROAD flow's settings for the sequencer, its SDC and the script that runs it |
-| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, layout of the drawn core, crossing runs, model bench, flow report, netlist writer, plots |
+| layout/ | one drawing script a drawn block, and the Magic runs they share |
+| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, crossing runs, model bench, flow report, netlist writer, plots |
 | tests/ | pytest tests, the sequencer's Icarus testbench, planted faults |
 | signoff/ | the channel's configuration and one for each drawn block, the copy of the locked limits, pending list |
-| doc/ | the datasheet and its plots (`make plots`), plan review table, design-failure notes, the crossing and long-conversion results, and the pictures of the drawn blocks (made by `python3 -m thuslope.layout --png`) |
+| doc/ | the datasheet and its plots (`make plots`), plan review table, design-failure notes, the crossing and long-conversion results, and the pictures of the drawn blocks (made by `python3 -m layout --png`) |

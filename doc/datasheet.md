@@ -8,7 +8,7 @@ Both currents come from strings of the same res_xhigh_po units, so R cancels and
 
 ![Channel and core](core_layout.png)
 
-The analog blocks are hand-written SPICE subcircuits in spice/ (bias_gen, ctat_src, ref_src, steer, integrator, comparator). The sequencer is rtl/thuslope_seq.sv. The integrator and the comparator are drawn (thuslope/layout.py) and every channel figure below simulates their extraction.
+The analog blocks are hand-written SPICE subcircuits in spice/ (bias_gen, ctat_src, ref_src, steer, integrator, comparator). The sequencer is rtl/thuslope_seq.sv. The integrator and the comparator are drawn (layout/integrator.py and layout/comparator.py) and every channel figure below simulates their extraction.
 
 ## Ports
 
