@@ -52,21 +52,24 @@ class CapArray:
     rows: int
     side_um: float
     gap_um: float
-    escape: int  # column whose right-hand gap in the top dummy row carries out
-
-    def role(self, column, row):
-        edge = column in (0, self.columns - 1) or row in (0, self.rows - 1)
-        return "dummy" if edge else "active"
+    escape: int  # column whose right-hand gap in the top row carries out
+    top: str = "sum"  # capm and metal4
+    bottom: str = "out"  # metal3
 
     def cells(self):
-        return [(c, r, self.role(c, r)) for r in range(self.rows) for c in range(self.columns)]
+        return [(c, r) for r in range(self.rows) for c in range(self.columns)]
+
+    def neighbours(self):
+        """Pairs of adjacent units, each joined by a bridge on metal3 and on metal4."""
+        return [((c, r), other) for c, r in self.cells() for other in ((c + 1, r), (c, r + 1))
+                if other[0] < self.columns and other[1] < self.rows]
 
     def unit_pf(self):
         # kit values: 2 fF/um2 of area and 0.19 fF/um of perimeter
         return (2.0 * self.side_um ** 2 + 0.19 * 4 * self.side_um) * 1e-3
 
-    def active_pf(self):
-        return self.unit_pf() * sum(1 for *_, role in self.cells() if role == "active")
+    def total_pf(self):
+        return self.unit_pf() * len(self.cells())
 
 
 PAIR_PATTERN = "DABBABAABD"  # A is XMPA (vcm), B is XMPB (inm), D a dummy on tail
@@ -133,7 +136,7 @@ class Plan:
 def integrator_plan():
     return Plan("integrator", ["vdd", "vss", "ibias", "ncas", "sum", "inm", "vcm", "out"],
                 [nmos_row(), pair_row(), pmos_row()],
-                CapArray(columns=6, rows=7, side_um=31.5, gap_um=4.0, escape=2), load_side_um=15.5)
+                CapArray(columns=4, rows=5, side_um=31.5, gap_um=4.0, escape=1), load_side_um=15.5)
 
 
 def centroid(row, role):
@@ -208,37 +211,14 @@ def draw_integrator(plan, geometries):
     pitch = side + gap
 
     # FEEDBACK CAPACITOR ARRAY
-    # Each unit is painted directly because the generator stops at 30 um a side.
+    draw_feedback(script, caps)
     array_top = (caps.rows - 1) * pitch + side + 40
-    band = 500
-    for column, row, _ in caps.cells():
-        mim_unit(script, column * pitch, row * pitch, side)
 
-    # bridges between neighbours of one kind: metal3 joins bottom plates, metal4 top plates
-    # and a via3 puts both plates of every dummy on vss
-    roles = {(c, r): role for c, r, role in caps.cells()}
-    escape_pair = {(caps.escape, caps.rows - 1), (caps.escape + 1, caps.rows - 1)}
-    for (column, row), role in roles.items():
-        for other in ((column + 1, row), (column, row + 1)):
-            if roles.get(other) != role:
-                continue
-            x, y = column * pitch, row * pitch
-            if other[1] == row:
-                box = (x + side - 100, y + side // 2 - band, other[0] * pitch + 100, y + side // 2 + band)
-            else:
-                box = (x + side // 2 - band, y + side - 100, x + side // 2 + band, other[1] * pitch + 100)
-            script.paint("metal4", *box)
-            if {(column, row), other} == escape_pair:
-                continue
-            script.paint("metal3", *box)
-            if role == "dummy":
-                script.via3((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-
-    # out leaves through the gap of the dummy ring's m3 chain
+    # out leaves through a gap of the top row, from its metal3 bridge
     escape_x = caps.escape * pitch + side + gap // 2
     y_vss = array_top + 600
     y_out = array_top + 2400
-    script.paint("metal3", escape_x - 50, (caps.rows - 2) * pitch + side // 2, escape_x + 50, y_out + 55)
+    script.paint("metal3", escape_x - 50, (caps.rows - 1) * pitch + side // 2, escape_x + 50, y_out + 55)
 
     # OUTPUT LOAD
     load = units(plan.load_side_um)
@@ -250,9 +230,6 @@ def draw_integrator(plan, geometries):
     load_tab = load_x + load // 2
     script.paint("metal3", load_tab - 100, y_vss - 40, load_tab + 100, load_y)
     script.via2(load_tab, y_vss)
-    tab_x = 1 * pitch + side // 2
-    script.paint("metal3", tab_x - 100, (caps.rows - 1) * pitch + side, tab_x + 100, y_vss + 40)
-    script.via2(tab_x, y_vss)
 
     # TRANSISTOR ROWS
     placed_rows, channels = [], []
@@ -338,19 +315,38 @@ def draw_integrator(plan, geometries):
     script.via2(trunk_x["out"], y_out)
     junctions["out"].append(y_out)
     script.paint("metal2", trunk_x["vss"] - 60, y_vss - 40, load_tab + 60, y_vss + 40)
-    script.paint("metal2", tab_x - 60, y_vss - 40, trunk_x["vss"], y_vss + 40)
     junctions["vss"].append(y_vss)
     for net, ys in junctions.items():
         script.paint("metal2", trunk_x[net] - TRUNK_HALF, min(ys) - 40, trunk_x[net] + TRUNK_HALF, max(ys) + 40)
 
     # PORTS
     for index, port in enumerate(plan.ports, 1):
-        if port == "sum":
-            column, row = min(c for c, role in roles.items() if role == "active")
-            script.label(port, "metal4", column * pitch + side // 2, row * pitch + side // 2, index)
+        if port == caps.top:
+            script.label(port, "metal4", side // 2, side // 2, index)
         else:
             script.label(port, "metal2", trunk_x[port], max(junctions[port]), index)
     return script
+
+
+def draw_feedback(script, caps):
+    """Every unit of the array, with bridges between neighbours: metal3 joins bottom plates, metal4 top plates."""
+    side, gap = units(caps.side_um), units(caps.gap_um)
+    pitch = side + gap
+
+    # Each unit is painted directly because the generator stops at 30 um a side.
+    for column, row in caps.cells():
+        mim_unit(script, column * pitch, row * pitch, side)
+
+    # a bridge reaches 0.5 um into each unit, past the inset of the top plate's metal4
+    band = 500
+    for (column, row), other in caps.neighbours():
+        x, y = column * pitch, row * pitch
+        if other[1] == row:
+            box = (x + side - 100, y + side // 2 - band, other[0] * pitch + 100, y + side // 2 + band)
+        else:
+            box = (x + side // 2 - band, y + side - 100, x + side // 2 + band, other[1] * pitch + 100)
+        script.paint("metal4", *box)
+        script.paint("metal3", *box)
 
 
 def mim_unit(script, x, y, side):

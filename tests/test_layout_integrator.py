@@ -48,12 +48,11 @@ def test_unit_nets_follow_the_schematic(plan):
 def test_feedback_units_match_the_schematic(plan):
     units_ = {name: pins for name, (pins, _) in schematic_devices().items() if name.startswith("XCF")}
     sizes = {(p["w"], p["l"]) for name, (_, p) in schematic_devices().items() if name.startswith("XCF")}
-    active = [cell for cell in plan.caps.cells() if cell[2] == "active"]
-    assert len(active) == len(units_) == 20
+    assert len(plan.caps.cells()) == len(units_) == 20
     assert sizes == {(plan.caps.side_um, plan.caps.side_um)}
     # top plate (capm) first, on sum
-    assert set(map(tuple, units_.values())) == {("sum", "out")}
-    assert plan.caps.active_pf() == pytest.approx(40.0, rel=0.01)
+    assert set(map(tuple, units_.values())) == {(plan.caps.top, plan.caps.bottom)} == {("sum", "out")}
+    assert plan.caps.total_pf() == pytest.approx(40.0, rel=0.01)
 
 
 def test_load_matches_the_schematic(plan):
@@ -88,11 +87,30 @@ def test_centroid_tells_a_side_by_side_pair():
     assert layout.centroid(row, "A") == 2.5
 
 
-def test_dummy_ring_surrounds_the_array(plan):
+# FEEDBACK ARRAY
+def test_array_holds_only_the_schematic_units(plan):
     caps = plan.caps
-    for column, row, role in caps.cells():
-        edge = column in (0, caps.columns - 1) or row in (0, caps.rows - 1)
-        assert role == ("dummy" if edge else "active")
+    units_ = [params for name, (_, params) in schematic_devices().items() if name.startswith("XCF")]
+    assert caps.columns * caps.rows == len(set(caps.cells())) == len(units_)
+    assert abs(caps.columns - caps.rows) <= 1
+    schematic_pf = sum(2.0 * p["w"] * p["l"] + 0.19 * 2 * (p["w"] + p["l"]) for p in units_) * 1e-3
+    assert caps.total_pf() == pytest.approx(schematic_pf, rel=1e-9)
+    assert 0 <= caps.escape < caps.columns - 1
+
+
+def test_every_neighbour_pair_is_bridged_once():
+    caps = layout.CapArray(columns=3, rows=2, side_um=10, gap_um=4, escape=0)
+    pairs = caps.neighbours()
+    assert len(pairs) == len(set(pairs)) == 2 * 2 + 3 * 1
+    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in pairs)
+
+
+def test_every_unit_gets_a_plate_contact(plan):
+    script = layout.Script()
+    layout.draw_feedback(script, plan.caps)
+    assert script.cuts.count("paint mimcapcontact") == script.lines.count("paint mimcap") == 20
+    bridges = len(plan.caps.neighbours())
+    assert script.lines.count("paint metal4") == script.lines.count("paint metal3") == 20 + bridges
 
 
 def test_stripes_alternate_source_and_drain():
@@ -101,9 +119,9 @@ def test_stripes_alternate_source_and_drain():
 
 
 def test_unit_capacitance_uses_area_and_perimeter():
-    caps = layout.CapArray(columns=3, rows=3, side_um=10, gap_um=4, escape=0)
+    caps = layout.CapArray(columns=3, rows=2, side_um=10, gap_um=4, escape=0)
     assert caps.unit_pf() == pytest.approx(0.2076)
-    assert caps.active_pf() == pytest.approx(0.2076)
+    assert caps.total_pf() == pytest.approx(6 * 0.2076)
 
 
 # DEVICE CELLS
