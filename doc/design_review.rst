@@ -121,3 +121,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - vcm is the reference string's mid-tap, with its 2 pF kept. The capacitor then sits inside the forcing loop and took pm_ref down to 60.7 degrees at fast_hot, so the reference OTA's loads became lvt 8/4, which restored 69.6 degrees.
      - pm_ref row, ref_loop bench, and the code rows through the channel benches
      - fixed
+   * - E2
+     - A ring of 22 dummy MIM units around the 20 units of the feedback capacitor took about 39% of the integrator's 68,996 um² and bought nothing, because both slopes integrate on the same capacitor, so its value and the matching of its units cancel.
+     - minor
+     - The 40 pF is a compact array of its 20 units, four columns by five rows, with no dummy. The layout fault now leaves out the MIM contact of one unit (mim_contact_missing).
+     - signoff run signoff/integrator.toml at commit ed7f5ad, extracted integrator: 35,776 um² against 42,088 um² in the stretch row integrator_area, pm_integrator 76.1, 79.1 and 71.7 degrees at tt, slow_cold and fast_hot, the fault caught by LVS
+     - fixed

@@ -73,10 +73,10 @@ doc/crossings.md holds each block's shortest bench at the four crossings of the 
 
 The integrator and the comparator are drawn by one script a block, `layout/integrator.py` and `layout/comparator.py`, with `layout/magic.py` for the Magic runs and generated devices they share. Each places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
 
-- Integrator (doc/integrator_layout.png, 68,996 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is 20 MIM units of 31.5 x 31.5 um inside a ring of 22 dummy units with both plates on vss. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic.
+- Integrator (doc/integrator_layout.png, 35,776 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is a compact array of 20 MIM units of 31.5 x 31.5 um, four columns by five rows, with no dummy units. Both slopes integrate on the same capacitor, so its value and the matching of its units cancel. The first drawing had a ring of 22 dummy units around them, and the block shrank from 68,996 um² to 35,776 um² without it. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic. Metal3 and metal4 bridges join every pair of neighbours, and out leaves the array from a metal3 bridge of the top row. The planted layout fault (mim_contact_missing) leaves out the MIM contact of the top right unit, so that its capm floats, and LVS catches it. The figures of this paragraph come from `signoff run signoff/integrator.toml` at commit ed7f5ad, which ended SIGNOFF PASS with pm_integrator at 76.1, 79.1 and 71.7 degrees (tt, slow_cold, fast_hot) on the extracted integrator. The channel figures above were taken on the first drawing and have not been rerun on this one.
 - Comparator (doc/comparator_layout.png, 16,300 um²). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
 
-Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. The extracted feedback capacitance is therefore about 1.75 pF (4.4%) high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
+Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. In the extraction of the same run it adds 1.75 pF between sum and out to the 40.17 pF of the 20 units, so the extracted feedback capacitance is about 4.3% high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
 
 ## Ports
 

@@ -169,7 +169,7 @@ The stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/r
 
 ## Layout
 
-The drawn core (above) is the integrator at 68,996 um² and the comparator at 16,300 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is 20 MIM units of 31.5 um inside a ring of 22 dummies, with the bottom plates on out and the top plates on sum. The comparator is mirror-symmetric about the latch tail, with its preamplifier and latch pairs common-centroid. Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.4% high. The code does not depend on it.
+The drawn core (above) is the integrator at 35,776 um² and the comparator at 16,300 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is a compact array of 20 MIM units of 31.5 um, four columns by five rows with no dummy units, with the bottom plates on out and the top plates on sum. The comparator is mirror-symmetric about the latch tail, with its preamplifier and latch pairs common-centroid. Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.3% high. The code does not depend on it. The integrator's figures here come from `signoff run signoff/integrator.toml` at commit ed7f5ad. The channel figures under Results were taken on the first drawing of the integrator, whose array sat inside a ring of 22 dummy units (68,996 um²), and have not been rerun on the compact one.
 
 ## Using the channel
 
