@@ -11,16 +11,4 @@ Aflags [ddone doverrange dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7
 + [done overrange code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-* PREDICTION COPY ON ITS OWN SUPPLY
-* outputs held at vcm through ammeters, so the currents are the channel's own at this corner
-Vpred vddp 0 {vdd}
-Ibiasp vddp ibiasp 1u
-Xpbias vddp 0 ibiasp ncasp pbiasp pcasp bias_gen
-Xpctat vddp 0 ibiasp pbiasp ictatp ctat_unit rt={rt}
-Xpref vddp 0 vref12 ibiasp pcasp irefp itestp vcmp ref_unit rt={rt}
-Vpctat hold ictatp 0
-Vpref irefp hold 0
-Vptest hold itestp 0
-Vhold hold 0 0.6
-
 .include string_rt.spi

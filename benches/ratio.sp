@@ -1,77 +1,21 @@
 * I_CTAT/I_REF from -40 to 125 C with the string's R(T) applied through rt
-
 .param vdd=1.8
-.param rt=1
 
-* SUPPLY, BIAS AND REFERENCE
-* Every source ramps from zero, so each point is reached by a power-up transient from a
-* trivial operating point at t = 0.
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Ibias vdd ibias pwl(0 0 1u 1u)
-Vref vref12 0 pwl(0 0 1u 1.2)
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+* TEMPERATURE GRID
+* A mismatch sample takes eight of the 34 points. Its error is smooth and largest at -40 or 125 C, and
+* the eight points gave the same worst error as the full grid in every tt sample compared (doc/failures/ratio_sweep_runtime.md).
+.csparam mismatch_run={MC_MM_SWITCH}
+.control
+if mismatch_run > 0
+  compose grid values (-40) (-20) 0 25 50 75 100 125
+else
+  compose grid start=-40 stop=125 step=5
+end
+.endc
 
-* SOURCES
-.include spice/ctat_unit.spice
-.include spice/ref_unit.spice
-Xctat vdd 0 ibias pbias ictat ctat_unit rt={rt}
-Xref vdd 0 vref12 ibias pcas iref itest vcm ref_unit rt={rt}
-
-* OUTPUTS HELD AT 0.6 V
-Victat ictat hold 0
-Viref hold iref 0
-Vitest itest hold 0
-Vhold hold 0 pwl(0 0 1u 0.6)
+.include sources_held.spi
 
 .control
-set num_threads=1
-* The kit's resbody card has tc1 = -1.47e-3 - 5e-7*rs and tc2 = 2.7e-6 about 25 C, which
-* ngspice drops, so every string unit is lengthened by that factor at each step instead.
-let tc1 = -2.47e-3
-let tc2 = 2.7e-6
-echo "# temp_c ratio ictat_a iref_a rt itest_a" > ratio.dat
-let offset_125 = 1e3
-
-let step = 0
-while step < 34
-  let tc = -40 + 5 * step
-  let factor = 1 + tc1 * (tc - 25) + tc2 * (tc - 25)^2
-  set factor_text = "$&factor"
-  set temp_text = "$&tc"
-  alterparam rt = $factor_text
-
-  * OPERATING POINT
-  * Each point is the settled end of a power-up transient. op's Newton, gmin and source
-  * stepping all can run the xhigh_po card out of range (kilovolts and beyond) once
-  * mismatch is on, while the transient follows the physical path from zero.
-  reset
-  set temp = $temp_text
-  option method=gear
-  save v(xctat.xsrc.r) v(xctat.xsrc.e) v(xref.top) i(victat) i(viref) i(vitest)
-  tran 1u 100u 0 5u
-  let last = length(time) - 1
-  let vr = v(xctat.xsrc.r)[last]
-  let ve = v(xctat.xsrc.e)[last]
-  let vx = v(xref.top)[last]
-  let ictat = -i(victat)[last]
-  let iref = -i(viref)[last]
-  let itest = -i(vitest)[last]
-  meas tran ictat_90 find i(victat) at=90u
-  let drift = abs(ictat + ictat_90) / ictat
-  if (abs(vr - ve) > 0.05) | (abs(vx - 1.2) > 0.02) | (ictat < 5e-8) | (iref < 5e-8) | (drift > 1e-5)
-    echo "error: no settled operating point at $temp_text C, r = $&vr e = $&ve x = $&vx"
-    quit 1
-  end
-  let ratio = ictat / iref
-  echo "$temp_text $&ratio $&ictat $&iref $factor_text $&itest" >> ratio.dat
-
-  * CTAT OTA OFFSET AT 125 C
-  if tc = 125
-    let offset_125 = (vr - ve) * 1e3
-  end
-  let step = step + 1
-end
-echo "ratio steps = 34"
 if abs(offset_125) > 999
   echo "error: no CTAT offset at 125 C"
   quit 1

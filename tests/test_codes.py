@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from thuslope import codes
@@ -12,7 +10,7 @@ def square(time, period):
     return [VDD if (moment % period) < period / 2 else 0.0 for moment in time]
 
 
-def make_run(charges, counts, ratio=0.53, reference=0.5e-6, step=50e-9, preload=0, back_to_back=False):
+def make_run(charges, counts, step=50e-9, preload=0, back_to_back=False):
     """Synthetic waveforms: each conversion charges for its clocks, discharges for its count, then strobes done."""
     events, moment = [], 10 * PERIOD
     for charge, count in zip(charges, counts):
@@ -31,9 +29,11 @@ def make_run(charges, counts, ratio=0.53, reference=0.5e-6, step=50e-9, preload=
         data[f"code{bit}"] = [VDD if (code & (1 << bit)) else 0.0 for code in held]
     data["out"] = [0.6] * len(time)
     data["overrange"] = [0.0] * len(time)
-    data["i_pred_ctat"] = [-ratio * reference] * len(time)
-    data["i_pred_ref"] = [reference] * len(time)
     return data
+
+
+def chan(data, ratio=0.53, **keywords):
+    return codes.chan_figures(data, ratio, 0.5e-6, **keywords)
 
 
 def test_signed_decode():
@@ -43,8 +43,8 @@ def test_signed_decode():
 
 
 def test_chan_known_answer():
-    data = make_run([128, 32, 96], [68, 17, 51], ratio=0.53)
-    figures = codes.chan_figures(data)
+    data = make_run([128, 32, 96], [68, 17, 51])
+    figures = chan(data)
     assert figures["count_k128"] == 68
     assert figures["k128_error_lsb"] == pytest.approx(68 - 128 * 0.53)
     assert figures["k32_error_lsb"] == pytest.approx(17 - 68 / 4)
@@ -54,16 +54,16 @@ def test_chan_known_answer():
 
 def test_chan_catches_factor_and_sign():
     # a count twice as large, and a ratio of the wrong sign convention, both show
-    data = make_run([128, 32, 96], [136, 17, 51], ratio=0.53)
-    assert abs(codes.chan_figures(data)["k128_error_lsb"]) > 60
-    data = make_run([128, 32, 96], [68, 17, 51], ratio=0.53)
+    data = make_run([128, 32, 96], [136, 17, 51])
+    assert abs(chan(data)["k128_error_lsb"]) > 60
+    data = make_run([128, 32, 96], [68, 17, 51])
     data["code5"], data["code6"] = data["code6"], data["code5"]
-    assert codes.chan_figures(data)["count_k128"] != 68
+    assert chan(data)["count_k128"] != 68
 
 
 def test_chan_reads_k_from_charge_length_in_any_order():
-    forward = codes.chan_figures(make_run([128, 32, 96], [68, 17, 51]))
-    backward = codes.chan_figures(make_run([96, 32, 128], [51, 18, 68]))
+    forward = chan(make_run([128, 32, 96], [68, 17, 51]))
+    backward = chan(make_run([96, 32, 128], [51, 18, 68]))
     assert forward["count_k128"] == backward["count_k128"] == 68
     assert forward["count_k32"] == 17 and backward["count_k32"] == 18
 
@@ -90,12 +90,12 @@ def test_overrange_conversion_fails():
     data = make_run([128, 32, 96], [68, 17, 51])
     data["overrange"] = [VDD] * len(data["time"])
     with pytest.raises(codes.MeasureError):
-        codes.chan_figures(data)
+        chan(data)
 
 
 def test_missing_conversion_fails():
     with pytest.raises(codes.MeasureError):
-        codes.chan_figures(make_run([128, 32], [68, 17]))
+        chan(make_run([128, 32], [68, 17]))
 
 
 def test_missing_and_garbled_file(tmp_path):
@@ -120,16 +120,42 @@ def test_missing_column_fails():
 
 def test_main_fails_without_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert codes.main(["chan"]) == 1
+    assert codes.main(["testmode"]) == 1
     assert "Error" in capsys.readouterr().err
+    assert codes.main(["chan"]) == 2
+
+
+# PREDICTION
+def test_prediction_known_answer(tmp_path):
+    path = tmp_path / "ratio.dat"
+    path.write_text("# temp_c ratio ictat_a iref_a rt itest_a\n27 0.5 2.7E-07 5.4E-07 1 2.7E-07\n")
+    temperature, ratio, reference = codes.read_prediction(path)
+    assert temperature == 27
+    assert ratio == pytest.approx(0.5)
+    assert reference == pytest.approx(5.4e-7)
+    # the currents are read in their own columns, not the printed ratio
+    path.write_text("-40 0.9 1.35E-07 5.4E-07 1 2.7E-07\n")
+    assert codes.read_prediction(path)[:2] == (-40, pytest.approx(0.25))
+
+
+def test_prediction_fails_on_missing_garbled_or_dead(tmp_path):
+    path = tmp_path / "ratio.dat"
+    with pytest.raises(codes.MeasureError):
+        codes.read_prediction(path)
+    for text in ("27 0.5 x 5.4E-07 1 2.7E-07\n", "27 0.5\n", "27 0.5 2.7E-07 0 1 2.7E-07\n",
+                 "27 0.5 -2.7E-07 5.4E-07 1 2.7E-07\n", "-40 0.6 2.7E-07 4.5E-07 1 2.1E-07\n27 0.5 2.7E-07 5.4E-07 1 2.7E-07\n",
+                 "# header only\n", " 0.541165 2.71123E-07 5.00999E-07  2.50428E-07\n"):
+        path.write_text(text)
+        with pytest.raises(codes.MeasureError):
+            codes.read_prediction(path)
 
 
 def test_long_conversion_and_both_residues():
     # T1 = 1024 at k = 128; out 2 LSB above vcm when the charge starts and 1 LSB below at done
-    data = make_run([1024], [543], ratio=0.53)
+    data = make_run([1024], [543])
     charge_start = codes.crossings(data["time"], data["sel_charge"], VDD / 2)[0]
     data["out"] = [0.61 if moment < charge_start + 5 * PERIOD else 0.595 for moment in data["time"]]
-    figures = codes.chan_figures(data, sequence=(128,), t1=1024)
+    figures = chan(data, sequence=(128,), t1=1024)
     assert figures["count_k128"] == 543
     assert figures["prediction_k128"] == pytest.approx(1024 * 0.53)
     assert figures["k128_error_lsb"] == pytest.approx(543 - 1024 * 0.53)
@@ -139,4 +165,4 @@ def test_long_conversion_and_both_residues():
 
 def test_long_conversion_is_not_read_at_t1_128():
     with pytest.raises(codes.MeasureError):
-        codes.chan_figures(make_run([1024], [543]), sequence=(128,))
+        chan(make_run([1024], [543]), sequence=(128,))

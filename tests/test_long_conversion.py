@@ -15,8 +15,8 @@ prediction_fraction_k128 = 0.258969
 """
 
 
-def test_figures_read_from_the_post_log(tmp_path):
-    path = tmp_path / "post.log"
+def test_figures_read_from_the_command_log(tmp_path):
+    path = tmp_path / "command.log"
     path.write_text(POST_LOG)
     figures = long_conversion.read_figures(path)
     assert figures["count_k128"] == 554
@@ -27,10 +27,10 @@ def test_figures_read_from_the_post_log(tmp_path):
     assert "31.7 minutes" in text
 
 
-def test_missing_or_garbled_post_log_fails(tmp_path):
+def test_missing_or_garbled_command_log_fails(tmp_path):
     with pytest.raises(long_conversion.ReportError):
-        long_conversion.read_figures(tmp_path / "post.log")
-    path = tmp_path / "post.log"
+        long_conversion.read_figures(tmp_path / "command.log")
+    path = tmp_path / "command.log"
     path.write_text(POST_LOG.replace("count_k128 = 554", "count_k128 = many"))
     with pytest.raises(long_conversion.ReportError):
         long_conversion.read_figures(path)

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from thuslope import decks
 from thuslope import model_bench as bench
 from test_codes import make_run
 
@@ -201,7 +202,7 @@ def test_wrap_deck(tmp_path):
                     ".model a d_cosim sim_args=[\"$ROOT/x.vvp\"]\n.end\n")
     header = tmp_path / "header.spice"
     header.write_text(".param corner_factor=1\n.include models.spice\n.param vdd=1.62\n")
-    bench.wrap_deck(deck, header, "/n.spice", tmp_path / "run.sp")
+    decks.wrap_deck(deck, header, "/n.spice", tmp_path / "run.sp")
     lines = (tmp_path / "run.sp").read_text().splitlines()
     assert lines[0] == "* title line"
     assert lines[1:3] == [f".include {header}", ".include /n.spice"]

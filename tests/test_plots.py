@@ -14,6 +14,7 @@ LARGEST_PNG = 150_000
 def write_table(path, data):
     names = list(data)
     rows = zip(*(data[name] for name in names))
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows) + "\n")
 
 
@@ -82,12 +83,18 @@ def test_model_sweep_read_and_garbled(tmp_path):
         plots.read_sweep(garbled)
 
 
+def write_prediction(folder, ratio):
+    (folder / "prediction").mkdir(parents=True, exist_ok=True)
+    (folder / "prediction" / "ratio.dat").write_text(f"27 {ratio} {ratio * 5e-7:.6e} 5e-07 1 2.5e-07\n")
+
+
 def test_code_plot_from_chan_runs(tmp_path):
     spec = tmp_path / "spec"
     for corner, counts in zip(plots.CORNERS, [[68, 17, 51], [83, 21, 62], [46, 12, 35]]):
         folder = spec / "chan" / corner
         write_cells(folder, ["integrator", "comparator"])
-        write_table(folder / "chan.txt", make_run([128, 32, 96], counts))
+        write_table(folder / "channel" / "chan.txt", make_run([128, 32, 96], counts))
+        write_prediction(folder, 0.53)
     files, note, _ = plots.code_plot(spec, tmp_path, CASES / "model_sweep.csv")
     assert (tmp_path / "code_vs_k.png").stat().st_size < LARGEST_PNG
     assert "chan bench, extracted integrator and comparator" in note
@@ -97,7 +104,8 @@ def test_code_plot_from_chan_runs(tmp_path):
 def test_code_plot_fails_without_a_corner(tmp_path):
     folder = tmp_path / "spec/chan/tt"
     write_cells(folder)
-    write_table(folder / "chan.txt", make_run([128, 32, 96], [68, 17, 51]))
+    write_table(folder / "channel" / "chan.txt", make_run([128, 32, 96], [68, 17, 51]))
+    write_prediction(folder, 0.53)
     with pytest.raises(plots.PlotError, match="slow_cold"):
         plots.code_plot(tmp_path / "spec", tmp_path)
     assert not (tmp_path / "code_vs_k.png").exists()

@@ -122,23 +122,26 @@ def mean_between(data, name, start, end):
     return statistics.fmean(chosen)
 
 
-def source_ratio(data):
-    """I_CTAT/I_REF of the prediction copy, averaged over the second half of the run."""
-    for name in ("i_pred_ctat", "i_pred_ref"):
-        if name not in data:
-            raise MeasureError(f"the waveform file has no column {name}")
-    end = data["time"][-1]
-    ctat = abs(mean_between(data, "i_pred_ctat", end / 2, end))
-    reference = abs(mean_between(data, "i_pred_ref", end / 2, end))
-    if reference <= 0 or ctat <= 0:
-        raise MeasureError("a prediction source gives no current")
-    return ctat / reference, reference
+def read_prediction(path):
+    """Temperature, I_CTAT/I_REF and I_REF of the prediction bench's one row of ratio.dat."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if len(rows) != 1 or len(rows[0]) != 6:
+        raise MeasureError(f"{path} should hold one row of temperature, ratio, I_CTAT, I_REF, rt and I_TEST")
+    try:
+        temperature, _, ctat, reference, _, _ = (float(word) for word in rows[0])
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not (math.isfinite(ctat) and math.isfinite(reference)) or ctat <= 0 or reference <= 0:
+        raise MeasureError(f"{path}: a prediction source gives no current")
+    return temperature, ctat / reference, reference
 
 
-def chan_figures(data, sequence=(128, 32, 96), t1=128):
+def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
     """Errors of the k = 128 count against the source ratio and of the k = 32 and 96 counts against the k = 128 count."""
     found, period = conversions(data)
-    ratio, reference = source_ratio(data)
     vcm = mean_between(data, "vcm", 0, data["time"][-1]) if "vcm" in data else 0.6
     lsb_volts = reference * period / INTEGRATOR_FARAD
     figures = {"source_ratio": ratio, "clock_period_ns": period * 1e9, "lsb_at_out_mv": lsb_volts * 1e3}
@@ -187,18 +190,12 @@ def testmode_figures(data, t1=128):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in ("chan", "chan_long", "testmode"):
-        print("usage: python3 -m thuslope.codes chan|chan_long|testmode", file=sys.stderr)
+    if argv != ["testmode"]:
+        print("usage: python3 -m thuslope.codes testmode", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        data = read_table(folder / f"{argv[0]}.txt")
-        if argv[0] == "chan":
-            figures = chan_figures(data)
-        elif argv[0] == "chan_long":
-            figures = chan_figures(data, sequence=(128,), t1=LONG_T1)
-        else:
-            figures = testmode_figures(data)
+        figures = testmode_figures(read_table(folder / "testmode.txt"))
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

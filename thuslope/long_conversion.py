@@ -17,7 +17,6 @@ CONFIG = "signoff/thuslope.toml"
 FOLDER = ROOT / "build/long"
 REPORT = ROOT / "doc/long_conversion.md"
 BENCH = "chan_long"
-DECK = "benches/chan_long.sp"
 CORNER = "tt"
 MINUTES = 240
 MODEL_PARAMETERS = ROOT / "build/signoff/thuslope/spec/model/tt/model_parameters.json"
@@ -30,7 +29,7 @@ FIGURES = [
     ("k128_error_lsb", "count - prediction", "LSB", 3),
     ("residue_start_k128_lsb", "residue at the start of the charge, out - vcm", "LSB", 3),
     ("residue_end_k128_lsb", "residue at done, out - vcm", "LSB", 3),
-    ("source_ratio", "I_CTAT/I_REF of the prediction copy", "", 5),
+    ("source_ratio", "I_CTAT/I_REF of the prediction bench", "", 5),
     ("lsb_at_out_mv", "one LSB at out", "mV", 4),
     ("clock_period_ns", "clock period", "ns", 2),
 ]
@@ -47,15 +46,15 @@ def long_config():
         "",
         "[[bench]]",
         f'name = "{BENCH}"',
-        f'deck = "{DECK}"',
-        f'post = "python3 -m thuslope.codes {BENCH}"',
+        f'command = "python3 -m thuslope.chan_bench {BENCH}"',
+        'cell = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]',
         f"minutes = {MINUTES}",
         "",
     ])
 
 
 def read_figures(path):
-    """The 'name = number' lines of the bench's post log, every figure of FIGURES present and finite."""
+    """The 'name = number' lines of the bench's command log, every figure of FIGURES present and finite."""
     path = Path(path)
     if not path.exists():
         raise ReportError(f"{path} is missing")
@@ -97,7 +96,7 @@ def report(command, result):
         "with the sequencer in d_cosim (build/cosim/chan_long.vvp, chan_stim with T1_LONG = 1 and CONVERSIONS = 1). "
         "The clock has 2 ns edges behind 100 ohm. After reset the sequencer makes its power-up trip search and the search "
         "that precedes a conversion, then converts once at k = 128 with a zero preload, so the count is -code. "
-        "The prediction is 1024·I_CTAT/I_REF of the prediction copy of the sources in the same run.",
+        "The prediction is 1024·I_CTAT/I_REF of the sources alone at the same corner (benches/prediction.sp), run beside it.",
         "",
         f"The {' and '.join(drawn)} are their Magic extractions (capacitance only), as in every channel bench of "
         f"{CONFIG}, and {', '.join(schematic[:-1])} and {schematic[-1]} are schematics.",
@@ -163,7 +162,7 @@ def beside_model(run_folder, parameters_path):
     if not parameters_path.exists():
         raise ReportError(f"{parameters_path} is missing; run `make model` or the whole sign-off first")
     parameters = json.loads(parameters_path.read_text())
-    transistor = model_bench.transistor_conversion(codes.read_table(Path(run_folder) / f"{BENCH}.txt"),
+    transistor = model_bench.transistor_conversion(codes.read_table(Path(run_folder) / "channel" / f"{BENCH}.txt"),
                                                    model_bench.FAST_CLOCK, 1024)
     folder = FOLDER / "model"
     folder.mkdir(parents=True, exist_ok=True)
@@ -199,7 +198,7 @@ def run(timeout):
         result["reason"] = f"signoff sim exited with status {code}."
     else:
         try:
-            result["figures"] = read_figures(out / "spec" / BENCH / CORNER / "post.log")
+            result["figures"] = read_figures(out / "spec" / BENCH / CORNER / "command.log")
             result["failed"] = False
         except ReportError as error:
             result["reason"] = f"{error}."

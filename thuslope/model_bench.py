@@ -3,8 +3,6 @@
 import json
 import math
 import os
-import re
-import shutil
 import statistics
 import subprocess
 import sys
@@ -12,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thuslope import codes
+from thuslope.decks import FIGURE, DeckError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 400e-9                  # s, 2.5 MHz
@@ -42,7 +41,7 @@ CURRENT_SIGN = {"ctat": 1, "test": 1, "ref": -1}
 MODEL_SOURCES = ["model/thuslope_model.sv", "model/thuslope_channel_model.sv", "rtl/thuslope_seq.sv", "benches/model_tb.sv"]
 
 
-class ModelError(Exception):
+class ModelError(DeckError):
     pass
 
 
@@ -236,68 +235,6 @@ def transistor_conversion(data, period=CLOCK, charge_clocks=128):
     above = lambda moment: sample(data, "out", moment) - sample(data, "vcm", moment)
     return {"count": -full[0]["code"], "residue_start_v": above(starts[-1] - period / 2),
             "residue_end_v": above(done + period / 2)}
-
-
-# RUNNING DECKS
-INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
-COSIM_IMAGE = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
-
-
-def wrap_deck(deck, header, netlist, destination):
-    """A bench deck with the corner's header and cells in front, as signoff runs it.
-
-    An include is found beside the deck or else from the project's root, $ROOT is filled in, and the header's
-    parameters follow the body again, so that a deck's own default (.param vdd=1.8) gives way to the corner.
-    ngspice lowers the case of a d_cosim image's path, so the image is linked into the run folder under a
-    lower-case name."""
-    deck = Path(deck)
-    lines = deck.read_text().splitlines()
-    if not lines:
-        raise ModelError(f"{deck} is empty")
-    header_lines = Path(header).read_text().splitlines()
-    body = [f"* {lines[0].lstrip('* ')}", f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match and not match.group(2).startswith("/"):
-            beside = (deck.parent / match.group(2)).resolve()
-            line = match.group(1) + str(beside if beside.exists() else (ROOT / match.group(2)).resolve())
-        if line.strip().lower() == ".end":
-            continue
-        match = COSIM_IMAGE.search(line)
-        if match:
-            link = Path(destination).parent / "cosim.vvp"
-            link.unlink(missing_ok=True)
-            link.symlink_to(ROOT / match.group(1))
-            line = COSIM_IMAGE.sub('sim_args=["./cosim.vvp"]', line)
-        body.append(line.replace("$ROOT", str(ROOT)))
-    body += [line for line in header_lines if line.lower().startswith(".param")]
-    body.append(".end")
-    Path(destination).write_text("\n".join(body) + "\n")
-
-
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-
-
-def run_deck(deck, folder, name, header, netlist):
-    """One ngspice run in its own folder; every 'name = number' line it prints."""
-    run = Path(folder) / name
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    wrap_deck(ROOT / deck, header, netlist, run / "run.sp")
-    with open(run / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (run / "run.log").read_text(errors="replace")
-    if status != 0 or "fatal error" in text.lower():
-        raise ModelError(f"{deck} failed, see {run / 'run.log'}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise ModelError(f"{deck} printed {line.strip()}")
-            figures[match.group(1)] = value
-    return run, figures
 
 
 # MODEL RUNS

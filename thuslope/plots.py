@@ -187,7 +187,8 @@ def code_plot(spec, out, sweep=None):
     runs = []
     for corner, folder in folders:
         try:
-            figures = codes.chan_figures(codes.read_table(input_file(folder, "chan.txt")))
+            _, ratio, reference = codes.read_prediction(input_file(folder / "prediction", "ratio.dat"))
+            figures = codes.chan_figures(codes.read_table(input_file(folder / "channel", "chan.txt")), ratio, reference)
         except codes.MeasureError as error:
             raise PlotError(f"{folder}: {error}") from None
         runs.append((corner, figures))
@@ -220,7 +221,7 @@ def code_plot(spec, out, sweep=None):
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, out / "code_vs_k.png", note)
 
-    files = [input_file(folder, "chan.txt") for _, folder in folders] + ([Path(sweep)] if sweep else [])
+    files = [input_file(folder / "channel", "chan.txt") for _, folder in folders] + ([Path(sweep)] if sweep else [])
     return files, note, ""
 
 

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from thuslope import codes, spice
+from thuslope.decks import DeckError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/thuslope.toml"
@@ -46,11 +47,14 @@ def leaf_netlists(config, extract=True):
     return netlists
 
 
-def deck(process, vdd, temperature, image, stop_us, testmode, netlists):
+def header(process, vdd, temperature):
     # the simulator options are the ones that signoff uses
     config = tomllib.loads(CONFIG.read_text())
     options = config.get("spice", {}).get("options", "")
+    return [spice.kit_lib(process), *([f".option {options}"] if options else []), f".temp {temperature}", f".param vdd={vdd}"]
 
+
+def deck(process, vdd, temperature, image, stop_us, testmode, netlists):
     bench = (ROOT / ("benches/testmode.sp" if testmode else "benches/chan.sp")).read_text()
     body = bench.split("\n", 1)[1]
     body = substitute(r"(?m)^\.include channel_rig\.spi$", f".include {ROOT / 'benches/channel_rig.spi'}", body)
@@ -61,10 +65,20 @@ def deck(process, vdd, temperature, image, stop_us, testmode, netlists):
     body = substitute(r"(?m)^tran (\S+) \S+$", rf"tran \g<1> {stop_us}u", body)
     body = substitute(r"(?m)^wrdata \S+", "wrdata run.txt", body)
     body = substitute(r"(?m)^\.control$", ".control\nset num_threads=1", body)
-    header = [f"thuslope one conversion at {process} {vdd} V {temperature} C", spice.kit_lib(process),
-              *([f".option {options}"] if options else []), f".temp {temperature}", f".param vdd={vdd}",
-              *(f".include {path}" for path in netlists.values())]
-    return "\n".join(header) + "\n" + body
+    lines = [f"thuslope one conversion at {process} {vdd} V {temperature} C", *header(process, vdd, temperature),
+             *(f".include {path}" for path in netlists.values())]
+    return "\n".join(lines) + "\n" + body
+
+
+def prediction(folder, process, vdd, temperature, netlists):
+    """I_CTAT/I_REF of the sources alone at the same corner, through the prediction bench."""
+    (folder / "header.spice").write_text("\n".join(header(process, vdd, temperature)) + "\n")
+    (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in netlists.values()))
+    run, _ = run_deck("benches/prediction.sp", folder, "prediction", folder / "header.spice", folder / "cells.spice")
+    found, ratio, reference = codes.read_prediction(run / "ratio.dat")
+    if abs(found - temperature) > 1e-6:
+        raise codes.MeasureError(f"the prediction ran at {found:g} C, not at {temperature:g} C")
+    return ratio, reference
 
 
 def main(argv=None):
@@ -93,8 +107,8 @@ def main(argv=None):
     try:
         data = codes.read_table(folder / "run.txt")
         found, _ = codes.conversions(data)
-        ratio, _ = codes.source_ratio(data)
-    except codes.MeasureError as error:
+        ratio = None if options.testmode else prediction(folder, options.process, options.vdd, options.temp, netlists)[0]
+    except (codes.MeasureError, DeckError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     full = [conversion for conversion in found if conversion["charge_clocks"] == options.k]
@@ -109,8 +123,8 @@ def main(argv=None):
     if options.testmode:
         print(f"code = {code}   (expected 64, row 62 to 66)")
     else:
-        prediction = options.k * ratio
-        print(f"code = {code}   count = {preload - code}   k*I_CTAT/I_REF = {prediction:.3f}   error = {preload - code - prediction:+.3f} LSB")
+        predicted = options.k * ratio
+        print(f"code = {code}   count = {preload - code}   k*I_CTAT/I_REF = {predicted:.3f}   error = {preload - code - predicted:+.3f} LSB")
     print(f"overrange = {int(full[0]['overrange'])}")
     return 0
 

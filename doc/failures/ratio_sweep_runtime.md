@@ -1,0 +1,15 @@
+# Mismatch runs and the prediction copy held CI above 30 minutes
+
+A clean-clone `.ci/run` of 168f804 took 46.9 minutes and 300 CPU-minutes on one machine. The two largest shares were the 40 mismatch samples of the ratio bench (34 power-up transients each, about 2.3 minutes a sample there) and the whole-channel transients, which each carried a second copy of both sources for the prediction.
+
+## Ratio bench under mismatch
+
+A mismatch sample now sweeps eight temperatures (-40, -20, 0, 25, 50, 75, 100 and 125 C) and a nominal run keeps all 34. The deck tells the two apart by the kit's mismatch switch (MC_MM_SWITCH), which signoff sets in a sample's header. The temperature error of a sample is smooth and largest at one end of the range, so the sparse grid finds the same worst error. We compared the two grids on the ratio.dat files of the first seven tt samples of `signoff sim signoff/thuslope.toml ratio --corner tt` (full grid, before the change) by reading the worst error from each file with both sets of points. All seven gave the same worst error to the last digit (0.13 to 0.91 C, each at -40 or 125 C). A sample now takes 11 s against 47 s for a nominal run on one core of this machine.
+
+`compose grid values -40 -20 ...` in ngspice reads "-40 -20" as one expression and gives -60, so the negative values are written in parentheses. The first sparse run showed it as a -60 C point, and the fit check passed it because -60 to 125 C still covers the range. The deck now writes the values in parentheses.
+
+## Prediction copy
+
+The channel benches carried a copy of bias_gen, ctat_src and ref_src on their own supply, outputs held at 0.6 V, to give I_CTAT/I_REF of the same corner. With its expression resistors the copy cost about 30% of every time point (a 16 us chan run at tt: 32.9 s with it, 23.1 s without). Only the chan bench uses the prediction. It is now a command bench that runs the conversion deck and benches/prediction.sp beside it. The prediction deck is the ratio bench's settled power-up at the corner's own temperature alone (benches/sources_held.spi holds both). The testmode, supply and model conversion decks lost the copy.
+
+An error in a .control block does not stop ngspice, and the first prediction run printed a row without its temperature after a failed index. The command benches now fail on any error line of an ngspice log, and the chan bench checks that the prediction ran at the corner's temperature.
