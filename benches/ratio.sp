@@ -3,7 +3,7 @@
 
 * TEMPERATURE GRID
 * A mismatch sample takes eight of the 34 points. Its error is smooth and largest at -40 or 125 C, and
-* the eight points gave the same worst error as the full grid in every tt sample compared (doc/failures/ratio_sweep_runtime.md).
+* the eight points gave the same worst error as the full grid in every tt sample compared (doc/failures/ci_runtime.md).
 .csparam mismatch_run={MC_MM_SWITCH}
 .control
 if mismatch_run > 0

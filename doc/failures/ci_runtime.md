@@ -13,3 +13,7 @@ A mismatch sample now sweeps eight temperatures (-40, -20, 0, 25, 50, 75, 100 an
 The channel benches carried a copy of bias_gen, ctat_src and ref_src on their own supply, outputs held at 0.6 V, to give I_CTAT/I_REF of the same corner. With its expression resistors the copy cost about 30% of every time point (a 16 us chan run at tt: 32.9 s with it, 23.1 s without). Only the chan bench uses the prediction. It is now a command bench that runs the conversion deck and benches/prediction.sp beside it. The prediction deck is the ratio bench's settled power-up at the corner's own temperature alone (benches/sources_held.spi holds both). The testmode, supply and model conversion decks lost the copy.
 
 An error in a .control block does not stop ngspice, and the first prediction run printed a row without its temperature after a failed index. The command benches now fail on any error line of an ngspice log, and the chan bench checks that the prediction ran at the corner's temperature.
+
+## Charge tolerance tried and dropped
+
+Most time points of a channel transient sit on the clock edges, about 130 a clock. With `.option chgtol=1e-13` (ten times ngspice's default) the points fell by 44% and chan at tt took 2.8 instead of 4.6 CPU-minutes with the same counts. At fast_hot (`signoff sim signoff/thuslope.toml chan --corner fast_hot`, extracted core) the residue left by the first trip search moved by 0.63 LSB (-4.86 against -4.23 LSB), which moved one count from the k = 128 conversion to the k = 96 one (errors -0.78, +0.5 and +1.5 LSB against +0.22, +0.25 and -0.25). The channel decks keep the default charge tolerance.
