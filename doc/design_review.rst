@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. D1 to D4 came from a review of the first cut, when the whole channel converted at the three corners on the schematic, and each was shown by a run. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
+The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. D1 to D4 came from a review of the first cut, when the whole channel converted at the three corners on the schematic, and each was shown by a run. E1 to E4 came from a review of the drawn core and the model, after the channel had met every locked row in a clean-clone sign-off run, and each was shown by a run. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
 
 .. list-table::
    :header-rows: 1
