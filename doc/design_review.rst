@@ -127,3 +127,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - The 40 pF is a compact array of its 20 units, four columns by five rows, with no dummy. The layout fault now leaves out the MIM contact of one unit (mim_contact_missing).
      - signoff run signoff/integrator.toml at commit ed7f5ad, extracted integrator: 35,776 um² against 42,088 um² in the stretch row integrator_area, pm_integrator 76.1, 79.1 and 71.7 degrees at tt, slow_cold and fast_hot, the fault caught by LVS
      - fixed
+   * - E3
+     - A clean-clone .ci/run of 168f804 took 46.9 minutes and 300 CPU-minutes on one machine. The 40 mismatch samples of the ratio bench each swept 34 temperatures, and every channel transient carried a second copy of both sources for the prediction, about 30% of each time point.
+     - moderate
+     - A mismatch sample sweeps eight temperatures, which gave the same worst error as the full grid (doc/failures/ci_runtime.md). The prediction comes from the sources alone at the corner (benches/prediction.sp), which the chan bench runs beside its conversion deck, so no channel transient carries the copy. Every row, corner and sample is kept. A looser charge tolerance was tried and dropped, because it moved a residue by 0.6 LSB.
+     - .ci/run in a clean clone of 1fad09a: 15.0 minutes of wall time and 72.9 CPU-minutes on 8 cores, with the same figures as before (temp_error_mismatch 1.69 C at sample 17 on the sparse grid, as on the full one)
+     - fixed

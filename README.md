@@ -21,7 +21,7 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit bcdab70 on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, 28.1 minutes on 8 cores). All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists the logic's supply current on transistors and two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a clean clone of commit 1fad09a on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 15.0 minutes of wall time and 72.9 CPU-minutes (user 72.4, sys 0.6) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists the logic's supply current on transistors and two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below come from `.ci/run` in a clean clone of commit bcdab70 on 2026
 | supply at 20 MHz, logic excluded (printed only) | | 46.9 uA | | | extracted core |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C (sample 17) | | | sources, schematic |
-| pm_integrator | 55 deg | 76.2 deg | 79.2 deg | 71.9 deg | extracted integrator |
+| pm_integrator | 55 deg | 76.1 deg | 79.0 deg | 71.9 deg | extracted integrator |
 | pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
 | pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
 | startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
@@ -73,7 +73,7 @@ doc/crossings.md holds each block's shortest bench at the four crossings of the 
 
 The integrator and the comparator are drawn by one script a block, `layout/integrator.py` and `layout/comparator.py`, with `layout/magic.py` for the Magic runs and generated devices they share. Each places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
 
-- Integrator (doc/integrator_layout.png, 35,776 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is a compact array of 20 MIM units of 31.5 x 31.5 um, four columns by five rows, with no dummy units. Both slopes integrate on the same capacitor, so its value and the matching of its units cancel. The first drawing had a ring of 22 dummy units around them, and the block shrank from 68,996 um² to 35,776 um² without it. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic. Metal3 and metal4 bridges join every pair of neighbours, and out leaves the array from a metal3 bridge of the top row. The planted layout fault (mim_contact_missing) leaves out the MIM contact of the top right unit, so that its capm floats, and LVS catches it. The figures of this paragraph come from `signoff run signoff/integrator.toml` at commit ed7f5ad, which ended SIGNOFF PASS with pm_integrator at 76.1, 79.1 and 71.7 degrees (tt, slow_cold, fast_hot) on the extracted integrator. The channel figures above were taken on the first drawing and have not been rerun on this one.
+- Integrator (doc/integrator_layout.png, 35,776 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is a compact array of 20 MIM units of 31.5 x 31.5 um, four columns by five rows, with no dummy units. Both slopes integrate on the same capacitor, so its value and the matching of its units cancel. The first drawing had a ring of 22 dummy units around them, and the block shrank from 68,996 um² to 35,776 um² without it. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic. Metal3 and metal4 bridges join every pair of neighbours, and out leaves the array from a metal3 bridge of the top row. The planted layout fault (mim_contact_missing) leaves out the MIM contact of the top right unit, so that its capm floats, and LVS catches it. The figures of this paragraph come from `signoff run signoff/integrator.toml` at commit ed7f5ad, which ended SIGNOFF PASS with pm_integrator at 76.1, 79.1 and 71.7 degrees (tt, slow_cold, fast_hot) on the extracted integrator. The channel figures above were taken on this drawing.
 - Comparator (doc/comparator_layout.png, 16,300 um²). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
 
 Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. In the extraction of the same run it adds 1.75 pF between sum and out to the 40.17 pF of the 20 units, so the extracted feedback capacitance is about 4.3% high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
@@ -130,6 +130,8 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 - ngspice makes the voltage-dependent body of res_xhigh_po a behavioural resistor, which has no noise in .noise. The model bench's noise estimate adds the strings' 4kT/R by hand.
 - The channel decks set `xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit and doubles the run time. reltol stays at 1e-4.
 - The channel benches start the integrator at 0.65 V with `.ic` rather than at a rail, so the first trip search is short.
+- The prediction k·I_CTAT/I_REF comes from benches/prediction.sp, the sources alone at the corner's temperature with their outputs held at 0.6 V, which the chan bench (a command bench, thuslope/chan_bench.py) runs beside its conversion deck. The channel transients therefore carry no second copy of the sources, which cost about 30% of every time point.
+- A mismatch sample of the ratio bench sweeps eight temperatures from -40 to 125 C and a nominal run all 34. The deck tells them apart by the kit's mismatch switch, and the worst error of a sample lies at one end of the range (doc/failures/ci_runtime.md).
 
 ## Repository
 

@@ -45,7 +45,7 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Results
 
-Every figure comes from the sign-off run in a clean clone of commit bcdab70 (28.1 minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+Every figure comes from the sign-off run in a clean clone of commit 1fad09a (15.0 minutes and 72.9 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Every figure comes from the sign-off run in a clean clone of commit bcdab70 (28.
 | supply at 20 MHz (printed only) | 80 uA | 46.9 uA, logic excluded | | | extracted core, sequencer in d_cosim |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C | | | sources, schematic |
-| pm_integrator | 55 deg | 76.2 deg | 79.2 deg | 71.9 deg | extracted integrator |
+| pm_integrator | 55 deg | 76.1 deg | 79.0 deg | 71.9 deg | extracted integrator |
 | pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
 | pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
 | startup_current, ramps of 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
@@ -169,7 +169,7 @@ The stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/r
 
 ## Layout
 
-The drawn core (above) is the integrator at 35,776 um² and the comparator at 16,300 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is a compact array of 20 MIM units of 31.5 um, four columns by five rows with no dummy units, with the bottom plates on out and the top plates on sum. The comparator is mirror-symmetric about the latch tail, with its preamplifier and latch pairs common-centroid. Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.3% high. The code does not depend on it. The integrator's figures here come from `signoff run signoff/integrator.toml` at commit ed7f5ad. The channel figures under Results were taken on the first drawing of the integrator, whose array sat inside a ring of 22 dummy units (68,996 um²), and have not been rerun on the compact one.
+The drawn core (above) is the integrator at 35,776 um² and the comparator at 16,300 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is a compact array of 20 MIM units of 31.5 um, four columns by five rows with no dummy units, with the bottom plates on out and the top plates on sum. The comparator is mirror-symmetric about the latch tail, with its preamplifier and latch pairs common-centroid. Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.3% high. The code does not depend on it. The integrator's figures here come from `signoff run signoff/integrator.toml` at commit ed7f5ad. The channel figures under Results were taken on the compact array. The first drawing had its array inside a ring of 22 dummy units (68,996 um²).
 
 ## Using the channel
 

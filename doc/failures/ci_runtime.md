@@ -4,7 +4,7 @@ A clean-clone `.ci/run` of 168f804 took 46.9 minutes and 300 CPU-minutes on one 
 
 ## Ratio bench under mismatch
 
-A mismatch sample now sweeps eight temperatures (-40, -20, 0, 25, 50, 75, 100 and 125 C) and a nominal run keeps all 34. The deck tells the two apart by the kit's mismatch switch (MC_MM_SWITCH), which signoff sets in a sample's header. The temperature error of a sample is smooth and largest at one end of the range, so the sparse grid finds the same worst error. We compared the two grids on the ratio.dat files of the first seven tt samples of `signoff sim signoff/thuslope.toml ratio --corner tt` (full grid, before the change) by reading the worst error from each file with both sets of points. All seven gave the same worst error to the last digit (0.13 to 0.91 C, each at -40 or 125 C). A sample now takes 11 s against 47 s for a nominal run on one core of this machine.
+A mismatch sample now sweeps eight temperatures (-40, -20, 0, 25, 50, 75, 100 and 125 C) and a nominal run keeps all 34. The deck tells the two apart by the kit's mismatch switch (MC_MM_SWITCH), which signoff sets in a sample's header. The temperature error of a sample is smooth and largest at one end of the range, so the sparse grid finds the same worst error. We compared the two grids on the ratio.dat files of the first seven tt samples of `signoff sim signoff/thuslope.toml ratio --corner tt` (full grid, before the change) by reading the worst error from each file with both sets of points. All seven gave the same worst error to the last digit (0.13 to 0.91 C, each at -40 or 125 C). A sample now takes 11 s against 47 s for a nominal run on one core of this machine. Over all 20 samples the clean-clone sign-off run of 1fad09a on the sparse grid gave the same worst cases as the last full-grid run of bcdab70: 1.69 C at tt (sample 17) and 1.95 C at fast_hot on 1.62 V (sample 17).
 
 `compose grid values -40 -20 ...` in ngspice reads "-40 -20" as one expression and gives -60, so the negative values are written in parentheses. The first sparse run showed it as a -60 C point, and the fit check passed it because -60 to 125 C still covers the range. The deck now writes the values in parentheses.
 
@@ -17,3 +17,7 @@ An error in a .control block does not stop ngspice, and the first prediction run
 ## Charge tolerance tried and dropped
 
 Most time points of a channel transient sit on the clock edges, about 130 a clock. With `.option chgtol=1e-13` (ten times ngspice's default) the points fell by 44% and chan at tt took 2.8 instead of 4.6 CPU-minutes with the same counts. At fast_hot (`signoff sim signoff/thuslope.toml chan --corner fast_hot`, extracted core) the residue left by the first trip search moved by 0.63 LSB (-4.86 against -4.23 LSB), which moved one count from the k = 128 conversion to the k = 96 one (errors -0.78, +0.5 and +1.5 LSB against +0.22, +0.25 and -0.25). The channel decks keep the default charge tolerance.
+
+## Result
+
+`time bash .ci/run` in a clean clone of 1fad09a, with ../shared beside it and HOME empty, took 15.0 minutes of wall time and 72.9 CPU-minutes (user 72.4, sys 0.6) on 8 cores and ended SIGNOFF PASS for all three configurations with the same figures as before. A run of each bench alone at tt on one core (`signoff sim ... --corner tt -j 1`): chan 4.6 CPU-minutes (6.4 with the copy), testmode 2.6, model 5.7 (7.2 with the copy), the ratio bench 47 s nominal and 11 s a sample.
