@@ -15,7 +15,7 @@ Aflags [ddone doverrange dcode0 dcode1 dcode2 dcode3 dcode4 dcode5 dcode6 dcode7
 * outputs held at vcm through ammeters, so the currents are the channel's own at this corner
 Vpred vddp 0 {vdd}
 Ibiasp vddp ibiasp 1u
-Xpbias vddp 0 ibiasp ncasp pbiasp pcasp bias_gen
+Xpbias vddp 0 ibiasp ncasp pbiasp pcasp cmp_ptailp cmp_lbiasp bias_gen
 Xpctat vddp 0 ibiasp pbiasp ictatp ctat_unit rt={rt}
 Xpref vddp 0 vref12 ibiasp pcasp irefp itestp vcmp ref_unit rt={rt}
 Vpctat hold ictatp 0

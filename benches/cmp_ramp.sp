@@ -1,14 +1,15 @@
-* thuslope comparator decisions on a slow triangle through zero, inn on the channel's vcm network
+* thuslope comparator decisions on a slow sine through zero from the integrator, inn on the channel's vcm network
 .param fclk=2.5e6 tedge=2n
-.param vcm0=0.5985 swing=20m
-.param tlead={4.25/fclk} thalf={17.3/fclk} tstop={110/fclk}
+.param vcm0=0.5985 swing=15m
+.param tlead={4.25/fclk} period={78.5/fclk} tstop={tlead+2.5*period}
 .csparam tclk={1/fclk}
+.csparam tstop={tstop}
 .csparam tedge={tedge}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * VCM NETWORK
 * the reference string's mid-tap, six units above and six below, with its 2 pF
@@ -17,15 +18,18 @@ Rref vref12 vtop 1k
 XRtop vtop inn 0 sky130_fd_pr__res_xhigh_po_1p41 l=810
 XRbot inn 0 0 sky130_fd_pr__res_xhigh_po_1p41 l=810
 XCcm inn 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* gate of the integrator input pair
-XMload vdd inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* INTEGRATOR OUTPUT
-* about 2.3 mV a clock, so the inputs near zero fall at a new place on every crossing
-Vtri tri 0 pwl(0 {vcm0-swing} {tlead} {vcm0-swing} {tlead+thalf} {vcm0+swing} {tlead+2*thalf} {vcm0-swing}
-+ {tlead+3*thalf} {vcm0+swing} {tlead+4*thalf} {vcm0-swing} {tlead+5*thalf} {vcm0+swing} {tlead+6*thalf} {vcm0-swing})
-Rout tri inp 1k
-Cout inp 0 40p
+* INTEGRATOR
+* inp sees the integrator's own output impedance, as in the channel, driven by a sine of current into sum. A
+* square wave would step out by 2I/gm at each reversal, and at 20 MHz that step alone was wider than the swing.
+* 1.2 mV a clock through zero, so the inputs near zero fall at a new place on every crossing
+.param iramp={40p*6.2832*swing/period}
+Iramp sum 0 sin(0 {iramp} {1/period} {tlead})
+Xint vdd 0 ibias ncas sum sum inn inp integrator
+* wire loads of the channel top
+Csum sum 0 20f
+Cout inp 0 30f
+.ic v(inp)={vcm0-swing} v(sum)=0.6
 
 * CLOCK
 * clk starts high, so the latch sits in reset until the first falling edge at half a period
@@ -33,7 +37,7 @@ Vclk clksrc 0 pulse({vdd} 0 {1/(2*fclk)-tedge/2} {tedge} {tedge} {1/(2*fclk)-ted
 Rclk clksrc clk 100
 
 * COMPARATOR
-Xcmp vdd 0 ibias inp inn clk cmp comparator
+Xcmp vdd 0 cmp_ptail cmp_lbias inp inn clk cmp comparator
 Ccmp cmp 0 5f
 
 .tran {1/(200*fclk)} {tstop}
@@ -63,7 +67,8 @@ let decisions = 0
 let wrong_decisions = 0
 let worst_wrong_mv = 0
 let edge = 2
-while edge lt 109
+let edges = floor(tstop / tclk) - 1
+while edge lt edges
   let index_in = floor((edge + 0.5) * tclk / step + 0.5) - lead
   let index_out = floor((edge + 1) * tclk / step + 0.5)
   if (index_out gt last) | (abs(time[index_in] - (edge + 0.5) * tclk + tedge) gt step)
@@ -84,6 +89,12 @@ while edge lt 109
   let edge = edge + 1
 end
 
+let vin_high = vecmax(vin)
+let vin_low = vecmin(vin)
+if (vin_high lt 5e-3) | (vin_low gt -5e-3)
+  echo "error: the input spans only $&vin_low to $&vin_high V"
+  quit 1
+end
 if decisions lt 20
   echo "error: only $&decisions decisions beyond 0.5 mV"
   quit 1

@@ -5,7 +5,7 @@
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 Xctat vdd 0 ibias pbias ret fwd ictat ctat_src rt={rt}

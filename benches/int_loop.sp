@@ -3,7 +3,7 @@ integrator loop gain by Tian's probe
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 * vcm as the reference string's mid-tap: two 1.2 MOhm halves and its 2 pF
 Vcm vcmsrc 0 0.6
 Rcm vcmsrc vcm 600k
@@ -19,7 +19,7 @@ Csrc ret 0 60f
 
 * COMPARATOR LOAD
 * clk held high through its source impedance, so the latch sits in reset
-Xcmp vdd 0 ibias out vcm clk cmp comparator
+Xcmp vdd 0 cmp_ptail cmp_lbias out vcm clk cmp comparator
 Vclk clksrc 0 {vdd}
 Rclk clksrc clk 50
 Ccmp cmp 0 5f

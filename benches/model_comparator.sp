@@ -6,7 +6,7 @@ thuslope model bench, comparator trip point and decision delay, inn on the chann
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * VCM NETWORK
 * the reference string's mid-tap, six units above and six below, with its 2 pF
@@ -31,7 +31,7 @@ Vclk clksrc 0 pulse(0 {vdd} 0 {tedge} {tedge} {1/(2*fclk)-tedge} {1/fclk})
 Rclk clksrc clk 100
 
 * COMPARATOR
-Xcmp vdd 0 ibias inp inn clk cmp comparator
+Xcmp vdd 0 cmp_ptail cmp_lbias inp inn clk cmp comparator
 Ccmp cmp 0 5f
 
 .tran {1/(200*fclk)} {tstop}

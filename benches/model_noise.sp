@@ -4,7 +4,7 @@ thuslope model bench, input noise of the integrator and the comparator from .noi
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * VCM NETWORK
 * the reference string's mid-tap, six units above and six below, with its 2 pF
@@ -21,13 +21,16 @@ Lfb out sum 1G
 Csrc sum 0 60f
 Vhigh clkhigh 0 {vdd}
 Rclk clkhigh clk 50
-Xload vdd 0 ibias out vcm clk cmpload comparator
+Xload vdd 0 cmp_ptail cmp_lbias out vcm clk cmpload comparator
 
 * COMPARATOR ALONE
 * latch held in reset by clk high, so .noise sees the preamplifier
 Vinp inp 0 dc {vcm0} ac 1
 Vinn inn 0 dc {vcm0}
-Xcmp vdd 0 ibias inp inn clk cmp comparator
+* a bias generator of its own, since each comparator takes its own sinks
+Ibias2 vdd ibias2 1u
+Xbias2 vdd 0 ibias2 ncas2 pbias2 pcas2 cmp_ptail2 cmp_lbias2 bias_gen
+Xcmp vdd 0 cmp_ptail2 cmp_lbias2 inp inn clk cmp comparator
 
 * ONE STRING UNIT
 Istring 0 unit dc 1n ac 1

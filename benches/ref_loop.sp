@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Vref vref12 0 1.2
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 Xref vdd 0 vref12 ibias pcas ret fwd iref itest vcm ref_src rt={rt}

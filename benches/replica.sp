@@ -7,7 +7,7 @@
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Ibias vdd ibias pwl(0 0 1u 1u)
 Vref vref12 0 pwl(0 0 1u 1.2)
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 .include spice/ref_unit.spice

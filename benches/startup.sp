@@ -9,7 +9,7 @@
 * starts the source on its own. The resistor gives about 1 uA once vdd is up.
 Vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 Rbias vdd ibias {(vdd - 0.65) / 1u}
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 .include spice/ctat_unit.spice

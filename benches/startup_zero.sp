@@ -5,7 +5,7 @@
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Rbias vdd ibias {(vdd - 0.65) / 1u}
-Xbias vdd 0 ibias ncas pbias pcas bias_gen
+Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 .include spice/ctat_unit.spice

@@ -1,5 +1,5 @@
 * bias_gen
-.subckt bias_gen vdd vss ibias ncas pbias pcas
+.subckt bias_gen vdd vss ibias ncas pbias pcas cmp_ptail cmp_lbias
 
 * INPUT DIODE
 * 1 uA unit nfet W=2 L=2, about 0.15 V overdrive; every NMOS sink is a W multiple of it at L=2
@@ -21,9 +21,16 @@ XMP3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XMN4 pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* COMPARATOR SINKS
+* one unit sink into each of the comparator's PMOS diodes, so its clocked nodes stay off the ibias line
+XMN5 cmp_ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN6 cmp_lbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * WIRE LOADS
 Cwi ibias vss 10f
 Cwn ncas vss 10f
 Cwp pbias vss 10f
 Cwc pcas vss 10f
+Cwt cmp_ptail vss 10f
+Cwl cmp_lbias vss 10f
 .ends

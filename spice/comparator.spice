@@ -1,10 +1,11 @@
 * comparator
-.subckt comparator vdd vss ibias inp inn clk cmp
+.subckt comparator vdd vss ptail lbias inp inn clk cmp
 
 * PREAMPLIFIER TAIL
-* local low-overdrive diode leaves the tail in saturation above a 0.6 V lvt pair at 1.62 V, and also biases the latch tail
-XMNTB ptail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA sunk by a branch of bias_gen's own, so no clocked node sits on the shared ibias line
 XMPTB ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MOS capacitor to vdd, in inversion at the diode's own gate voltage, holds ptail through the clock edges
+XMPDP vdd ptail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 8x copy of ptail rather than 4x, so the preamplifier outputs recover faster from the longer wiring
 * of the common-centroid pairs
 XMPT tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -39,7 +40,7 @@ XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * STRONGARM LATCH
 * PMOS tail, so the latch evaluates while clk is low and resets its nodes to vss while clk is high
-* The tail is a 6x copy of ptail with the clock switch below it, not a bare switch. A switched tail put the
+* The tail is a 6x copy of its own diode with the clock switch below it, not a bare switch. A switched tail put the
 * whole supply across the latch pair, which then resolved within 1 ns at about 1 V of overdrive, so at fast_hot
 * a few mV at prem and prep moved its currents by well under 1% and decisions below 5 mV went either way.
 * The switch stays below the mirror. Above it, the mirror held the pair to 4 uA from the edge, which cut the
@@ -47,7 +48,11 @@ XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * 6x rather than 4x. With the wiring of the common-centroid pairs and the faster preamplifier, a 4x tail left the
 * winning output near 1 V at the end of the evaluation at slow_cold, so the SR latch held the last decision up to
 * 1.4 mV (extracted). An 8x tail left 0.6 mV of offset at fast_hot.
-XMPLC lsrc ptail vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* The tail's diode is not ptail. lsrc swings by about a volt at every edge, and through XMPLC's gate capacitance
+* that kick moved the preamplifier tail and, behind it, inp.
+XMPLB lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPDL vdd lbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPLC lsrc lbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMPLT latchtail clkl lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide pair at lower overdrive, and its drains add to xset and xrst, so a twin imbalance there counts less
 XMPL1 xset prem latchtail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

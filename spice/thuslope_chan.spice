@@ -1,12 +1,12 @@
 * thuslope channel analog top
 .subckt thuslope_chan vdd vss vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm rt=1
 
-Xbias vdd vss ibias ncas pbias pcas bias_gen
+Xbias vdd vss ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 Xctat vdd vss ibias pbias ictat ctat_unit rt={rt}
 Xref vdd vss vref12 ibias pcas iref itest vcm ref_unit rt={rt}
 Xsteer vdd vss pbias ictat itest iref sum sel_ctat sel_test sel_ref steer
 Xint vdd vss ibias ncas sum sum vcm out integrator
-Xcmp vdd vss ibias out vcm clk cmp comparator
+Xcmp vdd vss cmp_ptail cmp_lbias out vcm clk cmp comparator
 
 * WIRE LOADS
 Csum sum vss 20f

@@ -12,7 +12,7 @@ DECK = ROOT / "benches/cmp_ramp.sp"
 
 # An ideal comparator that decides inp - inn - offset at the falling clock edge, for testing the deck's counting only.
 STAND_IN = """
-.subckt comparator vdd vss ibias inp inn clk cmp
+.subckt comparator vdd vss ptail lbias inp inn clk cmp
 Bdiff diff vss V = {sign}*(v(inp) - v(inn)) - {offset}
 Aslice [diff clk] [decision clock] slicer
 .model slicer adc_bridge(in_low=0 in_high=0)
@@ -34,7 +34,8 @@ def run(tmp_path, offset=0.0, sign=1, edit=None):
         text = edit(text)
     title, body = text.split("\n", 1)
     stand_in = STAND_IN.replace("{sign}", str(sign)).replace("{offset}", repr(offset))
-    header = [title, spice.kit_lib("tt"), ".temp 27", ".param vdd=1.8", f".include {ROOT / 'spice/bias_gen.spice'}", stand_in]
+    cells = [f".include {ROOT / 'spice' / name}" for name in ("bias_gen.spice", "integrator.spice")]
+    header = [title, spice.kit_lib("tt"), ".temp 27", ".param vdd=1.8", *cells, stand_in]
     deck = tmp_path / "cmp_ramp.sp"
     deck.write_text("\n".join(header) + "\n" + body)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
