@@ -4,8 +4,9 @@
 * PREAMPLIFIER TAIL
 * 1 uA sunk by a branch of bias_gen's own, so no clocked node sits on the shared ibias line
 XMPTB ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* MOS capacitor to vdd, in inversion at the diode's own gate voltage, holds ptail through the clock edges
-XMPDP vdd ptail vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MOS capacitor to vdd, in inversion at the diode's own gate voltage, holds ptail through the clock edges; its
+* 50 um2 (about 0.4 pF) doubles what the tail copy's own gate puts on ptail
+XMPDP vdd ptail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 8x copy of ptail rather than 4x, so the preamplifier outputs recover faster from the longer wiring
 * of the common-centroid pairs
 XMPT tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -50,8 +51,9 @@ XMNK2 clkl clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * 1.4 mV (extracted). An 8x tail left 0.6 mV of offset at fast_hot.
 * The tail's diode is not ptail. lsrc swings by about a volt at every edge, and through XMPLC's gate capacitance
 * that kick moved the preamplifier tail and, behind it, inp.
+* lbias gets the same diode and capacitor
 XMPLB lbias lbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPDL vdd lbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPDL vdd lbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPLC lsrc lbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMPLT latchtail clkl lsrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide pair at lower overdrive, and its drains add to xset and xrst, so a twin imbalance there counts less

@@ -3,55 +3,70 @@ import pytest
 from layout import comparator as layout
 
 
-def halves(groups=None):
-    """Devices left and right of the axis, each counted outwards from the axis."""
-    row = layout.comparator_devices(groups)
-    axis = [d.name for d in row].index("XMPLT2")
-    return row[:axis][::-1], row[axis:]
+def row_devices(row):
+    return [device for _, _, members in row for device in members]
 
 
-def fake_shapes(groups):
+def halves(row):
+    """Devices left and right of the axis, each counted outwards from the axis; the end groups left out."""
+    devices = [d for d in row_devices(row) if d.name not in layout.LOPSIDED_DEVICES]
+    middle = len(devices) // 2
+    return devices[:middle][::-1], devices[middle:]
+
+
+def fake_shapes(rows):
+    """Cells with one gate and two contact stripes, sized by their device, for plans that need no Magic."""
     shapes = {}
-    for device in layout.comparator_devices(groups):
-        width = round(200 * (device.w * 0.1 + device.nf * 0.8 + 0.6))
-        shapes[layout.cell_key(device)] = layout.MosGeometry("cell", (-width, -100, width, 100), [], [], (0, 0, 0, 0))
+    for device in layout.comparator_devices(rows):
+        half = round(100 * (device.w * 0.1 + device.nf * 0.8 + 0.6))
+        height = round(100 * (device.w + 1.3))
+        stripes = [(-half + 40, -height + 40, -half + 80, height - 80), (half - 80, -height + 40, half - 40, height - 80)]
+        shapes[layout.cell_key(device)] = layout.MosGeometry("cell", (-half, -height, half, height), stripes,
+                                                             [(-30, height - 70, 30, height - 30)],
+                                                             (-half, -height, -half + 20, height))
     return shapes
 
 
-def test_right_half_is_the_left_half_mirrored_with_twins_swapped():
-    left, right = halves()
-    assert len(right) <= len(left)
-    for a, b in zip(left, right):
-        assert layout.cell_key(a) == layout.cell_key(b), a.name
-        assert (a.flip, b.flip) == (False, True), a.name
-        assert [b.d, b.g, b.s, b.b] == [layout.twin_net(net) for net in (a.d, a.g, a.s, a.b)], a.name
-        assert {a.role, b.role} in ({"A", "B"}, {""}, {"dummy"}), a.name
-    extra = {layout.schematic_name(d) for d in left[len(right):]}
-    assert extra == {"XMPB1", "XMPB2", "XMNB1", "XMNB2"}
+CAP = ("kick", (-300, -300, 300, 300), (-200, -200, 200, 200))
 
 
-def test_placement_is_mirror_symmetric():
-    groups = layout.comparator_plan()
-    shapes = fake_shapes(groups)
-    placed = {device.name: (x, device) for device, x, *_ in layout.place(groups, shapes)}
+def test_every_row_is_its_left_half_mirrored_with_twins_swapped():
+    for row in layout.comparator_plan():
+        left, right = halves(row)
+        assert len(left) == len(right)
+        for a, b in zip(left, right):
+            assert layout.cell_key(a) == layout.cell_key(b), a.name
+            assert (a.flip, b.flip) == (False, True), a.name
+            assert [b.d, b.g, b.s, b.b] == [layout.twin_net(net) for net in (a.d, a.g, a.s, a.b)], a.name
+            assert {a.role, b.role} in ({"A", "B"}, {""}, {"dummy"}), a.name
+    ends = {d.name for row in layout.comparator_plan() for d in row_devices(row) if d.name in layout.LOPSIDED_DEVICES}
+    assert ends == {"XMPB1", "XMPB2", "XMNB1", "XMNB2"}
+
+
+def test_placement_is_mirror_symmetric_and_leaves_the_axis_clear():
+    rows = layout.comparator_plan()
+    shapes = fake_shapes(rows)
+    placed = {p.device.name: p for p in layout.place(rows, shapes)}
 
     def centre(name):
-        x, device = placed[name]
-        bbox = shapes[layout.cell_key(device)].bbox
-        return x + (bbox[2] - bbox[0]) / 400
+        spot = placed[name]
+        return spot.x + layout.width(shapes[layout.cell_key(spot.device)]) / 2
 
-    axis = (centre("XMPLT1") + centre("XMPLT2")) / 2
-    left, right = halves(groups)
-    for a, b in zip(left, right):
-        assert centre(a.name) - axis == pytest.approx(axis - centre(b.name), abs=1e-6), a.name
+    for row in rows:
+        left, right = halves(row)
+        for a, b in zip(left, right):
+            assert centre(a.name) == pytest.approx(-centre(b.name), abs=1e-6), a.name
+        inner = left[0]
+        edge = placed[inner.name].x + layout.width(shapes[layout.cell_key(inner)])
+        assert edge == pytest.approx(-layout.AXIS_GAP / 2)
 
 
 def test_input_pairs_are_common_centroid_with_dummies_at_the_ends():
-    groups = layout.comparator_plan()
-    left, right = halves(groups)
-    axis = len(left) - 0.5
+    rows = layout.comparator_plan()
     for pair in ("preamp", "latch"):
-        slots = layout.pair_slots(groups, pair)
+        row = next(row for row in rows if any(d.pair == pair for d in row_devices(row)))
+        axis = (len(row_devices(row)) - 1) / 2
+        slots = layout.pair_slots(rows, pair)
         a = [slot for slot in slots if slot[1] == "A"]
         b = [slot for slot in slots if slot[1] == "B"]
         assert len(a) == len(b) == 4
@@ -62,16 +77,19 @@ def test_input_pairs_are_common_centroid_with_dummies_at_the_ends():
 
 
 def test_input_units_share_one_row_so_the_pairs_are_centred_in_y():
-    row = layout.comparator_devices()
     for pair in ("preamp", "latch"):
-        units = [device for device in row if device.pair == pair]
-        assert len({(device.model, device.w, device.l, device.nf) for device in units}) == 1, pair
+        rows = [row for row in layout.comparator_plan() if any(d.pair == pair for d in row_devices(row))]
+        assert len(rows) == 1
+        units = [d for d in row_devices(rows[0]) if d.pair == pair]
+        assert len({(d.model, d.w, d.l, d.nf) for d in units}) == 1, pair
 
 
-def test_tail_switch_on_the_axis_and_each_twin_on_its_own_side():
-    left, right = halves()
+def test_tail_switch_beside_the_axis_and_each_twin_on_its_own_side():
+    rows = layout.comparator_plan()
+    latch = next(row for row in rows if any(d.pair == "latch" for d in row_devices(row)))
+    left, right = halves(latch)
     assert layout.schematic_name(left[0]) == layout.schematic_name(right[0]) == "XMPLT"
-    names = {layout.schematic_name(d) for d in right if d.pair not in ("preamp", "latch")}
+    names = {layout.schematic_name(d) for row in rows for d in halves(row)[1] if d.pair not in ("preamp", "latch")}
     for a, b in layout.DEVICE_TWINS.items():
         if a not in ("XCKA", "XMPA", "XMPL1"):
             assert b in names and a not in names, b
@@ -111,6 +129,12 @@ def test_plan_matches_the_schematic():
         assert device.model in pins[4], device.name
 
 
+def test_ports_follow_the_schematic():
+    text = (layout.ROOT / "spice/comparator.spice").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == layout.COMPARATOR_PORTS
+
+
 def test_dummies_are_shorted_to_one_net():
     for device in layout.comparator_devices():
         if device.role == "dummy":
@@ -141,26 +165,45 @@ def test_tracks_share_only_disjoint_intervals():
     assert tracks == single({"d": (5.5, 5.6), "c": (6, 9), "b": (3, 8), "a": (0, 5)})
 
 
-def test_crossing_twins_take_mirrored_tracks():
+def test_crossing_twins_swap_tracks_and_the_climber_alternates():
     spans = {"prem": (-10, 5), "prep": (-5, 10), "xset": (-8, -2), "xrst": (2, 8), "vdd": (-9, 9)}
-    units, crossings = layout.channel_units(spans, 0)
-    assert crossings == ["prem"]
+    outer, inner, slot = layout.CROSS_OUTER, layout.CROSS_INNER, layout.CROSS_SLOT
+    units, crossings = layout.channel_units(spans)
+    assert crossings == [("prem", True)]
     assert [(s.net, s.slot) for s in units["xset"]] == [("xset", 0), ("xrst", 0)]
     segments = {(s.net, s.slot): (s.x1, s.x2) for s in units["prem"]}
-    slot = layout.CROSS_SLOT
-    assert segments[("prem", 0)] == (-10, layout.CROSS_NEAR) and segments[("prem", slot)] == (layout.CROSS_NEAR, 5)
-    assert segments[("prep", 0)] == (layout.CROSS_FAR, 10) and segments[("prep", slot)] == (-5, -layout.CROSS_FAR)
+    assert segments[("prem", 0)] == (-10, -outer) and segments[("prem", slot)] == (inner, 5)
+    assert segments[("prep", 0)] == (outer, 10) and segments[("prep", slot)] == (-5, -inner)
+    # the twin that stays on metal2 takes the middle track across the axis
+    assert segments[("prep", 1)] == (-inner, outer)
+
+    units, crossings = layout.channel_units(spans, climbers={"prem"})
+    assert crossings == [("prem", False)]
+    assert {(s.net, s.slot): (s.x1, s.x2) for s in units["prem"]}[("prem", 1)] == (-outer, inner)
+
     with pytest.raises(RuntimeError):
-        layout.channel_units({"oset": (-5, 0.5), "orst": (-0.5, 5)}, 0)
-    units, crossings = layout.channel_units({"inp": (5, 8), "inn": (-8, -5)}, 0)
+        layout.channel_units({"oset": (-5, 0.5), "orst": (-0.5, 5)})
+    units, crossings = layout.channel_units({"inp": (5, 8), "inn": (-8, -5)})
     assert crossings == [] and [(s.net, s.slot) for s in units["inn"]] == [("inn", 0), ("inp", 0)]
 
 
+def test_halves_run_as_two_segments_on_one_track():
+    units, _ = layout.channel_units({"vdd": (-9, 9)}, halves={"vdd": [(-9, -4), (4, 9)]})
+    assert [(s.slot, s.x1, s.x2) for s in units["vdd"]] == [(0, -9, -4), (0, 4, 9)]
+
+
+def test_overlapping_crossovers_fail():
+    layout.check_crossings(("row", "top"), [("prem", 0, True), ("oset", 4, False)])
+    with pytest.raises(RuntimeError):
+        layout.check_crossings(("row", "top"), [("prem", 0, True), ("oset", 2, False)])
+
+
 def test_units_keep_their_shield_tracks():
-    units = {"prem": [(0, -10, 0.3), (4, 0.3, 5)], "vdd": [(0, -9, 9)], "clk": [(0, 20, 30)]}
+    slot = layout.CROSS_SLOT
+    units = {"prem": [(0, -10, 0.3), (slot, 0.3, 5)], "vdd": [(0, -9, 9)], "clk": [(0, 20, 30)]}
     bases = layout.assign_units(units, ["prem"])
     assert bases["prem"] == 0
-    assert bases["vdd"] == 4 + layout.SHIELD_TRACKS + 1
+    assert bases["vdd"] == slot + layout.SHIELD_TRACKS + 1
     assert bases["clk"] == 0
 
 
@@ -174,11 +217,52 @@ def test_track_of_finds_the_segment_under_a_pin():
         layout.track_of(channels, "top", "prep", 0)
 
 
-def test_spines_keep_their_pitch():
-    x = layout.choose_spine(10, 5, 15, [10, 11])
+def test_spines_keep_their_pitch_where_their_extents_meet():
+    x = layout.choose_spine(10, 5, 15, [(10, 0, 4, "a"), (11, 0, 4, "b")], (2, 6), "c")
     assert abs(x - 10) >= layout.SPINE_PITCH and abs(x - 11) >= layout.SPINE_PITCH
+    assert layout.choose_spine(10, 5, 15, [(10, 0, 1, "a")], (3, 6), "c") == 10
     with pytest.raises(RuntimeError):
-        layout.choose_spine(10, 9.5, 10.5, [10])
+        layout.choose_spine(10, 9.5, 10.5, [(10, 0, 4, "a")], (0, 4), "c")
+
+
+@pytest.mark.parametrize("clock, quiet", [("clkl", "tail"), ("tail", "clkl"), ("oset", "prem"), ("prem", "oset")])
+def test_clocks_keep_apart_from_bias_and_decisions_from_the_preamplifier(clock, quiet):
+    # a channel apart is still too near, in either order
+    x = layout.choose_spine(10, 0, 20, [(10, 0, 4, quiet)], (5, 6), clock)
+    assert abs(x - 10) >= layout.QUIET_GAP
+    assert layout.choose_spine(10, 0, 20, [(10, 0, 4, "vdd")], (5, 6), clock) == 10
+
+
+def test_route_is_mirror_symmetric_with_a_shield_between_the_preamplifier_and_the_latch():
+    rows = layout.comparator_plan()
+    routing = layout.route(rows, fake_shapes(rows), CAP)
+    spines = {(net, x) for net, x, *_ in routing.spines if net not in layout.LOPSIDED}
+    assert all((layout.twin_net(net), -x) in spines for net, x in spines)
+    assert all(abs(x) >= layout.SPINE_CLEAR * layout.SPINE_PITCH for _, x in spines)
+    crossed = 0
+    for channel, (segments, crossings) in routing.channels.items():
+        middles = {(layout.twin_net(net) if climbs else net, track + 1) for net, track, climbs in crossings}
+        found = {(net, track, round(x1, 3), round(x2, 3)) for net, track, x1, x2 in segments}
+        for net, track, x1, x2 in found:
+            if net in layout.LOPSIDED or (net, track) in middles:
+                continue
+            if layout.twin_net(net) == net and x1 < 0 < x2:
+                # a track across the axis may run further left, to the output buffer
+                assert x1 <= -x2 + 1e-3, (channel, net, track)
+                continue
+            # the same inner end on the other side; a left segment may run further out, to the output buffer
+            inner, outer = (x2, x1) if x2 <= 0 else (x1, x2)
+            partners = [(a, b) for name, t, a, b in found if name == layout.twin_net(net) and t == track
+                        and abs((b if inner > 0 else a) + inner) < 1e-3]
+            assert partners, (channel, net, track)
+            a, b = partners[0]
+            assert (outer <= -b + 1e-3) if outer < 0 else (outer <= -a + 1e-3), (channel, net, track)
+        nets = {net for net, *_ in segments}
+        if nets & layout.SENSITIVE and nets & layout.SWINGING:
+            widths = [x2 - x1 for net, _, x1, x2 in segments if net == layout.SHIELD]
+            assert widths and max(widths) > 40, channel
+        crossed += len(crossings)
+    assert crossed >= 6
 
 
 MAG = """magic
@@ -216,4 +300,7 @@ def test_garbled_inputs_fail(tmp_path):
     path = tmp_path / "device.mag"
     path.write_text(MAG.replace("string FIXED_BBOX -158 -176 158 176\n", ""))
     with pytest.raises(ValueError):
+        layout.cell_geometry("device", path)
+    path.write_text(MAG.replace("<< polycont >>\nrect -17 57 17 91\n", ""))
+    with pytest.raises(KeyError):
         layout.cell_geometry("device", path)
