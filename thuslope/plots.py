@@ -261,7 +261,8 @@ def layout_plot(out, pictures):
 
     figure, axes = pyplot.subplots(1, 2, figsize=(5, 3.6))
     for frame, path in zip(axes, files):
-        frame.imshow(image.imread(path))
+        # nearest keeps the downscaled drawing crisp and the file small
+        frame.imshow(image.imread(path), interpolation="nearest")
         frame.set_title(path.stem.replace("_layout", ""))
         frame.axis("off")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
