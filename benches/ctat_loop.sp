@@ -20,6 +20,10 @@ Iprobe 0 ret dc 0 ac 0
 * start near the working point, because the xhigh_po card can lead op to a false one
 .nodeset v(xctat.e)=0.65 v(xctat.r)=0.65 v(ret)=0.5 v(fwd)=0.5 v(xctat.tail)=1.3 v(xctat.sa)=1.25 v(xctat.sb)=1.25
 
+* 1 TOhm from every node to ground. With the comparator's sinks in bias_gen, op at fast_hot settled on a false
+* point with the string top at 3.07 V, nodesets or not. The shunts draw under 1 pA against 0.25 uA.
+.option rshunt=1e12
+
 .include string_rt.spi
 
 .control

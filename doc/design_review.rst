@@ -121,6 +121,12 @@ The plan was reviewed before design work by readers who had only the specificati
      - vcm is the reference string's mid-tap, with its 2 pF kept. The capacitor then sits inside the forcing loop and took pm_ref down to 60.7 degrees at fast_hot, so the reference OTA's loads became lvt 8/4, which restored 69.6 degrees.
      - pm_ref row, ref_loop bench, and the code rows through the channel benches
      - fixed
+   * - E1
+     - The drawn comparator hung on the shared ibias line with its clock wiring beside ibias, ptail and tail (clkb to ibias 12.1 fF). Every clock edge moved ibias, which also sets the integrator's tail and folding sinks, so out carried 30.1 mV at 2.5 MHz and 36.9 mV at 20 MHz while idle at tt (idle_ripple bench, extracted core), about 60 LSB at T1 = 1024. cmp_ramp hid it by driving inp from 40 pF through 1 kOhm.
+     - serious
+     - Two sinks in bias_gen feed the comparator's own preamplifier and latch-tail diodes, each held by a 50 um² MOS capacitor, so no comparator node is on ibias. The comparator was redrawn in five stacked rows (5,323 um²) with the clock spines 5 um from the bias and tail spines and a vss line between channels. cmp_ramp drives inp through the integrator. Idle ripple at tt is now 0.48 and 0.36 mV and ibias moves 0.04 mV (extracted core).
+     - idle_ripple (project row, 3 mV at the three corners and both clocks), comparator_decisions in signoff/comparator.toml and signoff/thuslope.toml, comparator_area (stretch)
+     - fixed
    * - E2
      - A ring of 22 dummy MIM units around the 20 units of the feedback capacitor took about 39% of the integrator's 68,996 um² and bought nothing, because both slopes integrate on the same capacitor, so its value and the matching of its units cancel.
      - minor

@@ -14,7 +14,8 @@ which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. 
    │ ctat_src ──I_CTAT (sunk)───────────────┘  │            │  folded cascode)                 │
    │  (pnp_05v5, string, start-up)             │            vcm 0.6 V                          │
    └──► vcm 0.6 V (mid-tap of the ref string)  sel_ctat sel_test sel_ref ◄── thuslope_seq ◄────┘
- ibias ──► bias_gen ──► every tail and cascode      (SystemVerilog: sequencer, 12-bit up/down counter)
+ ibias ──► bias_gen ──► the other tails and cascodes (SystemVerilog: sequencer, 12-bit up/down counter)
+               └─► cmp_ptail, cmp_lbias: two 1 uA sinks into the comparator's own diodes
 ```
 
 Each conversion starts where the last one ended, at the comparator's trip point, and both of its ends cross that point downward with I_REF flowing, so the comparator offset, its delay and the logic latency cancel. A trip search runs after reset, after an overrange, when t1_long changes, before a conversion that does not directly follow a done, and before a conversion with a new k that follows a skipped discharge.
@@ -74,7 +75,9 @@ doc/crossings.md holds each block's shortest bench at the four crossings of the 
 The integrator and the comparator are drawn by one script a block, `layout/integrator.py` and `layout/comparator.py`, with `layout/magic.py` for the Magic runs and generated devices they share. Each places devices from Magic's generators and paints the wires from a device plan written in Python (`make gds`). The GDS goes to build/gds and is never committed. Both blocks are signed off alone in configurations of kind analog (signoff/integrator.toml and signoff/comparator.toml: Magic and KLayout DRC, netgen LVS, capacitance extraction and one row on the extraction at the three corners), and signoff/thuslope.toml simulates their extractions in every bench that holds them. `make core` draws both, signs them off and reruns the chan and testmode benches on the extracted core.
 
 - Integrator (doc/integrator_layout.png, 35,776 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is a compact array of 20 MIM units of 31.5 x 31.5 um, four columns by five rows, with no dummy units. Both slopes integrate on the same capacitor, so its value and the matching of its units cancel. The first drawing had a ring of 22 dummy units around them, and the block shrank from 68,996 um² to 35,776 um² without it. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic. Metal3 and metal4 bridges join every pair of neighbours, and out leaves the array from a metal3 bridge of the top row. The planted layout fault (mim_contact_missing) leaves out the MIM contact of the top right unit, so that its capm floats, and LVS catches it. The figures of this paragraph come from `signoff run signoff/integrator.toml` at commit ed7f5ad, which ended SIGNOFF PASS with pm_integrator at 76.1, 79.1 and 71.7 degrees (tt, slow_cold, fast_hot) on the extracted integrator. The channel figures above were taken on this drawing.
-- Comparator (doc/comparator_layout.png, 16,300 um²). The whole block is mirror-symmetric about the latch's tail switch, with every twin net and device swapped across the axis, so prem and prep, xset and xrst, oset and orst see the same wiring. The preamplifier and latch input pairs are common-centroid with a dummy at each end, A B B A left of the axis and B A A B right of it. Their wiring crosses the axis and doubles the capacitance of prem and xset, so the preamplifier runs on an 8x copy of the bias and the latch tail on a 6x copy (doc/failures/comparator_layout_coupling.md records the seven drawings and why).
+- Comparator (doc/comparator_layout.png, 5,323 um²). Five rows are stacked bottom to top: the SR latch, output inverters and clock buffer; the preamplifier loads and the latch's NMOS; the latch's PMOS with its tail source; the preamplifier pair with its tail source; the two bias diodes with their MOS capacitors. Every row is mirror-symmetric about one axis with each twin net and device swapped across it, so prem and prep, xset and xrst, oset and orst see the same wiring, and only the output buffer on q is drawn once. The preamplifier and latch input pairs are common-centroid, A B B A left of the axis and B A A B right of it with a dummy at each outer end. Twins that cross the axis swap tracks in a crossover whose climbing twin alternates, the rows' halves stand 7 um apart so that no stub passes a crossover, and every metal3 spine stays more than Magic's 8 um coupling halo away from the axis. A vss line runs between every two routing channels, clock spines keep 5 um from the bias and tail spines, and so do the spines of the decision nets from those of prem, prep, inp and inn. Extracted, prem carries 32.2 fF, xset 14.4 fF and oset 23.5 fF, and the twins agree within 0.005 fF except for a few couplings to vss and the crossovers' residue of up to 0.08 fF. The clocks couple 0.07 fF to lbias, 0.03 fF to tail and nothing to ptail. doc/failures/comparator_layout_coupling.md records the seven one-row drawings and doc/failures/comparator_compact_redraw.md the stacked ones.
+
+The comparator takes no bias from the shared ibias line. bias_gen sinks 1 uA into each of the comparator's two PMOS diodes, ptail for the preamplifier's tail and lbias for the latch tail, and each diode holds a 50 um² MOS capacitor to vdd (doc/failures/comparator_bias_kick.md). The idle_ripple row, added after the clean-clone run above, holds the ripple of out with the clock running and every select line low under 3 mV. `signoff sim signoff/thuslope.toml idle_ripple --corner X` on the extracted core gave 0.48 and 0.36 mV at tt (2.5 and 20 MHz), 0.17 and 0.18 mV at slow_cold and 0.85 and 0.63 mV at fast_hot, against 30.1 and 36.9 mV at tt before. cmp_ramp now drives inp through the integrator itself, with a sine of current into sum.
 
 Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. In the extraction of the same run it adds 1.75 pF between sum and out to the 40.17 pF of the 20 units, so the extracted feedback capacitance is about 4.3% high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
 

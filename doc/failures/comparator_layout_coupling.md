@@ -164,4 +164,4 @@ A stronger latch tail fixes it. The 8x tail left one wrong decision at fast_hot 
 
 The mean supply current of the cmp_ramp deck at 20 MHz (bias generator and its 1 uA included) rose from 29.8 to 34.2 uA at fast_hot on the extracted netlists, and from 12.1 to 15.5 uA at tt on the schematics. The sixth attempt's conclusion that prem and prep must stay near 27 fF therefore did not hold once the latch tail was raised. The fault patch tests/faults/comparator_layout_slip.patch now wires the A units of the preamplifier pair to inn, and `signoff extract` then fails LVS.
 
-The comparator's drawing has since moved into thuslope/layout.py beside the integrator's, unchanged, so the commands above now read `python3 -m thuslope.layout`.
+The comparator's drawing later moved to layout/comparator.py (`python3 -m layout.comparator`), and it has since been redrawn in five stacked rows (comparator_compact_redraw.md).
