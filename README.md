@@ -22,26 +22,26 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 1fad09a on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 15.0 minutes of wall time and 72.9 CPU-minutes (user 72.4, sys 0.6) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists the logic's supply current on transistors and two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a clean clone of commit 7007985 on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists the logic's supply current on transistors and two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
 | code_typical, k = 128 error | ±1 LSB at tt | +0.72 LSB | | | extracted core |
-| code_corners, k = 128 error | ±2 LSB | +0.72 LSB | +0.73 LSB | +0.22 LSB | extracted core |
-| scale_k32 | ±2 LSB | -0.50 LSB | -1.00 LSB | +0.25 LSB | extracted core |
-| scale_k96 | ±2 LSB | -0.50 LSB | 0.00 LSB | -0.25 LSB | extracted core |
+| code_corners, k = 128 error | ±2 LSB | +0.72 LSB | -0.27 LSB | -0.78 LSB | extracted core |
+| scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | +0.50 LSB | extracted core |
+| scale_k96 | ±2 LSB | -0.50 LSB | -0.25 LSB | +0.50 LSB | extracted core |
 | test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
-| supply_current, 2.5 MHz, logic excluded | 80 uA at tt | 37.4 uA | | | extracted core |
-| supply at 20 MHz, logic excluded (printed only) | | 46.9 uA | | | extracted core |
+| supply_current, 2.5 MHz, logic excluded | 80 uA at tt | 37.2 uA | | | extracted core |
+| supply at 20 MHz, logic excluded (printed only) | | 43.3 uA | | | extracted core |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C (sample 17) | | | sources, schematic |
-| pm_integrator | 55 deg | 76.1 deg | 79.0 deg | 71.9 deg | extracted integrator |
+| pm_integrator | 55 deg | 76.1 deg | 79.1 deg | 71.8 deg | extracted integrator |
 | pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
 | pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
 | startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
-| model_agreement, model count less transistor count | ±1 LSB | 0 | +1 | 0 | model, extracted core |
-| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.12 LSB | +0.12 LSB | +0.12 LSB | model |
+| model_agreement, model count less transistor count | ±1 LSB | 0 | 0 | 0 | model, extracted core |
+| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.11 LSB | -0.11 LSB | -0.12 LSB | model |
 | temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
 | logic_bench, failed checks | 0 | 0 | | | sequencer and model in Icarus |
 | logic_checks | 100 or more | 30229 | | | sequencer and model in Icarus |
@@ -55,12 +55,13 @@ Project rows in the same configuration:
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
 | comparator_decisions, 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 | extracted comparator |
+| idle_ripple, out peak to peak while idle, 2.5 / 20 MHz | 3 mV | 0.48 / 0.37 mV | 0.17 / 0.19 mV | 0.86 / 0.63 mV | extracted core |
 | temp_error_fast_low_supply, ff at 1.62 V | 3.0 C | | | 0.34 C | sources, schematic |
 | the same, worst of 20 samples | 3.0 C | | | 1.95 C (sample 17) | sources, schematic |
 | test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
 | startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
-| steering_charge, the pair charge that the model takes | 0.07 LSB | 0.0024 LSB | 0.0022 LSB | 0.0041 LSB | extracted core |
+| steering_charge, the pair charge that the model takes | 0.07 LSB | 0.0016 LSB | 0.0016 LSB | 0.0031 LSB | extracted core |
 
 The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
 
@@ -77,7 +78,7 @@ The integrator and the comparator are drawn by one script a block, `layout/integ
 - Integrator (doc/integrator_layout.png, 35,776 um², 2.5 pF of extracted wiring). The lvt input pair is split into units of 5/1 in the order D A B B A B A A B D in its own n-well tied to tail. The folding sinks, their cascodes and the PMOS cascode mirror are interleaved L R R L. The 40 pF is a compact array of 20 MIM units of 31.5 x 31.5 um, four columns by five rows, with no dummy units. Both slopes integrate on the same capacitor, so its value and the matching of its units cancel. The first drawing had a ring of 22 dummy units around them, and the block shrank from 68,996 um² to 35,776 um² without it. Each unit's bottom plate (metal3) is on out and its top plate on sum, so sum carries the smaller parasitic. Metal3 and metal4 bridges join every pair of neighbours, and out leaves the array from a metal3 bridge of the top row. The planted layout fault (mim_contact_missing) leaves out the MIM contact of the top right unit, so that its capm floats, and LVS catches it. The figures of this paragraph come from `signoff run signoff/integrator.toml` at commit ed7f5ad, which ended SIGNOFF PASS with pm_integrator at 76.1, 79.1 and 71.7 degrees (tt, slow_cold, fast_hot) on the extracted integrator. The channel figures above were taken on this drawing.
 - Comparator (doc/comparator_layout.png, 5,323 um²). Five rows are stacked bottom to top: the SR latch, output inverters and clock buffer; the preamplifier loads and the latch's NMOS; the latch's PMOS with its tail source; the preamplifier pair with its tail source; the two bias diodes with their MOS capacitors. Every row is mirror-symmetric about one axis with each twin net and device swapped across it, so prem and prep, xset and xrst, oset and orst see the same wiring, and only the output buffer on q is drawn once. The preamplifier and latch input pairs are common-centroid, A B B A left of the axis and B A A B right of it with a dummy at each outer end. Twins that cross the axis swap tracks in a crossover whose climbing twin alternates, the rows' halves stand 7 um apart so that no stub passes a crossover, and every metal3 spine stays more than Magic's 8 um coupling halo away from the axis. A vss line runs between every two routing channels, clock spines keep 5 um from the bias and tail spines, and so do the spines of the decision nets from those of prem, prep, inp and inn. Extracted, prem carries 32.2 fF, xset 14.4 fF and oset 23.5 fF, and the twins agree within 0.005 fF except for a few couplings to vss and the crossovers' residue of up to 0.08 fF. The clocks couple 0.07 fF to lbias, 0.03 fF to tail and nothing to ptail. doc/failures/comparator_layout_coupling.md records the seven one-row drawings and doc/failures/comparator_compact_redraw.md the stacked ones.
 
-The comparator takes no bias from the shared ibias line. bias_gen sinks 1 uA into each of the comparator's two PMOS diodes, ptail for the preamplifier's tail and lbias for the latch tail, and each diode holds a 50 um² MOS capacitor to vdd (doc/failures/comparator_bias_kick.md). The idle_ripple row, added after the clean-clone run above, holds the ripple of out with the clock running and every select line low under 3 mV. `signoff sim signoff/thuslope.toml idle_ripple --corner X` on the extracted core gave 0.48 and 0.36 mV at tt (2.5 and 20 MHz), 0.17 and 0.18 mV at slow_cold and 0.85 and 0.63 mV at fast_hot, against 30.1 and 36.9 mV at tt before. cmp_ramp now drives inp through the integrator itself, with a sine of current into sum.
+The comparator takes no bias from the shared ibias line. bias_gen sinks 1 uA into each of the comparator's two PMOS diodes, ptail for the preamplifier's tail and lbias for the latch tail, and each diode holds a 50 um² MOS capacitor to vdd (doc/failures/comparator_bias_kick.md). The idle_ripple row holds the ripple of out with the clock running and every select line low under 3 mV. The run above gave 0.48 and 0.37 mV at tt (2.5 and 20 MHz), 0.17 and 0.19 mV at slow_cold and 0.86 and 0.63 mV at fast_hot, against 30.1 and 36.9 mV at tt with the first comparator (`signoff sim signoff/thuslope.toml idle_ripple` on e8e8a67, extracted core). The same run printed 5,323 um² for the comparator (stretch row comparator_area, at most 5,400) and 35,776 um² for the integrator (integrator_area, at most 42,088). cmp_ramp now drives inp through the integrator itself, with a sine of current into sum.
 
 Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, which the top plate shields in silicon. In the extraction of the same run it adds 1.75 pF between sum and out to the 40.17 pF of the 20 units, so the extracted feedback capacitance is about 4.3% high. Both slopes integrate on the same capacitor, so the code does not move, and only the swing estimate is pessimistic.
 

@@ -45,26 +45,26 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Results
 
-Every figure comes from the sign-off run in a clean clone of commit 1fad09a (15.0 minutes and 72.9 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+Every figure comes from the sign-off run in a clean clone of commit 7007985 (16.8 minutes and 80.8 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
 | code_typical, k = 128 count less its prediction | ±1 LSB at tt | +0.72 LSB | | | extracted core |
-| code_corners | ±2 LSB | +0.72 LSB | +0.73 LSB | +0.22 LSB | extracted core |
-| scale_k32 | ±2 LSB | -0.50 LSB | -1.00 LSB | +0.25 LSB | extracted core |
-| scale_k96 | ±2 LSB | -0.50 LSB | 0.00 LSB | -0.25 LSB | extracted core |
+| code_corners | ±2 LSB | +0.72 LSB | -0.27 LSB | -0.78 LSB | extracted core |
+| scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | +0.50 LSB | extracted core |
+| scale_k96 | ±2 LSB | -0.50 LSB | -0.25 LSB | +0.50 LSB | extracted core |
 | test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
-| supply_current, 2.5 MHz | 80 uA at tt | 37.4 uA, logic excluded | | | extracted core, sequencer in d_cosim |
-| supply at 20 MHz (printed only) | 80 uA | 46.9 uA, logic excluded | | | extracted core, sequencer in d_cosim |
+| supply_current, 2.5 MHz | 80 uA at tt | 37.2 uA, logic excluded | | | extracted core, sequencer in d_cosim |
+| supply at 20 MHz (printed only) | 80 uA | 43.3 uA, logic excluded | | | extracted core, sequencer in d_cosim |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C | | | sources, schematic |
-| pm_integrator | 55 deg | 76.1 deg | 79.0 deg | 71.9 deg | extracted integrator |
+| pm_integrator | 55 deg | 76.1 deg | 79.1 deg | 71.8 deg | extracted integrator |
 | pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
 | pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
 | startup_current, ramps of 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
-| model_agreement, model count less transistor count | ±1 LSB | 0 | +1 | 0 | model and extracted core |
-| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.12 LSB | +0.12 LSB | +0.12 LSB | model |
+| model_agreement, model count less transistor count | ±1 LSB | 0 | 0 | 0 | model and extracted core |
+| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.11 LSB | -0.11 LSB | -0.12 LSB | model |
 | temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
 | logic_bench, failed checks | 0 | 0 | | | RTL and model in Icarus |
 | logic_checks | at least 100 | 30229 | | | RTL and model in Icarus |
@@ -83,7 +83,7 @@ The project adds rows of its own in the same configuration, each on a hazard tha
 | startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
 | startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
 | test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
-| steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0024 LSB | 0.0022 LSB | 0.0041 LSB | schematic steer, extracted core |
+| steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0016 LSB | 0.0016 LSB | 0.0031 LSB | schematic steer, extracted core |
 
 The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. The supply figures leave out the logic, because the sequencer runs in ngspice's d_cosim in the channel benches. The synthesized sequencer on the kit's standard cells is built (`make synth`), and its run on transistors is longer than CI allows (see Open items).
 
@@ -130,11 +130,11 @@ The model is held against the transistors on one conversion at each corner. It s
 
 | corner | transistor count | model count | out - vcm after done, transistors / model |
 |---|---|---|---|
-| tt | 70 | 70 | -20.96 / -20.96 mV |
-| slow_cold | 84 | 85 | -10.93 / -13.98 mV |
-| fast_hot | 47 | 47 | -31.59 / -31.37 mV |
+| tt | 70 | 70 | -21.07 / -21.09 mV |
+| slow_cold | 83 | 83 | -12.43 / -12.43 mV |
+| fast_hot | 46 | 46 | -28.94 / -28.96 mV |
 
-At slow_cold both runs carry the same charge. The transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point, where the model's trip point differs by that much. The model run through its own searches from reset gives 0, -1 and -1 against the transistors.
+In the run of bcdab70 with the first comparator, model_agreement at slow_cold was +1: both runs carried the same charge, and the transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point. With the comparator on its own bias branches it reads 0 at every corner. The model run through its own searches from reset gives 0, -1 and -1 against the transistors.
 
 The stretch rows run the model at T1 = 1024 and 20 MHz with each corner's parameters. It sweeps I_CTAT/I_REF in 200 steps over the range that -40 C to 125 C gives at that corner, and at each step it takes the mean count of eight back-to-back conversions after a search. The INL is the largest distance from the least-squares line, and the temperature step is the largest temperature change of one count over the 5 C steps of the ratio bench. The model carries no noise, so these rows are static figures.
 
@@ -169,7 +169,7 @@ The stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc, flow/r
 
 ## Layout
 
-The drawn core (above) is the integrator at 35,776 um² and the comparator at 16,300 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is a compact array of 20 MIM units of 31.5 um, four columns by five rows with no dummy units, with the bottom plates on out and the top plates on sum. The comparator is mirror-symmetric about the latch tail, with its preamplifier and latch pairs common-centroid. Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.3% high. The code does not depend on it. The integrator's figures here come from `signoff run signoff/integrator.toml` at commit ed7f5ad. The channel figures under Results were taken on the compact array. The first drawing had its array inside a ring of 22 dummy units (68,996 um²).
+The drawn core (above) is the integrator at 35,776 um² and the comparator at 5,323 um². The integrator's lvt pair is a common-centroid array of ten units with dummies in its own n-well, and its 40 pF is a compact array of 20 MIM units of 31.5 um, four columns by five rows with no dummy units, with the bottom plates on out and the top plates on sum. The comparator is five mirror-symmetric rows, with its preamplifier and latch pairs common-centroid and its own two bias diodes fed from bias_gen, so no comparator node sits on the shared ibias line (README, Drawn core). Both pass Magic and KLayout DRC and netgen LVS in their own configurations. Magic's extraction counts the metal4 over metal3 overlap under each MIM top plate, so the extracted feedback capacitance is about 4.3% high. The code does not depend on it. The integrator's figures here come from `signoff run signoff/integrator.toml` at commit ed7f5ad. The channel figures under Results were taken on the compact array. The first drawing had its array inside a ring of 22 dummy units (68,996 um²).
 
 ## Using the channel
 
