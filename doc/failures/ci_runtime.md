@@ -21,3 +21,5 @@ Most time points of a channel transient sit on the clock edges, about 130 a cloc
 ## Result
 
 `time bash .ci/run` in a clean clone of 1fad09a, with ../shared beside it and HOME empty, took 15.0 minutes of wall time and 72.9 CPU-minutes (user 72.4, sys 0.6) on 8 cores and ended SIGNOFF PASS for all three configurations with the same figures as before. A run of each bench alone at tt on one core (`signoff sim ... --corner tt -j 1`): chan 4.6 CPU-minutes (6.4 with the copy), testmode 2.6, model 5.7 (7.2 with the copy), the ratio bench 47 s nominal and 11 s a sample.
+
+After the comparator moved to bias branches of its own and the idle_ripple bench joined, the clean-clone run of 7007985 took 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) and ended SIGNOFF PASS for all three configurations.
