@@ -19,7 +19,7 @@ deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # COSIMULATION IMAGES
-cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/single.vvp $(COSIM)/host_supply.vvp
+cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/supply_20mhz.vvp $(COSIM)/single.vvp
 
 $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
@@ -27,7 +27,13 @@ $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 
 $(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=32 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 $^
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=32 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
+	  -Pchan_stim.LOG_CLOCKS=1 $^
+
+$(COSIM)/supply_20mhz.vvp: benches/chan_stim.sv $(RTL)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=96 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
+	  -Pchan_stim.LOG_CLOCKS=1 $^
 
 $(COSIM)/single.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
@@ -40,11 +46,6 @@ $(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
 $(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.T1_LONG=1 -Pchan_stim.CONVERSIONS=1 $^
-
-# the host alone, for the decks whose sequencer runs on standard cells
-$(COSIM)/host_supply.vvp: benches/host_stim.sv
-	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s host_stim -Phost_stim.K_FIRST=32 -Phost_stim.K_SECOND=128 -Phost_stim.CONVERSIONS=2 $^
 
 # SEQUENCER ON STANDARD CELLS
 # the flow's synthesis, then a SPICE subcircuit of the kit's cells; the load-once registers must keep their enable
@@ -117,17 +118,21 @@ SPEC ?= build/signoff/thuslope/spec
 plots: deps
 	$(PYTHON) -m thuslope.plots --spec $(SPEC) $(if $(MODEL_SWEEP),--model-sweep $(MODEL_SWEEP))
 
-# SUPPLY WITH THE SEQUENCER ON STANDARD CELLS
-# outside CI: the 2.5 MHz run at tt took 91 minutes on one thread, against 6 minutes with the sequencer in d_cosim
+# SUPPLY WITH EVERY CLOCK OF THE CELLS
+# outside CI: the supply benches at tt with every clock of the window simulated on the cells, where CI samples three
+# runs of 16 clocks and takes the others from the mean of their phase
 LOGIC_CONFIG := build/supply_logic/supply_logic.toml
 
 supply_logic: synth cosim gds
 	@mkdir -p build/supply_logic
 	@printf '%s\n' 'include = "signoff/thuslope.toml"' '' \
-	  '[[bench]]' 'name = "supply_logic"' 'deck = "benches/supply_logic.sp"' 'minutes = 240' '' \
-	  '[[bench]]' 'name = "supply_logic_20mhz"' 'deck = "benches/supply_logic_20mhz.sp"' 'minutes = 240' > $(LOGIC_CONFIG)
-	signoff sim $(LOGIC_CONFIG) supply_logic --corner tt --out build/supply_logic/supply_logic
-	signoff sim $(LOGIC_CONFIG) supply_logic_20mhz --corner tt --out build/supply_logic/supply_logic_20mhz
+	  '[[bench]]' 'name = "supply_every_clock"' 'command = "python3 -m thuslope.supply_bench supply --every-clock"' \
+	  'cell = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]' 'minutes = 60' '' \
+	  '[[bench]]' 'name = "supply_20mhz_every_clock"' \
+	  'command = "python3 -m thuslope.supply_bench supply_20mhz --every-clock"' \
+	  'cell = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]' 'minutes = 60' > $(LOGIC_CONFIG)
+	signoff sim $(LOGIC_CONFIG) supply_every_clock --corner tt --out build/supply_logic/supply
+	signoff sim $(LOGIC_CONFIG) supply_20mhz_every_clock --corner tt --out build/supply_logic/supply_20mhz
 
 # OPENROAD FLOW
 # the sequencer from RTL to GDS in build/flow, outside make check
@@ -139,7 +144,7 @@ test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any failure fails the target
-signoff: cosim gds
+signoff: cosim gds synth
 	@status=0; for config in integrator comparator thuslope; do \
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status

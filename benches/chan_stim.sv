@@ -8,7 +8,8 @@ module chan_stim #(
     parameter int CONVERSIONS = 3,
     parameter bit TEST_MODE = 1'b0,
     parameter int PRELOAD = 0,
-    parameter bit T1_LONG = 1'b0
+    parameter bit T1_LONG = 1'b0,
+    parameter bit LOG_CLOCKS = 1'b0   // write clocks.txt for the logic's supply decks
 ) (
     input  logic [1:0]  din,  // clk, cmp
     output logic [18:0] dout  // as thuslope_cosim
@@ -42,6 +43,35 @@ module chan_stim #(
       1: k = 8'(K_SECOND);
       default: k = 8'(K_THIRD);
     endcase
+
+  // CLOCK LOG
+  // One line a rising edge with the values from just before it: what the sequencer samples, and every register
+  // of it, so that the cells can be started at any clock and checked at every one.
+  int log_file;
+  int edge_index = 0;
+
+  if (LOG_CLOCKS) begin : clock_log
+    initial begin
+      log_file = $fopen("clocks.txt", "w");
+      $fdisplay(log_file, "edge rst_n start t1_long test_mode k:8 preload:12 cmp reset_sync:2 cmp_q state:3 second",
+                " count:13 power_up convert busy done sel_ctat sel_test sel_ref k_q:8 k_over preload_q:12 t1_q test_q",
+                " code:12 k_error overrange");
+    end
+
+    always @(posedge clk) begin
+      $fdisplay(log_file, "%0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+                edge_index, rst_n, start, T1_LONG, TEST_MODE, k, 12'(PRELOAD), cmp,
+                channel.sequencer.reset_sync, channel.sequencer.cmp_q, channel.sequencer.state,
+                channel.sequencer.second, channel.sequencer.count, channel.sequencer.power_up,
+                channel.sequencer.convert, channel.sequencer.busy, channel.sequencer.done,
+                channel.sequencer.sel_ctat, channel.sequencer.sel_test, channel.sequencer.sel_ref,
+                channel.sequencer.k_q, channel.sequencer.k_over, channel.sequencer.preload_q,
+                channel.sequencer.t1_q, channel.sequencer.test_q, channel.sequencer.code,
+                channel.sequencer.k_error, channel.sequencer.overrange);
+      $fflush(log_file);
+      edge_index <= edge_index + 1;
+    end
+  end
 
   thuslope_cosim channel (
       .din ({12'(PRELOAD), k, TEST_MODE, T1_LONG, cmp, start, rst_n, clk}),

@@ -109,6 +109,12 @@ def test_missing_and_garbled_file(tmp_path):
     short.write_text("time clk\n0 0\n1e-9\n2e-9 0\n")
     with pytest.raises(codes.MeasureError):
         codes.read_table(short)
+    twice = tmp_path / "twice.txt"
+    twice.write_text("time clk time\n0 0 0\n1e-9 1 1e-9\n2e-9 0 2e-9\n")
+    assert codes.read_table(twice) == {"time": [0, 1e-9, 2e-9], "clk": [0, 1, 0]}
+    twice.write_text("time clk time\n0 0 0\n1e-9 1 1e-9\n2e-9 0 3e-9\n")
+    with pytest.raises(codes.MeasureError):
+        codes.read_table(twice)
 
 
 def test_missing_column_fails():

@@ -215,6 +215,25 @@ def test_wrap_deck(tmp_path):
     assert lines[-1] == ".end" and lines.count(".end") == 1
 
 
+def test_wrap_deck_inlines_an_included_deck(tmp_path):
+    deck = tmp_path / "benches" / "fast.sp"
+    deck.parent.mkdir()
+    (deck.parent / "slow.sp").write_text("* slow deck\n.param fclk=2.5e6\n"
+                                         ".model a d_cosim sim_args=[\"$ROOT/x.vvp\"]\n.end\n")
+    deck.write_text("fast deck\n.include slow.sp\n.param fclk=20e6\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.62\n")
+    decks.wrap_deck(deck, header, "/n.spice", tmp_path / "run.sp")
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    # the included deck's lines come in its place, so the later fclk still wins
+    assert lines.index(".param fclk=2.5e6") < lines.index(".param fclk=20e6")
+    assert any('sim_args=["./cosim.vvp"]' in line for line in lines)
+    assert not any("$ROOT" in line or "slow.sp" in line and line.startswith(".include") for line in lines)
+    assert lines.count(".end") == 1
+    with pytest.raises(decks.DeckError):
+        decks.wrap_deck(deck.parent / "absent.sp", header, "/n.spice", tmp_path / "run.sp")
+
+
 def test_string_noise():
     # 4kT/R over 51.2 us of charge and 35.8 us of discharge, against the 200 fC of one LSB at 2.5 MHz; T1 = 1024
     # at 20 MHz takes as long with an LSB eight times smaller

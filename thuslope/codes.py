@@ -17,7 +17,9 @@ class MeasureError(Exception):
 
 
 def read_table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames: a header of names, then rows of numbers."""
+    """A wrdata file written with wr_singlescale and wr_vecnames: a header of names, then rows of numbers.
+
+    'wrdata all' writes the scale a second time, so a name may repeat where its columns agree."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -35,7 +37,11 @@ def read_table(path):
             raise MeasureError(f"{path}:{number}: a value is not a number") from None
         if any(math.isnan(value) for value in values):
             raise MeasureError(f"{path}:{number}: a value is not a number")
+        row = {}
         for name, value in zip(names, values):
+            if row.setdefault(name, value) != value:
+                raise MeasureError(f"{path}:{number}: two columns named {name} differ")
+        for name, value in row.items():
             columns[name].append(value)
     return columns
 

@@ -18,24 +18,25 @@ INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
 COSIM_IMAGE = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 
 
-def wrap_deck(deck, header, netlist, destination):
-    """A bench deck with the corner's header and cells in front, as signoff runs it.
+def deck_body(deck, destination):
+    """The lines of a deck after its title, with includes resolved, $ROOT filled in and .end dropped.
 
-    An include is found beside the deck or else from the project's root, $ROOT is filled in, and the header's
-    parameters follow the body again, so that a deck's own default (.param vdd=1.8) gives way to the corner.
-    ngspice lowers the case of a d_cosim image's path, so the image is linked into the run folder under a
-    lower-case name."""
+    An include is found beside the deck or else from the project's root. An included deck (.sp) is inlined by the
+    same rules, since ngspice reads it without them."""
     deck = Path(deck)
     lines = deck.read_text().splitlines()
     if not lines:
         raise DeckError(f"{deck} is empty")
-    header_lines = Path(header).read_text().splitlines()
-    body = [f"* {lines[0].lstrip('* ')}", f".include {header}", f".include {netlist}"]
+    body = []
     for line in lines[1:]:
         match = INCLUDE.match(line)
         if match and not match.group(2).startswith("/"):
             beside = (deck.parent / match.group(2)).resolve()
-            line = match.group(1) + str(beside if beside.exists() else (ROOT / match.group(2)).resolve())
+            found = beside if beside.exists() else (ROOT / match.group(2)).resolve()
+            if found.suffix == ".sp":
+                body += [f"* {found.name}"] + deck_body(found, destination)
+                continue
+            line = match.group(1) + str(found)
         if line.strip().lower() == ".end":
             continue
         match = COSIM_IMAGE.search(line)
@@ -45,6 +46,25 @@ def wrap_deck(deck, header, netlist, destination):
             link.symlink_to(ROOT / match.group(1))
             line = COSIM_IMAGE.sub('sim_args=["./cosim.vvp"]', line)
         body.append(line.replace("$ROOT", str(ROOT)))
+    return body
+
+
+def wrap_deck(deck, header, netlist, destination, extra=()):
+    """A bench deck with the corner's header and cells in front, as signoff runs it.
+
+    The header's parameters follow the body again, so that a deck's own default (.param vdd=1.8) gives way to the
+    corner. Extra lines, such as a generated stimulus, go after the body. ngspice lowers the case of a d_cosim
+    image's path, so the image is linked into the run folder under a lower-case name."""
+    deck = Path(deck)
+    if not deck.exists():
+        raise DeckError(f"{deck} is missing")
+    title = deck.read_text().split("\n", 1)[0]
+    if not title.strip():
+        raise DeckError(f"{deck} has no title line")
+    header_lines = Path(header).read_text().splitlines()
+    body = [f"* {title.lstrip('* ')}", f".include {header}", f".include {netlist}"]
+    body += deck_body(deck, destination)
+    body += list(extra)
     body += [line for line in header_lines if line.lower().startswith(".param")]
     body.append(".end")
     Path(destination).write_text("\n".join(body) + "\n")
@@ -53,12 +73,12 @@ def wrap_deck(deck, header, netlist, destination):
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
-def run_deck(deck, folder, name, header, netlist):
+def run_deck(deck, folder, name, header, netlist, extra=()):
     """One ngspice run in its own folder; every 'name = number' line it prints."""
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    wrap_deck(ROOT / deck, header, netlist, run / "run.sp")
+    wrap_deck(ROOT / deck, header, netlist, run / "run.sp", extra)
     with open(run / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
     text = (run / "run.log").read_text(errors="replace")
