@@ -50,16 +50,18 @@ $(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL)
 # SEQUENCER ON STANDARD CELLS
 # the flow's synthesis, then a SPICE subcircuit of the kit's cells; the load-once registers must keep their enable
 # 3 fF a net is the mean net capacitance in the routed sequencer's extraction (6_final.spef of make flow)
+# One clkbuf_16 stands in for the clock tree. A 2 ns bench edge on the 64 clock pins let a counter flop take
+# two counts in one clock on transistors, a hold race that the routed block's clock tree does not have.
 SYNTH := build/synth
 LOAD_ONCE := k_q k_over preload_q t1_q test_q code k_error overrange
 
 synth: $(SYNTH)/thuslope_seq.spice
 
-$(SYNTH)/thuslope_seq.spice: rtl/thuslope_seq.sv flow/config.mk flow/constraint.sdc thuslope/netlist.py
+$(SYNTH)/thuslope_seq.spice: rtl/thuslope_seq.sv flow/config.mk flow/constraint.sdc thuslope/netlist.py Makefile
 	rm -rf $(SYNTH)/orfs
 	flow/run.sh $(SYNTH)/orfs synth
 	$(PYTHON) -m thuslope.netlist $(SYNTH)/orfs/results/sky130hd/thuslope_seq/base/1_2_yosys.v $@ \
-	  --wire-ff 3 --load-once $(LOAD_ONCE)
+	  --wire-ff 3 --load-once $(LOAD_ONCE) --clock-buffer sky130_fd_sc_hd__clkbuf_16
 
 # DRAWN CORE
 # build/gds/integrator.gds and build/gds/comparator.gds, from Magic's device generators

@@ -12,6 +12,7 @@ Xseq clk rst_n start k_7 k_6 k_5 k_4 k_3 k_2 k_1 k_0
 + done busy k_error overrange sel_ctat sel_test sel_ref vdd 0 thuslope_seq
 
 * CLOCK, 100 OHM SOURCE
+* It drives the cells' clock buffer, which stands in for the routed block's clock tree.
 * The segment starts a quarter period before a rising edge, with the clock low and every slave latch holding.
 Vclk clk_src 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rclk clk_src clk 100

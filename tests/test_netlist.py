@@ -50,6 +50,22 @@ def test_wire_loads(kit):
     assert all(line.endswith(" vss 3e-15") for line in loads)
 
 
+def test_clock_buffer_drives_every_clock_pin(kit):
+    text = netlist.write_spice(netlist.read_verilog(two_cells()), *kit, wire_farad=3e-15,
+                               clock_buffer="sky130_fd_sc_hd__clkbuf_16")
+    top = subckt(text, "toggle")
+    assert "Xclk_tree clk vss vss vdd vdd clk_tree sky130_fd_sc_hd__clkbuf_16" in top
+    assert "Xstate_0__dff_pn0_ clk_tree q_1 rst_n vss vss vdd vdd q_0 sky130_fd_sc_hd__dfrtp_1" in top
+    assert subckt(text, "sky130_fd_sc_hd__clkbuf_16")
+    loads = sorted(line.split()[1] for line in top if line.startswith("Cw"))
+    assert loads == ["clk", "clk_tree", "q_0", "q_1", "rst_n"]
+    with pytest.raises(NetlistError):
+        netlist.write_spice(netlist.read_verilog(two_cells()), *kit, clock_buffer="sky130_fd_sc_hd__nand2_1")
+    with pytest.raises(NetlistError):
+        netlist.write_spice(netlist.read_verilog(two_cells()), *kit, clock_buffer="sky130_fd_sc_hd__clkbuf_16",
+                            clock="clock")
+
+
 def test_spice_numbers():
     assert netlist.spice_number("420000u") == pytest.approx(0.42)
     assert netlist.spice_number("1e+06u") == pytest.approx(1.0)

@@ -308,10 +308,9 @@ def test_measure_adds_the_parts_and_fails_on_a_wrong_state(monkeypatch, tmp_path
     monkeypatch.setattr(supply_bench, "run_segment", fake_segments(3e-6))
     figures = supply_bench.measure("supply", tmp_path, "h", "n", VDD)
     assert figures["idd_analog_ua"] == 37.0
-    assert figures["idd_cells_ua"] == pytest.approx(3.0)
+    assert figures["idd_logic_ua"] == pytest.approx(3.0)
     assert figures["clock_input_ua"] == pytest.approx(0.1)
-    assert figures["idd_logic_ua"] == pytest.approx(3.1)
-    assert figures["idd_ua"] == pytest.approx(40.1)
+    assert figures["idd_ua"] == pytest.approx(40.0)
     assert figures["window_clocks"] == 5
 
     monkeypatch.setattr(supply_bench, "run_segment", fake_segments(3e-6, wrong=[(6, "count[0]")]))

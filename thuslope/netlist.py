@@ -241,8 +241,11 @@ def net_roots(module):
     return root
 
 
-def write_spice(module, cells, outputs, wire_farad=0.0, source=""):
-    missing = sorted({cell for cell, _, _ in module.instances if cell not in cells})
+def write_spice(module, cells, outputs, wire_farad=0.0, source="", clock_buffer=None, clock="clk"):
+    """The module as a SPICE subcircuit of the kit's cells. With a clock buffer, one such cell drives every CLK pin
+    from the clock port, as the clock tree of the routed block will."""
+    used_cells = {cell for cell, _, _ in module.instances} | ({clock_buffer} if clock_buffer else set())
+    missing = sorted(cell for cell in used_cells if cell not in cells)
     if missing:
         raise NetlistError(f"no kit netlist for {', '.join(missing)}")
 
@@ -258,7 +261,7 @@ def write_spice(module, cells, outputs, wire_farad=0.0, source=""):
 
     lines = [f"* {module.name} on sky130_fd_sc_hd cells, written by thuslope.netlist{source}", ""]
     lines.append("* KIT CELLS WITH JUNCTION AREAS")
-    for cell in sorted({cell for cell, _, _ in module.instances}):
+    for cell in sorted(used_cells):
         pins, body = cells[cell]
         lines.append(f".subckt {cell} {' '.join(pins)}")
         lines.extend(with_junctions(line) for line in body)
@@ -267,6 +270,18 @@ def write_spice(module, cells, outputs, wire_farad=0.0, source=""):
 
     lines.append(f".subckt {module.name} {' '.join(node(bit) for bit in ports)} vdd vss")
     used = set()
+    tree = None
+    if clock_buffer:
+        if clock not in ports:
+            raise NetlistError(f"{module.name} has no port {clock}")
+        tree = f"{node(clock)}_tree"
+        if tree in names:
+            raise NetlistError(f"net {tree} is taken")
+        ends = {"A": node(clock), "X": tree, **POWER_PINS}
+        if sorted(cells[clock_buffer][0]) != sorted(ends):
+            raise NetlistError(f"{clock_buffer} is not a buffer with pins A and X")
+        lines.append(f"X{tree} {' '.join(ends[pin] for pin in cells[clock_buffer][0])} {clock_buffer}")
+        used.update((tree, node(clock)))
     for cell, instance, connections in module.instances:
         pins = cells[cell][0]
         unknown = sorted(set(connections) - set(pins))
@@ -276,6 +291,8 @@ def write_spice(module, cells, outputs, wire_farad=0.0, source=""):
         for pin in pins:
             if pin in POWER_PINS:
                 nodes.append(POWER_PINS[pin])
+            elif pin == "CLK" and tree and connections.get(pin) is not None and root(connections[pin]) == root(clock):
+                nodes.append(tree)
             elif connections.get(pin) is not None:
                 nodes.append(node(root(connections[pin])))
                 used.add(nodes[-1])
@@ -338,13 +355,15 @@ def main(argv=None):
     parser.add_argument("--load-once", nargs="*", default=[], metavar="REGISTER",
                         help="registers that must keep their enable, each with a hold path from Q to D")
     parser.add_argument("--wire-ff", type=float, default=0.0, help="estimated wire capacitance on every net, fF")
+    parser.add_argument("--clock-buffer", metavar="CELL", help="a kit buffer that drives every CLK pin from clk")
     options = parser.parse_args(argv)
 
     try:
         module = read_verilog(Path(options.verilog).read_text())
         cells = read_cells(Path(options.cells).read_text())
         outputs = read_outputs(Path(options.lef).read_text())
-        text = write_spice(module, cells, outputs, options.wire_ff * 1e-15, f" from {Path(options.verilog).name}")
+        text = write_spice(module, cells, outputs, options.wire_ff * 1e-15, f" from {Path(options.verilog).name}",
+                           options.clock_buffer)
         held = hold_paths(module, outputs, options.load_once)
         for register, (bits, holding) in held.items():
             if bits == 0 or holding != bits:

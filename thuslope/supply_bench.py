@@ -172,7 +172,7 @@ def integral(moments_of, values, start, end):
 def clock_charges(table, clocks, period):
     """Charge from vdd over each clock of a segment, and from the clock source over its rising half.
 
-    Clock j runs from a quarter period before its rising edge to a quarter before the next. The clock pin's
+    Clock j runs from a quarter period before its rising edge to a quarter before the next. The clock input's
     charge is taken over the half period that holds the rising edge, since the falling one gives it back."""
     for name in ("time", "vdd#branch", "vclk#branch"):
         if name not in table:
@@ -307,7 +307,7 @@ def run_segment(folder, header, netlist_path, records, flop_list, start, end, pe
 
 
 def logic_current(records, first, second, period, results):
-    """Mean vdd current of the cells and mean current into their clock pins over the clocks of the window, the flop
+    """Mean vdd current of the cells and mean current into their clock input over the clocks of the window, the flop
     states that differ from the record, and the clocks simulated, from the results of run_segment."""
     sampled = {edge: charge for result in results for edge, charge in result[0].items()}
     wrong = [item for result in results for item in result[1]]
@@ -353,13 +353,12 @@ def measure(bench, folder, header, netlist_path, vdd, every_clock=False, verilog
     if wrong:
         shown = ", ".join(f"{register} before edge {edge}" for edge, register in wrong[:5])
         raise codes.MeasureError(f"{len(wrong)} flop states of the cells differ from the sequencer's: {shown}")
-    # The synthesized sequencer has no clock tree yet, so the charge of its clock pins counts as the logic's, as the
-    # clock buffers of the routed block would draw it from vdd.
+    # The clock buffer of the cells draws the clock pins' charge from vdd, so the bench clock only drives its input,
+    # as it drives the comparator's in the channel deck.
     return {
-        "idd_ua": figures["idd_ua"] + (logic + clock) * 1e6,
+        "idd_ua": figures["idd_ua"] + logic * 1e6,
         "idd_analog_ua": figures["idd_ua"],
-        "idd_logic_ua": (logic + clock) * 1e6,
-        "idd_cells_ua": logic * 1e6,
+        "idd_logic_ua": logic * 1e6,
         "clock_input_ua": clock * 1e6,
         "conversion_us": figures["conversion_us"],
         "window_clocks": second - first,

@@ -1,6 +1,6 @@
 # The logic on transistors in the supply run
 
-The supply figure is made in two runs of the same clocks. The channel deck (benches/supply.sp) runs the analog blocks with the sequencer in d_cosim, and the sequencer's image writes one line a rising edge with what the sequencer samples and every register it holds (clocks.txt). The synthesized sequencer on the kit's cells (414 cells of sky130_fd_sc_hd, 4,458 transistors) then runs alone in benches/supply_logic.sp, driven by those inputs and loaded by the steer's select drivers and the host's 20 fF. The two currents are added over the same window, from one done strobe to the next.
+The supply figure is made in two runs of the same clocks. The channel deck (benches/supply.sp) runs the analog blocks with the sequencer in d_cosim, and the sequencer's image writes one line a rising edge with what the sequencer samples and every register it holds (clocks.txt). The synthesized sequencer on the kit's cells (414 cells of sky130_fd_sc_hd, 4,458 transistors, and one clkbuf_16 for the clock tree) then runs alone in benches/supply_logic.sp, driven by those inputs and loaded by the steer's select drivers and the host's 20 fF. The two currents are added over the same window, from one done strobe to the next.
 
 ## The whole channel with the cells took 91 minutes
 
@@ -18,14 +18,18 @@ The cells alone from reset cost 13 to 15 s of one core a clock at the project's 
 | the same with trtol 2 or 3 | 58 to 87 | flops missed edges after 2 and 25 clocks |
 | the same with trtol 1 or 4, or with a clock source that forces 8 steps on each edge | 49 to 111 | no missed edge in 30 clocks, and the same charge to 4 digits |
 
-A looser setting passes or fails from one stretch to the next, so the deck keeps reltol 1e-4, and the bench checks the state of every flop of the cells against the sequencer's record a quarter period before every rising edge. A run with a wrong state fails.
+A looser setting passes or fails from one stretch to the next, so the deck keeps reltol 1e-4, and the bench checks the state of every flop of the cells against the sequencer's record a quarter period before every rising edge. A run with a wrong state fails. Some of these misses may have been the clock race below, and the looser settings were not tried again after its fix.
+
+## A slow clock edge on 64 clock pins
+
+With every clock of the 2.5 MHz window simulated at reltol 1e-4, each of the four 50-clock segments still failed the state check, 26 to 48 clocks in. In one of them the count went from 10101 to 10011 in one clock of the discharge. The bench's clock (2 ns edges through 100 Ohm) drove the 64 flops' clock pins directly, because the synthesized netlist has no clock tree, and over such a slow edge one flop's new count reached another flop's D before that flop had closed. The routed block's clock tree gives edges of a few hundred ps, on which the flow's hold check holds. `make synth` now puts one clkbuf_16 of the kit between the clock port and every clock pin (thuslope.netlist --clock-buffer), and the buffer's current is part of the logic's figure.
 
 ## Segments started from the record
 
-A segment of the window starts a quarter period before a rising edge, where the clock is low and every slave latch holds. `.ic` sets both nodes of each slave latch from the record, and the operating point solves the rest. Without the `.ic` the operating point left flops near 1.14 V. With it the first Newton run fails after 100 iterations and gmin stepping finds the point, so the deck sets noopiter, which halves the 100 s of that operating point. Segments run side by side, each on one thread.
+A segment of the window starts a quarter period before a rising edge, where the clock is low and every slave latch holds. `.ic` sets both nodes of each slave latch from the record, and the operating point solves the rest. Without the `.ic` the operating point left flops near 1.14 V. With it the first Newton run fails after 100 iterations and gmin stepping finds the point, so the deck sets noopiter, which halves the 100 s of that operating point. Segments run side by side, each on one thread. A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and eight at once ran the 24 GB machine out of memory, so at most four run on the machine at a time.
 
-The segments of one clock of the cells still cost about 15 s of one core, so CI simulates three runs of 16 clocks in each window: its start, the change from charge to hold to discharge, and its end. Every other clock takes the mean charge of the sampled clocks of its own phase (the sequencer's state after its edge). `make supply_logic` runs every clock of both windows at tt, outside CI.
+The segments of one clock of the cells still cost about 15 s of one core, so CI simulates runs of 12 clocks at the start and the end of each window and across its changes of phase (38 clocks in all, the change from charge to hold to discharge in one run of 14). A segment starts while the channel deck is still running, as soon as the clock log fixes it. Every other clock takes the mean charge of the sampled clocks of its own phase (the sequencer's state after its edge). `make supply_logic` runs every clock of both windows at tt, outside CI.
 
-## The clock pins
+## The clock input
 
-The synthesized sequencer has no clock tree. The 64 flops' clock pins are charged by the bench's clock source, which the falling edge gives back, so its mean current is close to zero. Its half-wave current depends on how the clock edge is stepped (0.40 to 0.57 pC a rising edge over the same clocks), so the bench takes the source's charge over the half period around each rising edge instead, about 0.13 pC. That charge is added to the logic's figure, as the clock buffers of the routed block would draw it from vdd.
+Before the clock buffer, the bench's clock source charged the 64 clock pins. A capacitive load gives that charge back on the falling edge, so the source's mean current is close to zero, and its half-wave current depended on how the edge was stepped (0.40 to 0.57 pC a rising edge over the same clocks). The bench takes the source's charge over the half period around each rising edge instead and prints it as clock_input_ua. With the buffer it is only the buffer's input, which the figure leaves out as the channel deck leaves out the comparator's clock input.
