@@ -22,7 +22,7 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 7007985 on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists the logic's supply current on transistors and two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a clean clone of commit 7007985 on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
 | row | limit | tt | slow_cold | fast_hot | netlist |
 |---|---|---|---|---|---|
@@ -31,8 +31,8 @@ The figures below come from `.ci/run` in a clean clone of commit 7007985 on 2026
 | scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | +0.50 LSB | extracted core |
 | scale_k96 | ±2 LSB | -0.50 LSB | -0.25 LSB | +0.50 LSB | extracted core |
 | test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
-| supply_current, 2.5 MHz, logic excluded | 80 uA at tt | 37.2 uA | | | extracted core |
-| supply at 20 MHz, logic excluded (printed only) | | 43.3 uA | | | extracted core |
+| supply_current, 2.5 MHz | 80 uA at tt | SUPPLY25 | | | extracted core, sequencer on the kit's cells |
+| supply at 20 MHz (printed only) | | SUPPLY20 | | | extracted core, sequencer on the kit's cells |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C (sample 17) | | | sources, schematic |
 | pm_integrator | 55 deg | 76.1 deg | 79.1 deg | 71.8 deg | extracted integrator |
@@ -63,9 +63,9 @@ Project rows in the same configuration:
 | startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
 | steering_charge, the pair charge that the model takes | 0.07 LSB | 0.0016 LSB | 0.0016 LSB | 0.0031 LSB | extracted core |
 
-The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
+The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short, with a k = 96 conversion ahead of the k = 128 one, because a k = 32 charge at T1 = 128 and 20 MHz ends as a dead source. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
 
-The supply figures still leave out the logic. The sequencer runs in ngspice's d_cosim in the channel benches, and its synthesized netlist on the kit's standard cells (`make synth`, `make supply_logic`) takes 91 minutes a run on transistors, far longer than CI allows. That run, outside CI at tt and 2.5 MHz, gave 39.85 uA with the logic against 37.40 uA without it (doc/failures/logic_supply_runtime.md).
+The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 38 clocks of each window (its start, the change from charge to discharge, and its end) and gives every other clock the mean charge of its phase. `make supply_logic` simulates every clock outside CI (doc/failures/logic_supply_runtime.md).
 
 The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C, which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
 
@@ -121,7 +121,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | `make logic` | runs the self-checking bench around the sequencer and the model and prints failures, checks and unknown outputs after reset |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
 | `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
-| `make supply_logic` | the supply benches at 2.5 and 20 MHz with that netlist on transistors in place of d_cosim, outside CI (91 minutes for the 2.5 MHz run on one thread) |
+| `make supply_logic` | the supply benches at tt with every clock of each window simulated on the kit's cells, where CI samples 38 clocks of each, outside CI |
 | `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
 | `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |
 
@@ -130,7 +130,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 ## Simulation notes
 
 - ngspice drops tc1 and tc2 of res_xhigh_po, whose body resistance is an expression. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature (benches/string_rt.spi), and the fit was made the same way.
-- The sequencer runs in ngspice's d_cosim (Icarus) in the channel benches, behind XSPICE bridges. Its supply current is therefore missing from the supply figure.
+- The sequencer runs in ngspice's d_cosim (Icarus) in the channel benches, behind XSPICE bridges. The supply benches add the current of its synthesized cells from a run of their own over the same clocks.
 - ngspice makes the voltage-dependent body of res_xhigh_po a behavioural resistor, which has no noise in .noise. The model bench's noise estimate adds the strings' 4kT/R by hand.
 - The channel decks set `xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit and doubles the run time. reltol stays at 1e-4.
 - The channel benches start the integrator at 0.65 V with `.ic` rather than at a rail, so the first trip search is short.
@@ -147,7 +147,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | model/ | the real-number model of the analog blocks, and the channel model around the sequencer |
 | flow/ | the stock OpenROAD flow's settings for the sequencer, its SDC and the script that runs it |
 | layout/ | one drawing script a drawn block, and the Magic runs they share |
-| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, crossing runs, model bench, flow report, netlist writer, plots |
+| thuslope/ | Python: sizing tables, code measurement, temperature fit, one-conversion runner, crossing runs, model bench, supply bench, flow report, netlist writer, plots |
 | tests/ | pytest tests, the sequencer's Icarus testbench, planted faults |
 | signoff/ | the channel's configuration and one for each drawn block, the copy of the locked limits, pending list |
 | doc/ | the datasheet and its plots (`make plots`), plan review table, design-failure notes, the crossing and long-conversion results, and the pictures of the drawn blocks (made by `python3 -m layout --png`) |

@@ -54,8 +54,8 @@ Every figure comes from the sign-off run in a clean clone of commit 7007985 (16.
 | scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | +0.50 LSB | extracted core |
 | scale_k96 | ±2 LSB | -0.50 LSB | -0.25 LSB | +0.50 LSB | extracted core |
 | test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
-| supply_current, 2.5 MHz | 80 uA at tt | 37.2 uA, logic excluded | | | extracted core, sequencer in d_cosim |
-| supply at 20 MHz (printed only) | 80 uA | 43.3 uA, logic excluded | | | extracted core, sequencer in d_cosim |
+| supply_current, 2.5 MHz | 80 uA at tt | SUPPLY25 | | | extracted core, sequencer on the kit's cells |
+| supply at 20 MHz (printed only) | 80 uA | SUPPLY20 | | | extracted core, sequencer on the kit's cells |
 | temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
 | temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C | | | sources, schematic |
 | pm_integrator | 55 deg | 76.1 deg | 79.1 deg | 71.8 deg | extracted integrator |
@@ -85,7 +85,7 @@ The project adds rows of its own in the same configuration, each on a hazard tha
 | test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
 | steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0016 LSB | 0.0016 LSB | 0.0031 LSB | schematic steer, extracted core |
 
-The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. The supply figures leave out the logic, because the sequencer runs in ngspice's d_cosim in the channel benches. The synthesized sequencer on the kit's standard cells is built (`make synth`), and its run on transistors is longer than CI allows (see Open items).
+The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. Each supply figure adds two runs over the same clocks, from one done strobe to the next: the analog blocks with the sequencer in d_cosim, and the synthesized sequencer on the kit's cells alone, driven from a log of every clock of the first run and checked against it flop by flop. CI simulates 38 clocks of the cells in each window and gives every other clock the mean charge of its phase. One clkbuf_16 of the kit drives the cells' clock pins in place of the clock tree, and its current is counted with the logic.
 
 Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a floating dummy MIM ring in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
 
@@ -184,7 +184,7 @@ The drawn core (above) is the integrator at 35,776 um² and the comparator at 5,
 
 signoff/pending lists what is not met yet.
 
-- The supply figure leaves out the logic. The synthesized sequencer on the kit's standard cells replaces d_cosim only in the decks of `make supply_logic`, outside CI, and one run at tt and 2.5 MHz took 91 minutes on one ngspice thread. It gave 39.85 uA with the logic against 37.40 uA without it, well under the 80 uA limit.
+- The logic's share of the supply figures is sampled in CI (38 clocks of the cells in each window). `make supply_logic` simulates every clock, outside CI.
 - ngspice drops the string's temperature coefficients and its body noise. Both are corrected by hand as described above.
 - The comparator's margin at fast_hot and 20 MHz is thin on the extraction (its trip band reaches 0.38 mV against the bench's 0.5 mV).
 - Finding B1 of the plan review is open. A comparator stuck low at k below 16 gives code = preload with no flag until k changes.
