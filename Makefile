@@ -122,19 +122,16 @@ plots: deps
 
 # SUPPLY WITH EVERY CLOCK OF THE CELLS
 # outside CI: the supply benches at tt with every clock of the window simulated on the cells, where CI samples three
-# runs of 16 clocks and takes the others from the mean of their phase
+# runs of 10 to 12 clocks and takes the others from the mean of their phase
 LOGIC_CONFIG := build/supply_logic/supply_logic.toml
 
 supply_logic: synth cosim gds
 	@mkdir -p build/supply_logic
 	@printf '%s\n' 'include = "signoff/thuslope.toml"' '' \
-	  '[[bench]]' 'name = "supply_every_clock"' 'command = "python3 -m thuslope.supply_bench supply --every-clock"' \
-	  'cell = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]' 'minutes = 60' '' \
-	  '[[bench]]' 'name = "supply_20mhz_every_clock"' \
-	  'command = "python3 -m thuslope.supply_bench supply_20mhz --every-clock"' \
-	  'cell = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]' 'minutes = 60' > $(LOGIC_CONFIG)
-	signoff sim $(LOGIC_CONFIG) supply_every_clock --corner tt --out build/supply_logic/supply
-	signoff sim $(LOGIC_CONFIG) supply_20mhz_every_clock --corner tt --out build/supply_logic/supply_20mhz
+	  '[[bench]]' 'name = "supply_every_clock"' \
+	  'command = "python3 -m thuslope.supply_bench supply supply_20mhz --every-clock"' \
+	  'cell = ["bias_gen", "ctat_src", "ref_src", "steer", "integrator", "comparator"]' 'minutes = 120' > $(LOGIC_CONFIG)
+	signoff sim $(LOGIC_CONFIG) supply_every_clock --corner tt --out build/supply_logic/run
 
 # OPENROAD FLOW
 # the sequencer from RTL to GDS in build/flow, outside make check

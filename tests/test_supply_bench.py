@@ -193,6 +193,7 @@ def test_sample_plan_draws_every_phase():
     assert phases == {supply_bench.phase(records, edge) for edge in range(1, last + 1)}
     # the charge-to-hold and hold-to-discharge changes, two clocks apart, share one segment of 18 clocks
     assert len(sampled) == 16 + 18 + 16
+    assert supply_bench.phase_ends(records, 0, last) <= sampled
 
 
 def test_sample_plan_of_a_short_window_is_every_clock():
@@ -269,10 +270,12 @@ def test_clock_charges():
 def test_window_charge_takes_each_phase_mean():
     records = long_record(6, hold=2, discharge=6)
     # after edges 1 to 5 the sequencer charges, after 6 and 7 it holds, after 8 to 13 it discharges, then it idles
-    sampled = {1: 1.0, 2: 3.0, 6: 10.0, 8: 5.0, 15: 0.5}
+    assert supply_bench.phase_ends(records, 0, 15) == {1, 5, 6, 7, 8, 13, 14, 15}
+    sampled = {1: 9.0, 2: 1.0, 3: 3.0, 5: 7.0, 6: 10.0, 7: 11.0, 8: 20.0, 9: 5.0, 13: 8.0, 14: 0.5, 15: 0.4}
     total = supply_bench.window_charge(records, 0, 15, sampled)
-    assert total == pytest.approx(1 + 3 + 3 * 2 + 10 + 10 + 6 * 5 + 0.5 + 0.5)
-    del sampled[6]
+    # edge 4 takes the mean of the inner charge clocks 2 and 3, edges 10 to 12 that of the inner discharge clock 9
+    assert total == pytest.approx(9 + 1 + 3 + 2 + 7 + 10 + 11 + 20 + 5 + 3 * 5 + 8 + 0.5 + 0.4)
+    del sampled[13]
     with pytest.raises(codes.MeasureError):
         supply_bench.window_charge(records, 0, 15, sampled)
 
@@ -304,7 +307,7 @@ def test_measure_adds_the_parts_and_fails_on_a_wrong_state(monkeypatch, tmp_path
     monkeypatch.setattr(supply_bench, "run_deck", run_deck)
     monkeypatch.setattr(supply_bench, "flops", lambda verilog: FLOPS)
     monkeypatch.setattr(supply_bench, "POLL_SECONDS", 0.01)
-    monkeypatch.setattr(supply_bench, "BENCHES", {"supply": ("benches/supply.sp", 1 / PERIOD)})
+    monkeypatch.setattr(supply_bench, "BENCHES", {"supply": ("benches/supply.sp", 1 / PERIOD, "")})
     monkeypatch.setattr(supply_bench, "run_segment", fake_segments(3e-6))
     figures = supply_bench.measure("supply", tmp_path, "h", "n", VDD)
     assert figures["idd_analog_ua"] == 37.0
@@ -318,8 +321,17 @@ def test_measure_adds_the_parts_and_fails_on_a_wrong_state(monkeypatch, tmp_path
         supply_bench.measure("supply", tmp_path, "h", "n", VDD)
 
 
+def test_marked_names():
+    assert supply_bench.marked("idd_ua", "") == "idd_ua"
+    assert supply_bench.marked("idd_logic_ua", "20mhz") == "idd_logic_20mhz_ua"
+    assert supply_bench.marked("conversion_us", "20mhz") == "conversion_20mhz_us"
+    assert supply_bench.marked("window_clocks", "20mhz") == "window_clocks_20mhz"
+
+
 def test_main_needs_the_corner(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert supply_bench.main(["supply"]) == 2
     assert supply_bench.main(["nothing"]) == 2
+    assert supply_bench.main(["supply", "supply"]) == 2
+    assert supply_bench.main([]) == 2

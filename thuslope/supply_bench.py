@@ -14,19 +14,19 @@ from thuslope.decks import ROOT, DeckError, run_deck
 
 LOGIC_DECK = "benches/supply_logic.sp"
 SYNTH_VERILOG = ROOT / "build/synth/orfs/results/sky130hd/thuslope_seq/base/1_2_yosys.v"
-# analog deck, clock frequency
+# analog deck, clock frequency, the mark in its figures' names
 BENCHES = {
-    "supply": ("benches/supply.sp", 2.5e6),
-    "supply_20mhz": ("benches/supply_20mhz.sp", 20e6),
+    "supply": ("benches/supply.sp", 2.5e6, ""),
+    "supply_20mhz": ("benches/supply_20mhz.sp", 20e6, "20mhz"),
 }
 # A clock of the cells costs about 15 s of one core, so CI simulates runs of SAMPLE_CLOCKS clocks at the start and
 # the end of each window and across each change of phase inside it, and takes every other clock from the mean of its
 # own phase.
-SAMPLE_CLOCKS = 12
+SAMPLE_CLOCKS = 10
 SEGMENT_CLOCKS = 50
-# A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and both supply
-# benches run beside the other benches in CI, so the runs of the cells share a few places on the machine.
-CELL_SLOTS = 4
+# A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and slows the other
+# benches of a sign-off run beside it, so the runs of the cells share two places on the machine.
+CELL_SLOTS = 2
 SLOT_FOLDER = Path(os.environ.get("TMPDIR", "/tmp")) / "thuslope_cells"
 SEGMENT_WORKERS = 3
 POLL_SECONDS = 5
@@ -186,20 +186,31 @@ def clock_charges(table, clocks, period):
     return found
 
 
+def phase_ends(records, first, last):
+    """Clocks first + 1 to last that open or close a run of one phase inside the window."""
+    edges = range(first + 1, last + 1)
+    return {edge for edge in edges
+            if edge == first + 1 or edge == last
+            or phase(records, edge) != phase(records, edge - 1) or phase(records, edge) != phase(records, edge + 1)}
+
+
 def window_charge(records, first, last, sampled):
-    """Charge over the clocks first + 1 to last, each sampled clock by its own figure and every other one by the
-    mean of the sampled clocks of its phase. sampled maps an edge to its charge."""
+    """Charge over the clocks first + 1 to last. The clock that opens or closes a run of a phase draws a charge of its
+    own (a load, a count that wraps, a done), so each must be sampled. Every other clock that is not sampled takes
+    the mean of the sampled clocks of its phase that neither open nor close a run. sampled maps an edge to its charge."""
+    ends = phase_ends(records, first, last)
     by_phase = {}
     for edge, charge in sampled.items():
-        by_phase.setdefault(phase(records, edge), []).append(charge)
+        if first < edge <= last and edge not in ends:
+            by_phase.setdefault(phase(records, edge), []).append(charge)
     total = 0.0
     for edge in range(first + 1, last + 1):
         if edge in sampled:
             total += sampled[edge]
             continue
         drawn = by_phase.get(phase(records, edge))
-        if not drawn:
-            raise codes.MeasureError(f"no sampled clock has the phase {phase(records, edge)} of edge {edge}")
+        if edge in ends or not drawn:
+            raise codes.MeasureError(f"edge {edge} of phase {phase(records, edge)} has no sampled charge")
         total += sum(drawn) / len(drawn)
     return total
 
@@ -319,7 +330,7 @@ def logic_current(records, first, second, period, results):
 
 def measure(bench, folder, header, netlist_path, vdd, every_clock=False, verilog=SYNTH_VERILOG):
     """The channel deck and the segments of the cells beside it: a segment starts as soon as the clock log fixes it."""
-    deck, frequency = BENCHES[bench]
+    deck, frequency, _ = BENCHES[bench]
     period = 1 / frequency
     flop_list = flops(verilog)
     log = Path(folder) / "channel" / "clocks.txt"
@@ -366,12 +377,21 @@ def measure(bench, folder, header, netlist_path, vdd, every_clock=False, verilog
     }
 
 
+def marked(name, mark):
+    """A figure's name with a bench's mark before its unit: idd_ua becomes idd_20mhz_ua."""
+    if not mark:
+        return name
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}_{mark}_{unit}" if unit in ("ua", "us") else f"{name}_{mark}"
+
+
 def main(argv=None):
+    """Every bench named, side by side, each in a folder of its own."""
     argv = sys.argv[1:] if argv is None else argv
     every_clock = "--every-clock" in argv
     names = [word for word in argv if word != "--every-clock"]
-    if len(names) != 1 or names[0] not in BENCHES:
-        print(f"usage: python3 -m thuslope.supply_bench {'|'.join(BENCHES)} [--every-clock]", file=sys.stderr)
+    if not names or any(name not in BENCHES for name in names) or len(set(names)) != len(names):
+        print(f"usage: python3 -m thuslope.supply_bench {{{'|'.join(BENCHES)}}}... [--every-clock]", file=sys.stderr)
         return 2
     header, netlist_path = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     vdd = os.environ.get("SIGNOFF_VDD")
@@ -380,12 +400,16 @@ def main(argv=None):
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = measure(names[0], folder, header, netlist_path, float(vdd), every_clock)
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+            runs = {name: pool.submit(measure, name, folder / name, header, netlist_path, float(vdd), every_clock)
+                    for name in names}
+            found = {name: run.result() for name, run in runs.items()}
     except (DeckError, codes.MeasureError, netlist.NetlistError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, figures in found.items():
+        for figure, value in figures.items():
+            print(f"{marked(figure, BENCHES[name][2])} = {value:.6g}")
     return 0
 
 

@@ -24,48 +24,15 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 The figures below come from `.ci/run` in a clean clone of commit 7007985 on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
-| row | limit | tt | slow_cold | fast_hot | netlist |
-|---|---|---|---|---|---|
-| code_typical, k = 128 error | ±1 LSB at tt | +0.72 LSB | | | extracted core |
-| code_corners, k = 128 error | ±2 LSB | +0.72 LSB | -0.27 LSB | -0.78 LSB | extracted core |
-| scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | +0.50 LSB | extracted core |
-| scale_k96 | ±2 LSB | -0.50 LSB | -0.25 LSB | +0.50 LSB | extracted core |
-| test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
-| supply_current, 2.5 MHz | 80 uA at tt | SUPPLY25 | | | extracted core, sequencer on the kit's cells |
-| supply at 20 MHz (printed only) | | SUPPLY20 | | | extracted core, sequencer on the kit's cells |
-| temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
-| temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C (sample 17) | | | sources, schematic |
-| pm_integrator | 55 deg | 76.1 deg | 79.1 deg | 71.8 deg | extracted integrator |
-| pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
-| pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
-| startup_current, ramp 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
-| startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
-| model_agreement, model count less transistor count | ±1 LSB | 0 | 0 | 0 | model, extracted core |
-| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.11 LSB | -0.11 LSB | -0.12 LSB | model |
-| temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
-| logic_bench, failed checks | 0 | 0 | | | sequencer and model in Icarus |
-| logic_checks | 100 or more | 30229 | | | sequencer and model in Icarus |
-| logic_reset, unknown outputs | 0 | 0 | | | sequencer and model in Icarus |
-| flow_violations | 0 | 0 | | | routed sequencer, sky130hd |
-| flow_setup, slow Liberty, 5% derate | 0 ns | 34.85 ns | | | routed sequencer |
-| flow_hold, fast Liberty, 5% derate | 0 ns | 0.13 ns | | | routed sequencer |
+<!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Project rows in the same configuration:
+(written from the closing sign-off run)
 
-| row | limit | tt | slow_cold | fast_hot | netlist |
-|---|---|---|---|---|---|
-| comparator_decisions, 2.5 and 20 MHz | 0 wrong | 0 | 0 | 0 | extracted comparator |
-| idle_ripple, out peak to peak while idle, 2.5 / 20 MHz | 3 mV | 0.48 / 0.37 mV | 0.17 / 0.19 mV | 0.86 / 0.63 mV | extracted core |
-| temp_error_fast_low_supply, ff at 1.62 V | 3.0 C | | | 0.34 C | sources, schematic |
-| the same, worst of 20 samples | 3.0 C | | | 1.95 C (sample 17) | sources, schematic |
-| test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
-| startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
-| startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
-| steering_charge, the pair charge that the model takes | 0.07 LSB | 0.0016 LSB | 0.0016 LSB | 0.0031 LSB | extracted core |
+<!-- end of results table -->
 
 The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short, with a k = 96 conversion ahead of the k = 128 one, because a k = 32 charge at T1 = 128 and 20 MHz ends as a dead source. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
 
-The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 38 clocks of each window (its start, the change from charge to discharge, and its end) and gives every other clock the mean charge of its phase. `make supply_logic` simulates every clock outside CI (doc/failures/logic_supply_runtime.md).
+The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 32 clocks of each window (its start, the change from charge to discharge, and its end), which hold every clock that opens or closes a phase, and gives every other clock the mean charge of the sampled inner clocks of its phase. Taken from the sampled clocks of an every-clock run of the 2.5 MHz window at tt, that estimate was 3.180 uA against 3.176 uA for every clock. `make supply_logic` simulates every clock outside CI (doc/failures/logic_supply_runtime.md).
 
 The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C, which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
 
@@ -121,7 +88,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | `make logic` | runs the self-checking bench around the sequencer and the model and prints failures, checks and unknown outputs after reset |
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
 | `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
-| `make supply_logic` | the supply benches at tt with every clock of each window simulated on the kit's cells, where CI samples 38 clocks of each, outside CI |
+| `make supply_logic` | the supply benches at tt with every clock of each window simulated on the kit's cells, where CI samples 32 clocks of each, outside CI |
 | `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
 | `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |
 

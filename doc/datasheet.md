@@ -47,47 +47,15 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 Every figure comes from the sign-off run in a clean clone of commit 7007985 (16.8 minutes and 80.8 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
-| row | limit | tt | slow_cold | fast_hot | netlist |
-|---|---|---|---|---|---|
-| code_typical, k = 128 count less its prediction | ±1 LSB at tt | +0.72 LSB | | | extracted core |
-| code_corners | ±2 LSB | +0.72 LSB | -0.27 LSB | -0.78 LSB | extracted core |
-| scale_k32 | ±2 LSB | -0.50 LSB | +0.25 LSB | +0.50 LSB | extracted core |
-| scale_k96 | ±2 LSB | -0.50 LSB | -0.25 LSB | +0.50 LSB | extracted core |
-| test_mode code | 62 to 66 | 64 | 64 | 64 | extracted core |
-| supply_current, 2.5 MHz | 80 uA at tt | SUPPLY25 | | | extracted core, sequencer on the kit's cells |
-| supply at 20 MHz (printed only) | 80 uA | SUPPLY20 | | | extracted core, sequencer on the kit's cells |
-| temp_error | 3.0 C | 0.05 C | 0.81 C | 0.16 C | sources, schematic |
-| temp_error_mismatch, worst of 20 samples | 3.0 C | 1.69 C | | | sources, schematic |
-| pm_integrator | 55 deg | 76.1 deg | 79.1 deg | 71.8 deg | extracted integrator |
-| pm_ctat | 55 deg | 84.8 deg | 73.8 deg | 87.2 deg | schematic |
-| pm_ref | 55 deg | 72.1 deg | 78.6 deg | 69.6 deg | schematic |
-| startup_current, ramps of 1 us and 1 ms | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
-| startup_time, ramp 1 us / 1 ms | 100 us | 12.5 / 3.5 us | 18.7 / 3.3 us | 17.4 / 5.8 us | schematic |
-| model_agreement, model count less transistor count | ±1 LSB | 0 | 0 | 0 | model and extracted core |
-| inl_1024 (stretch), T1 = 1024 at 20 MHz | ±1 LSB | -0.11 LSB | -0.11 LSB | -0.12 LSB | model |
-| temp_step_1024 (stretch) | 0.7 C | 0.61 C | 0.62 C | 0.61 C | model |
-| logic_bench, failed checks | 0 | 0 | | | RTL and model in Icarus |
-| logic_checks | at least 100 | 30229 | | | RTL and model in Icarus |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | RTL and model in Icarus |
-| flow_violations, routing DRC and antenna | 0 | 0 | | | routed sequencer |
-| flow_setup, slow Liberty, 50 ns with 5% derate | 0 ns | 34.85 ns | | | routed sequencer |
-| flow_hold, fast Liberty | 0 ns | 0.13 ns | | | routed sequencer |
+<!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-The project adds rows of its own in the same configuration, each on a hazard that a run showed.
+(written from the closing sign-off run)
 
-| project row | limit | tt | slow_cold | fast_hot | netlist |
-|---|---|---|---|---|---|
-| comparator_decisions at 2.5 and 20 MHz, wrong decisions beyond 0.5 mV | 0 | 0 | 0 | 0 | extracted comparator |
-| temp_error_fast_low_supply, ff at 1.62 V and 125 C | 3.0 C | | | 0.34 C | schematic |
-| the same over 20 mismatch samples | 3.0 C | | | 1.95 C | schematic |
-| startup_zero_current, from the zero-current state | 100 nA | 273 nA | 242 nA | 276 nA | schematic |
-| startup_zero_time | 100 us | 31.0 us | 35.5 us | 32.4 us | schematic |
-| test_mode_replica_mismatch, 128·I_TEST/I_REF over 20 samples | 62 to 66 | 63.64 to 64.50 | | | ref_src, schematic |
-| steering_charge, the steering pairs' charge that the model takes | 0.07 LSB | 0.0016 LSB | 0.0016 LSB | 0.0031 LSB | schematic steer, extracted core |
+<!-- end of results table -->
 
-The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. Each supply figure adds two runs over the same clocks, from one done strobe to the next: the analog blocks with the sequencer in d_cosim, and the synthesized sequencer on the kit's cells alone, driven from a log of every clock of the first run and checked against it flop by flop. CI simulates 38 clocks of the cells in each window and gives every other clock the mean charge of its phase. One clkbuf_16 of the kit drives the cells' clock pins in place of the clock tree, and its current is counted with the logic.
+The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. Each supply figure adds two runs over the same clocks, from one done strobe to the next: the analog blocks with the sequencer in d_cosim, and the synthesized sequencer on the kit's cells alone, driven from a log of every clock of the first run and checked against it flop by flop. CI simulates 32 clocks of the cells in each window, every clock that opens or closes a phase among them, and gives every other clock the mean charge of the sampled inner clocks of its phase. One clkbuf_16 of the kit drives the cells' clock pins in place of the clock tree, and its current is counted with the logic.
 
-Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a floating dummy MIM ring in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
+Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a missing MIM contact in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
 
 ## Temperature transfer
 
@@ -184,7 +152,7 @@ The drawn core (above) is the integrator at 35,776 um² and the comparator at 5,
 
 signoff/pending lists what is not met yet.
 
-- The logic's share of the supply figures is sampled in CI (38 clocks of the cells in each window). `make supply_logic` simulates every clock, outside CI.
+- The logic's share of the supply figures is sampled in CI (32 clocks of the cells in each window). `make supply_logic` simulates every clock, outside CI.
 - ngspice drops the string's temperature coefficients and its body noise. Both are corrected by hand as described above.
 - The comparator's margin at fast_hot and 20 MHz is thin on the extraction (its trip band reaches 0.38 mV against the bench's 0.5 mV).
 - Finding B1 of the plan review is open. A comparator stuck low at k below 16 gives code = preload with no flag until k changes.

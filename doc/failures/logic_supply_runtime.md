@@ -26,9 +26,9 @@ With every clock of the 2.5 MHz window simulated at reltol 1e-4, each of the fou
 
 ## Segments started from the record
 
-A segment of the window starts a quarter period before a rising edge, where the clock is low and every slave latch holds. `.ic` sets both nodes of each slave latch from the record, and the operating point solves the rest. Without the `.ic` the operating point left flops near 1.14 V. With it the first Newton run fails after 100 iterations and gmin stepping finds the point, so the deck sets noopiter, which halves the 100 s of that operating point. Segments run side by side, each on one thread. A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and eight at once ran the 24 GB machine out of memory, so at most four run on the machine at a time.
+A segment of the window starts a quarter period before a rising edge, where the clock is low and every slave latch holds. `.ic` sets both nodes of each slave latch from the record, and the operating point solves the rest. Without the `.ic` the operating point left flops near 1.14 V. With it the first Newton run fails after 100 iterations and gmin stepping finds the point, so the deck sets noopiter, which halves the 100 s of that operating point. Segments run side by side, each on one thread. A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and eight at once ran the 24 GB machine out of memory. With four at once beside the other benches, a clean-clone `.ci/run` of 5925e47 took 40.2 minutes and 227.7 CPU-minutes, against 16.8 and 80.8 before the logic joined the supply benches, so at most two run on the machine at a time and each window samples fewer clocks.
 
-The segments of one clock of the cells still cost about 15 s of one core, so CI simulates runs of 12 clocks at the start and the end of each window and across its changes of phase (38 clocks in all, the change from charge to hold to discharge in one run of 14). A segment starts while the channel deck is still running, as soon as the clock log fixes it. Every other clock takes the mean charge of the sampled clocks of its own phase (the sequencer's state after its edge). `make supply_logic` runs every clock of both windows at tt, outside CI.
+The segments of one clock of the cells still cost about 15 s of one core, so CI simulates runs of 10 clocks at the start and the end of each window and one of 12 across the change from charge to hold to discharge, 32 clocks in all. A segment starts while the channel deck is still running, as soon as the clock log fixes it. The clocks that open or close a phase draw charges of their own (the load, the count that wraps at the start of the discharge, the done), and all of them lie in those runs. Every other clock takes the mean charge of the sampled inner clocks of its phase (the sequencer's state after its edge). On the every-clock run of the 2.5 MHz window at tt (`make supply_logic`, 199 clocks, no flop state wrong) the cells drew 3.176 uA, and the sampled clocks of that same run, taken this way, give 3.180 uA. Runs of 12 and 8 clocks gave -0.4% and +2.1%. Taking the phase means over every sampled clock, the opening and closing ones too, had given +3.6% to +8%.
 
 ## The clock input
 
