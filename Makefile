@@ -28,12 +28,12 @@ $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
 $(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=32 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
-	  -Pchan_stim.LOG_CLOCKS=1 $^
+	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $^
 
 $(COSIM)/supply_20mhz.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=96 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
-	  -Pchan_stim.LOG_CLOCKS=1 $^
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=64 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
+	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $^
 
 $(COSIM)/single.vvp: benches/chan_stim.sv $(RTL)
 	@mkdir -p $(COSIM)
@@ -142,11 +142,15 @@ flow:
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and any failure fails the target
+# every configuration runs, and any failure fails the target; the drawn blocks run beside the channel, whose supply
+# bench is the longest run, and each log is printed whole when its run ends
+SIGNOFF_CONFIGS := integrator comparator thuslope
 signoff: cosim gds synth
-	@status=0; for config in integrator comparator thuslope; do \
-	  signoff run signoff/$$config.toml || status=1; \
-	done; exit $$status
+	@mkdir -p build/signoff; status=0; \
+	for config in thuslope integrator comparator; do signoff run signoff/$$config.toml > build/signoff/$$config.log 2>&1 & \
+	  eval "pid_$$config=$$!"; done; \
+	for config in $(SIGNOFF_CONFIGS); do eval "wait \$$pid_$$config" || status=1; cat build/signoff/$$config.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

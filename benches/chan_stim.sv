@@ -9,7 +9,9 @@ module chan_stim #(
     parameter bit TEST_MODE = 1'b0,
     parameter int PRELOAD = 0,
     parameter bit T1_LONG = 1'b0,
-    parameter bit LOG_CLOCKS = 1'b0   // write clocks.txt for the logic's supply decks
+    parameter bit LOG_CLOCKS = 1'b0,  // write clocks.txt for the logic's supply decks
+    // clocks until start rises; at 4, with rst_n, the search owed after reset is the first conversion's own
+    parameter int START_CLOCKS = 8
 ) (
     input  logic [1:0]  din,  // clk, cmp
     output logic [18:0] dout  // as thuslope_cosim
@@ -35,7 +37,7 @@ module chan_stim #(
   always_ff @(posedge clk)
     if (channel.sequencer.load && channel.sequencer.reset_n && start) started <= started + 1;
 
-  assign start = reset_clocks >= 4'd8 && started < CONVERSIONS;
+  assign start = reset_clocks >= 4'(START_CLOCKS) && started < CONVERSIONS;
 
   always_comb
     case (started)

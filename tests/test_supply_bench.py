@@ -81,6 +81,18 @@ def test_window_off_by_a_clock_fails(records, first, second):
         supply_bench.window(records, PERIOD, first, second)
 
 
+def test_window_with_a_trip_search_fails(tmp_path):
+    # the state after edge 5 (read before edge 6) becomes SEARCH_DOWN, inside the window from edge 3 to edge 8
+    lines = CLOCKS.read_text().splitlines()
+    lines[7] = lines[7].replace(" 11 1 111 0 ", " 11 1 011 0 ", 1)
+    path = tmp_path / "clocks.txt"
+    path.write_text("\n".join(lines) + "\n")
+    records = supply_bench.read_clocks(path)
+    assert supply_bench.phase(records, 5) == "011"
+    with pytest.raises(codes.MeasureError, match="trip search"):
+        supply_bench.window(records, PERIOD, 3 * PERIOD + 1.6e-9, 8 * PERIOD + 1.6e-9)
+
+
 def test_window_needs_two_strobes(records):
     with pytest.raises(codes.MeasureError):
         supply_bench.window(records[:8], PERIOD, 3 * PERIOD, 8 * PERIOD)
@@ -186,14 +198,24 @@ def long_record(charge, hold=2, discharge=40):
 def test_sample_plan_draws_every_phase():
     records = long_record(128)
     last = len(records) - 2
-    plan = supply_bench.sample_plan(records, 0, last, 16)
-    assert plan[0] == (0, 16) and plan[-1] == (last - 16, last)
+    plan = supply_bench.sample_plan(records, 0, last, 16, 3)
+    assert plan[0] == (0, 16) and plan[-1] == (last - 3, last)
     sampled = {edge for start, end in plan for edge in range(start + 1, end + 1)}
     phases = {supply_bench.phase(records, edge) for edge in sampled}
     assert phases == {supply_bench.phase(records, edge) for edge in range(1, last + 1)}
     # the charge-to-hold and hold-to-discharge changes, two clocks apart, share one segment of 18 clocks
-    assert len(sampled) == 16 + 18 + 16
+    assert len(sampled) == 16 + 18 + 3
     assert supply_bench.phase_ends(records, 0, last) <= sampled
+    # an end segment as long as the others
+    plan = supply_bench.sample_plan(records, 0, last, 16, 16)
+    assert plan[-1] == (last - 16, last)
+
+
+@pytest.mark.parametrize("end_length", [1, 17])
+def test_sample_plan_with_an_end_segment_out_of_range_fails(end_length):
+    records = long_record(128)
+    with pytest.raises(codes.MeasureError):
+        supply_bench.sample_plan(records, 0, len(records) - 2, 16, end_length)
 
 
 def test_sample_plan_of_a_short_window_is_every_clock():

@@ -19,14 +19,16 @@ BENCHES = {
     "supply": ("benches/supply.sp", 2.5e6, ""),
     "supply_20mhz": ("benches/supply_20mhz.sp", 20e6, "20mhz"),
 }
-# A clock of the cells costs about 15 s of one core, so CI simulates runs of SAMPLE_CLOCKS clocks at the start and
-# the end of each window and across each change of phase inside it, and takes every other clock from the mean of its
-# own phase.
+# A clock of the cells costs about 15 s of one core, so CI simulates runs of SAMPLE_CLOCKS clocks at the start of
+# each window and across each change of phase inside it and one of END_CLOCKS at its end, and takes every other
+# clock from the mean of its own phase. The end run holds the discharge's last clock and the done, and is the last
+# run of the bench, so it is short.
 SAMPLE_CLOCKS = 10
+END_CLOCKS = 3
 SEGMENT_CLOCKS = 50
 # A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and slows the other
-# benches of a sign-off run beside it, so the runs of the cells share two places on the machine.
-CELL_SLOTS = 2
+# benches of a sign-off run beside it, so the runs of the cells share three places on the machine.
+CELL_SLOTS = 3
 SLOT_FOLDER = Path(os.environ.get("TMPDIR", "/tmp")) / "thuslope_cells"
 SEGMENT_WORKERS = 3
 POLL_SECONDS = 5
@@ -101,8 +103,13 @@ def done_edges(records):
             if bit(records[edge], "done") == 0 and bit(records[edge + 1], "done") == 1]
 
 
+# the sequencer's trip search states, SEARCH_WAIT to SEARCH_SETTLE in rtl/thuslope_seq.sv
+SEARCH_STATES = {"001", "010", "011", "100"}
+
+
 def window(records, period, first_done, second_done):
-    """The edges of the two done strobes of the analog deck, found again in the record."""
+    """The edges of the two done strobes of the analog deck, found again in the record. The window must hold one
+    back-to-back conversion: a trip search in it (after a dead source, say) would make it another figure."""
     edges = done_edges(records)
     if len(edges) < 2:
         raise codes.MeasureError(f"the clock record holds {len(edges)} done strobes, not two")
@@ -110,6 +117,9 @@ def window(records, period, first_done, second_done):
         # done leaves the bridge about a nanosecond after its edge
         if not 0 < moment - edge * period < period / 4:
             raise codes.MeasureError(f"done at {moment:.6g} s is not the strobe of edge {edge}")
+    for edge in range(edges[0] + 1, edges[1] + 1):
+        if phase(records, edge) in SEARCH_STATES:
+            raise codes.MeasureError(f"the window holds a trip search at edge {edge}")
     return edges[0], edges[1]
 
 
@@ -127,14 +137,16 @@ def phase(records, edge):
     return records[edge + 1]["state"]
 
 
-def sample_plan(records, first, last, length=SAMPLE_CLOCKS):
-    """Segments at the start and the end of the window and across each change of phase inside it, so that every
-    phase of the window is drawn, merged where they meet."""
+def sample_plan(records, first, last, length=SAMPLE_CLOCKS, end_length=END_CLOCKS):
+    """Segments at the start of the window, across each change of phase inside it and at its end, so that every
+    phase of the window is drawn, merged where they meet. The end segment is end_length clocks long."""
+    if not 2 <= end_length <= length:
+        raise codes.MeasureError(f"an end segment of {end_length} clocks misses the discharge's last clock or done")
     if last - first <= 3 * length:
         return segments(first, last, length)
-    changes = [edge for edge in range(first + length, last - length)
+    changes = [edge for edge in range(first + length, last - end_length)
                if phase(records, edge) != phase(records, edge + 1)]
-    wanted = [(first, first + length), (last - length, last)]
+    wanted = [(first, first + length), (last - end_length, last)]
     for edge in changes:
         start = min(max(edge - length // 4, first), last - length)
         wanted.append((start, start + length))
@@ -148,16 +160,17 @@ def sample_plan(records, first, last, length=SAMPLE_CLOCKS):
     return merged
 
 
-def settled_plan(records, length=SAMPLE_CLOCKS):
+def settled_plan(records, length=SAMPLE_CLOCKS, end_length=END_CLOCKS):
     """The segments of the sample plan that a record still being written already fixes. Each ends more than two
     lengths before the last edge whose phase is known, where no later change of phase or done can move it."""
     edges = done_edges(records)
     if len(edges) >= 2:
-        return sample_plan(records, edges[0], edges[1], length)
+        return sample_plan(records, edges[0], edges[1], length, end_length)
     known = len(records) - 2
     if not edges or known - edges[0] <= 3 * length:
         return []
-    return [part for part in sample_plan(records, edges[0], known, length) if part[1] + 2 * length < known]
+    return [part for part in sample_plan(records, edges[0], known, length, end_length)
+            if part[1] + 2 * length < known]
 
 
 def integral(moments_of, values, start, end):
