@@ -155,9 +155,12 @@ signoff: cosim gds synth
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test
-	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory signoff
+# the tests run beside the sign-off, on one core of the machine that it fills, and their log follows its logs
+check: deps cosim
+	@$(MAKE) --no-print-directory pending
+	@mkdir -p build; $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests || status=1; echo "$(PYTHON) -m pytest -q tests"; cat build/pytest.log; exit $$status
 
 clean:
 	rm -rf build

@@ -311,36 +311,109 @@ def fake_segments(current, clock_current=1e-7, wrong=()):
 
 
 def test_logic_current_from_the_segments(records):
-    results = [fake_segments(2e-6)(None, None, None, records, FLOPS, 3, 5, PERIOD, VDD),
-               fake_segments(4e-6)(None, None, None, records, FLOPS, 5, 8, PERIOD, VDD)]
-    logic, clock, wrong, count = supply_bench.logic_current(records, 3, 8, PERIOD, results)
+    sampled = {}
+    for current, start, end in ((2e-6, 3, 5), (4e-6, 5, 8)):
+        sampled.update(fake_segments(current)(None, None, None, records, FLOPS, start, end, PERIOD, VDD)[0])
+    logic, clock = supply_bench.logic_current(records, 3, 8, PERIOD, sampled)
     assert logic == pytest.approx((2 * 2e-6 + 3 * 4e-6) / 5)
     assert clock == pytest.approx(1e-7)
-    assert wrong == [] and count == 5
 
 
-def test_measure_adds_the_parts_and_fails_on_a_wrong_state(monkeypatch, tmp_path, records):
+def fake_channel(monkeypatch, text=None):
     def run_deck(deck, folder, name, header, netlist):
         run = Path(folder) / name
         run.mkdir(parents=True, exist_ok=True)
-        (run / "clocks.txt").write_text(CLOCKS.read_text())
-        return run, {"idd_ua": 37.0, "conversion_us": 2.0, "t_first": 3 * PERIOD + 1.6e-9,
-                     "t_second": 8 * PERIOD + 1.6e-9}
+        (run / "clocks.txt").write_text(text or CLOCKS.read_text())
+        # the 20 MHz deck's clock is eight times faster
+        period = PERIOD / 8 if "20mhz" in deck else PERIOD
+        return run, {"idd_ua": 37.0, "conversion_us": 2.0, "t_first": 3 * period + 1.6e-9,
+                     "t_second": 8 * period + 1.6e-9}
     monkeypatch.setattr(supply_bench, "run_deck", run_deck)
     monkeypatch.setattr(supply_bench, "flops", lambda verilog: FLOPS)
     monkeypatch.setattr(supply_bench, "POLL_SECONDS", 0.01)
-    monkeypatch.setattr(supply_bench, "BENCHES", {"supply": ("benches/supply.sp", 1 / PERIOD, "")})
+
+
+def test_measure_returns_the_cells_charges_and_fails_on_a_wrong_state(monkeypatch, tmp_path, records):
+    fake_channel(monkeypatch)
+    monkeypatch.setattr(supply_bench, "BENCHES", {"supply": ("benches/supply.sp", 1 / PERIOD, "", None)})
     monkeypatch.setattr(supply_bench, "run_segment", fake_segments(3e-6))
-    figures = supply_bench.measure("supply", tmp_path, "h", "n", VDD)
-    assert figures["idd_analog_ua"] == 37.0
-    assert figures["idd_logic_ua"] == pytest.approx(3.0)
-    assert figures["clock_input_ua"] == pytest.approx(0.1)
-    assert figures["idd_ua"] == pytest.approx(40.0)
-    assert figures["window_clocks"] == 5
+    figures, found, span, sampled = supply_bench.measure("supply", tmp_path, "h", "n", VDD)
+    assert span == (3, 8) and len(found) == 12
+    assert sorted(sampled) == [4, 5, 6, 7, 8]
+    assert supply_bench.channel_figures(figures, found, span, PERIOD, sampled) == pytest.approx(
+        {"idd_ua": 40.0, "idd_analog_ua": 37.0, "idd_logic_ua": 3.0, "clock_input_ua": 0.1, "conversion_us": 2.0,
+         "window_clocks": 5})
+    # without cells only the channel deck runs
+    monkeypatch.setattr(supply_bench, "run_segment", None)
+    assert supply_bench.measure("supply", tmp_path, "h", "n", VDD, cells_run=False)[3] == {}
 
     monkeypatch.setattr(supply_bench, "run_segment", fake_segments(3e-6, wrong=[(6, "count[0]")]))
     with pytest.raises(codes.MeasureError):
         supply_bench.measure("supply", tmp_path, "h", "n", VDD)
+
+
+# ONE WINDOW'S CHARGES IN ANOTHER
+def test_transfer_between_windows_of_one_shape():
+    source, target = long_record(8, discharge=6), long_record(8, discharge=6)
+    last = len(source) - 2
+    sampled = {edge: float(edge) for edge in range(1, last + 1)}
+    assert supply_bench.transfer(source, (0, last), sampled, target, (0, last)) == sampled
+
+
+@pytest.mark.parametrize("longer", ["source", "target"])
+def test_transfer_keeps_each_run_s_ends(longer):
+    # one window's discharge is a clock longer than the other's, in both orders
+    short, long = long_record(8, discharge=6), long_record(8, discharge=7)
+    source, target = (long, short) if longer == "source" else (short, long)
+    source_last, target_last = len(source) - 2, len(target) - 2
+    sampled = {edge: 100.0 + edge for edge in range(1, source_last + 1)}
+    mapped = supply_bench.transfer(source, (0, source_last), sampled, target, (0, target_last))
+    assert sorted(mapped) == list(range(1, target_last + 1))
+    # the load, the charge, the hold and the discharge's first clocks keep their places
+    for edge in range(1, 12):
+        assert mapped[edge] == sampled[edge]
+    # the discharge's last clock and the finish take the source's last two clocks
+    assert mapped[target_last] == sampled[source_last]
+    assert mapped[target_last - 1] == sampled[source_last - 1]
+    ends = supply_bench.phase_ends(target, 0, target_last)
+    assert supply_bench.window_charge(target, 0, target_last, mapped) > 0
+    assert ends <= set(mapped)
+
+
+def test_transfer_between_windows_of_other_phases_fails():
+    source = long_record(8, discharge=6)
+    target = long_record(8, hold=0, discharge=6)
+    with pytest.raises(codes.MeasureError, match="same phases"):
+        supply_bench.transfer(source, (0, len(source) - 2), {1: 1.0}, target, (0, len(target) - 2))
+
+
+def test_main_takes_the_20mhz_cells_from_the_2_5mhz_run(monkeypatch, tmp_path, capsys):
+    fake_channel(monkeypatch)
+    monkeypatch.setattr(supply_bench, "BENCHES", {
+        "supply": ("benches/supply.sp", 1 / PERIOD, "", None),
+        "supply_20mhz": ("benches/supply_20mhz.sp", 8 / PERIOD, "20mhz", "supply")})
+    runs = []
+
+    def run_segment(folder, header, netlist_path, records, flop_list, start, end, period, vdd):
+        runs.append((Path(folder).name, period))
+        return fake_segments(3e-6)(folder, header, netlist_path, records, flop_list, start, end, period, vdd)
+    monkeypatch.setattr(supply_bench, "run_segment", run_segment)
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    assert supply_bench.main(["supply", "supply_20mhz"]) == 0
+    # only the 2.5 MHz window ran on the cells
+    assert {name for name, _ in runs} == {"supply"}
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the same charge a clock over clocks eight times shorter
+    assert float(printed["idd_logic_ua"]) == pytest.approx(3.0)
+    assert float(printed["idd_logic_20mhz_ua"]) == pytest.approx(24.0)
+    assert float(printed["idd_20mhz_ua"]) == pytest.approx(61.0)
+    assert "logic_clocks" in printed and "logic_clocks_20mhz" not in printed
+    # with every clock wanted, both windows run on the cells
+    runs.clear()
+    assert supply_bench.main(["supply", "supply_20mhz", "--every-clock"]) == 0
+    assert {name for name, _ in runs} == {"supply", "supply_20mhz"}
 
 
 def test_marked_names():

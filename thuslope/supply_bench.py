@@ -14,10 +14,12 @@ from thuslope.decks import ROOT, DeckError, run_deck
 
 LOGIC_DECK = "benches/supply_logic.sp"
 SYNTH_VERILOG = ROOT / "build/synth/orfs/results/sky130hd/thuslope_seq/base/1_2_yosys.v"
-# analog deck, clock frequency, the mark in its figures' names
+# analog deck, clock frequency, the mark in its figures' names, and the bench whose cells give this one's charges
+# when both run. The cells' charge per clock is the same at both clocks: with both windows sampled on the cells
+# (2168cfe) it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz.
 BENCHES = {
-    "supply": ("benches/supply.sp", 2.5e6, ""),
-    "supply_20mhz": ("benches/supply_20mhz.sp", 20e6, "20mhz"),
+    "supply": ("benches/supply.sp", 2.5e6, "", None),
+    "supply_20mhz": ("benches/supply_20mhz.sp", 20e6, "20mhz", "supply"),
 }
 # A clock of the cells costs about 15 s of one core, so CI simulates runs of SAMPLE_CLOCKS clocks at the start of
 # each window and across each change of phase inside it and one of END_CLOCKS at its end, and takes every other
@@ -228,6 +230,37 @@ def window_charge(records, first, last, sampled):
     return total
 
 
+def phase_runs(records, first, last):
+    """[(phase, [edges])] of the clocks first + 1 to last, a run of one phase each."""
+    runs = []
+    for edge in range(first + 1, last + 1):
+        name = phase(records, edge)
+        if runs and runs[-1][0] == name:
+            runs[-1][1].append(edge)
+        else:
+            runs.append((name, [edge]))
+    return runs
+
+
+def transfer(source, source_window, sampled, target, target_window):
+    """Charges of the clocks of one window taken from the same places in another window of the same phases: each
+    clock of a run of a phase takes the charge of the clock as far from the start of that run, or in its second
+    half as far from its end, so that every clock that opens or closes a run takes its like. sampled maps the source's
+    edges to charges; the result maps the target's edges to those charges."""
+    runs_from = phase_runs(source, *source_window)
+    runs_to = phase_runs(target, *target_window)
+    if [name for name, _ in runs_from] != [name for name, _ in runs_to]:
+        raise codes.MeasureError("the two windows do not run the same phases: "
+                                 f"{[name for name, _ in runs_from]} and {[name for name, _ in runs_to]}")
+    mapped = {}
+    for (_, edges_from), (_, edges_to) in zip(runs_from, runs_to):
+        for index, edge in enumerate(edges_to):
+            place = index if 2 * index < len(edges_to) else len(edges_from) - (len(edges_to) - index)
+            if 0 <= place < len(edges_from) and edges_from[place] in sampled:
+                mapped[edge] = sampled[edges_from[place]]
+    return mapped
+
+
 # FLOPS
 def flops(verilog):
     """(register bit, SPICE instance, cell) of every flop of the synthesized sequencer."""
@@ -330,20 +363,35 @@ def run_segment(folder, header, netlist_path, records, flop_list, start, end, pe
     return {start + 1 + index: charge for index, charge in enumerate(charges)}, wrong
 
 
-def logic_current(records, first, second, period, results):
-    """Mean vdd current of the cells and mean current into their clock input over the clocks of the window, the flop
-    states that differ from the record, and the clocks simulated, from the results of run_segment."""
-    sampled = {edge: charge for result in results for edge, charge in result[0].items()}
-    wrong = [item for result in results for item in result[1]]
+def logic_current(records, first, second, period, sampled):
+    """Mean vdd current of the cells and mean current into their clock input over the clocks of the window, from
+    the charges of its sampled clocks, {edge: (vdd, clock)}."""
     seconds = (second - first) * period
     cells = window_charge(records, first, second, {edge: charge[0] for edge, charge in sampled.items()})
     clock = window_charge(records, first, second, {edge: charge[1] for edge, charge in sampled.items()})
-    return cells / seconds, clock / seconds, wrong, len(sampled)
+    return cells / seconds, clock / seconds
 
 
-def measure(bench, folder, header, netlist_path, vdd, every_clock=False, verilog=SYNTH_VERILOG):
-    """The channel deck and the segments of the cells beside it: a segment starts as soon as the clock log fixes it."""
-    deck, frequency, _ = BENCHES[bench]
+def channel_figures(figures, records, window, period, sampled):
+    """The bench's figures from its channel deck's and the charges of the cells' clocks in its window."""
+    logic, clock = logic_current(records, *window, period, sampled)
+    # The clock buffer of the cells draws the clock pins' charge from vdd, so the bench clock only drives its input,
+    # as it drives the comparator's in the channel deck.
+    return {
+        "idd_ua": figures["idd_ua"] + logic * 1e6,
+        "idd_analog_ua": figures["idd_ua"],
+        "idd_logic_ua": logic * 1e6,
+        "clock_input_ua": clock * 1e6,
+        "conversion_us": figures["conversion_us"],
+        "window_clocks": window[1] - window[0],
+    }
+
+
+def measure(bench, folder, header, netlist_path, vdd, every_clock=False, cells_run=True, verilog=SYNTH_VERILOG):
+    """The channel deck and the segments of the cells beside it: a segment starts as soon as the clock log fixes it.
+    Returns the channel deck's figures, its clock record, the window and the charges of the cells' sampled clocks
+    ({} where cells_run is false)."""
+    deck, frequency = BENCHES[bench][:2]
     period = 1 / frequency
     flop_list = flops(verilog)
     log = Path(folder) / "channel" / "clocks.txt"
@@ -358,7 +406,7 @@ def measure(bench, folder, header, netlist_path, vdd, every_clock=False, verilog
                                                   *part, period, vdd)
 
         analog = channel.submit(run_deck, deck, folder, "channel", header, netlist_path)
-        while not every_clock and not analog.done():
+        while cells_run and not every_clock and not analog.done():
             time.sleep(POLL_SECONDS)
             if log.exists():
                 records = read_clocks(log, growing=True)
@@ -369,25 +417,18 @@ def measure(bench, folder, header, netlist_path, vdd, every_clock=False, verilog
                 raise DeckError(f"{deck} printed no {name}")
         records = read_clocks(run / "clocks.txt")
         first, second = window(records, period, figures["t_first"], figures["t_second"])
+        if not cells_run:
+            return figures, records, (first, second), {}
         plan = segments(first, second) if every_clock else sample_plan(records, first, second)
         launch(plan, records)
         results = [launched[part].result() for part in plan]
 
-    logic, clock, wrong, count = logic_current(records, first, second, period, results)
+    sampled = {edge: charge for result in results for edge, charge in result[0].items()}
+    wrong = [item for result in results for item in result[1]]
     if wrong:
         shown = ", ".join(f"{register} before edge {edge}" for edge, register in wrong[:5])
         raise codes.MeasureError(f"{len(wrong)} flop states of the cells differ from the sequencer's: {shown}")
-    # The clock buffer of the cells draws the clock pins' charge from vdd, so the bench clock only drives its input,
-    # as it drives the comparator's in the channel deck.
-    return {
-        "idd_ua": figures["idd_ua"] + logic * 1e6,
-        "idd_analog_ua": figures["idd_ua"],
-        "idd_logic_ua": logic * 1e6,
-        "clock_input_ua": clock * 1e6,
-        "conversion_us": figures["conversion_us"],
-        "window_clocks": second - first,
-        "logic_clocks": count,
-    }
+    return figures, records, (first, second), sampled
 
 
 def marked(name, mark):
@@ -412,11 +453,24 @@ def main(argv=None):
         print("Error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # a bench whose cells' charges come from another bench's runs no cells of its own, unless every clock is wanted
+    borrows = {name: BENCHES[name][3] for name in names
+               if not every_clock and BENCHES[name][3] in names}
+    found = {}
     try:
         with ThreadPoolExecutor(max_workers=len(names)) as pool:
-            runs = {name: pool.submit(measure, name, folder / name, header, netlist_path, float(vdd), every_clock)
+            runs = {name: pool.submit(measure, name, folder / name, header, netlist_path, float(vdd), every_clock,
+                                      name not in borrows)
                     for name in names}
-            found = {name: run.result() for name, run in runs.items()}
+            results = {name: run.result() for name, run in runs.items()}
+        for name in names:
+            figures, records, span, sampled = results[name]
+            if name in borrows:
+                source = results[borrows[name]]
+                sampled = transfer(source[1], source[2], source[3], records, span)
+            found[name] = channel_figures(figures, records, span, 1 / BENCHES[name][1], sampled)
+            if name not in borrows:
+                found[name]["logic_clocks"] = len(sampled)
     except (DeckError, codes.MeasureError, netlist.NetlistError, OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

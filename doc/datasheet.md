@@ -53,7 +53,7 @@ Every figure comes from the sign-off run in a clean clone of commit 7007985 (16.
 
 <!-- end of results table -->
 
-The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. Each supply figure adds two runs over the same clocks, from one done strobe to the next: the analog blocks with the sequencer in d_cosim, and the synthesized sequencer on the kit's cells alone, driven from a log of every clock of the first run and checked against it flop by flop. CI simulates 32 clocks of the cells in each window, every clock that opens or closes a phase among them, and gives every other clock the mean charge of the sampled inner clocks of its phase. One clkbuf_16 of the kit drives the cells' clock pins in place of the clock tree, and its current is counted with the logic.
+The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. Each supply figure adds two runs over the same clocks, from one done strobe to the next: the analog blocks with the sequencer in d_cosim, and the synthesized sequencer on the kit's cells alone, driven from a log of every clock of the first run and checked against it flop by flop. CI simulates 25 clocks of the cells in the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, 3 at its end), every clock that opens or closes a phase among them, and gives every other clock the mean charge of the sampled inner clocks of its phase. One clkbuf_16 of the kit drives the cells' clock pins in place of the clock tree, and its current is counted with the logic. The cells run on the 2.5 MHz window only: each clock of the 20 MHz window takes the charge of its like in the 2.5 MHz window, since their charge per clock was 1.2756 and 1.2797 pC when both windows ran on the cells (clean-clone run of 2168cfe).
 
 Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a missing MIM contact in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
 
@@ -152,7 +152,7 @@ The drawn core (above) is the integrator at 35,776 um² and the comparator at 5,
 
 signoff/pending lists what is not met yet.
 
-- The logic's share of the supply figures is sampled in CI (32 clocks of the cells in each window). `make supply_logic` simulates every clock, outside CI.
+- The logic's share of the supply figures is sampled in CI (25 clocks of the cells in the 2.5 MHz window). `make supply_logic` simulates every clock, outside CI.
 - ngspice drops the string's temperature coefficients and its body noise. Both are corrected by hand as described above.
 - The comparator's margin at fast_hot and 20 MHz is thin on the extraction (its trip band reaches 0.38 mV against the bench's 0.5 mV).
 - Finding B1 of the plan review is open. A comparator stuck low at k below 16 gives code = preload with no flag until k changes.

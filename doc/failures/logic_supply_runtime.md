@@ -28,7 +28,21 @@ With every clock of the 2.5 MHz window simulated at reltol 1e-4, each of the fou
 
 A segment of the window starts a quarter period before a rising edge, where the clock is low and every slave latch holds. `.ic` sets both nodes of each slave latch from the record, and the operating point solves the rest. Without the `.ic` the operating point left flops near 1.14 V. With it the first Newton run fails after 100 iterations and gmin stepping finds the point, so the deck sets noopiter, which halves the 100 s of that operating point. Segments run side by side, each on one thread. A run of the cells holds 2.8 GB, mostly the kit's model cards copied for each transistor, and eight at once ran the 24 GB machine out of memory. With four at once beside the other benches, a clean-clone `.ci/run` of 5925e47 took 40.2 minutes and 227.7 CPU-minutes, against 16.8 and 80.8 before the logic joined the supply benches, so at most two run on the machine at a time and each window samples fewer clocks.
 
-The segments of one clock of the cells still cost about 15 s of one core, so CI simulates runs of 10 clocks at the start and the end of each window and one of 12 across the change from charge to hold to discharge, 32 clocks in all. A segment starts while the channel deck is still running, as soon as the clock log fixes it. The clocks that open or close a phase draw charges of their own (the load, the count that wraps at the start of the discharge, the done), and all of them lie in those runs. Every other clock takes the mean charge of the sampled inner clocks of its phase (the sequencer's state after its edge). On the every-clock run of the 2.5 MHz window at tt (`make supply_logic`, 199 clocks, no flop state wrong) the cells drew 3.176 uA, and the sampled clocks of that same run, taken this way, give 3.180 uA. Runs of 12 and 8 clocks gave -0.4% and +2.1%. Taking the phase means over every sampled clock, the opening and closing ones too, had given +3.6% to +8%.
+The segments of one clock of the cells still cost about 15 s of one core, so CI simulated runs of 10 clocks at the start and the end of each window and one of 12 across the change from charge to hold to discharge, 32 clocks in all (the end run is now 3 clocks, below). A segment starts while the channel deck is still running, as soon as the clock log fixes it. The clocks that open or close a phase draw charges of their own (the load, the count that wraps at the start of the discharge, the done), and all of them lie in those runs. Every other clock takes the mean charge of the sampled inner clocks of its phase (the sequencer's state after its edge). On the every-clock run of the 2.5 MHz window at tt (`make supply_logic` at 6916c9b, 199 clocks, no flop state wrong) the cells drew 3.176 uA, and the sampled clocks of that same run, taken this way, give 3.180 uA. Runs of 12 and 8 clocks gave -0.4% and +2.1%. Taking the phase means over every sampled clock, the opening and closing ones too, had given +3.6% to +8%.
+
+## The cells slow every bench beside them
+
+The clean-clone CI run of 6916c9b took 2,548 s (42.5 minutes). Its benches other than supply ran about three times longer than alone: chan at tt took 15.4 minutes of wall time against 4.6 CPU-minutes alone, and a ratio sample 45 s against 11 s. A run of the cells sweeps 2.8 GB of per-transistor model cards, and the machine's 8 cores share one 8 MB L3 cache. Six 3-clock segments side by side each took 183 to 203 s of CPU against 138 s alone. `signoff sim signoff/thuslope.toml supply --corner tt` on its own took 17.9 minutes and 50.7 CPU-minutes, with the 20 MHz deck already cut to k = 96 first and 420 clocks. Two thirds of that was the cells. Looser tolerances stay out (above), and so does bypass: on a 3-clock segment it cut the transient by 20%, but it moved single clocks' charges by 2 to 3% and the clock input's by 25%. `.option chgtol=1e-13` halved the points and gave a first clock of 2.00 pC against 1.67 pC.
+
+So the supply bench runs fewer clocks, of both decks and of the cells:
+
+- The supply decks' images raise start with the reset (chan_stim START_CLOCKS = 4), so the search owed after reset is the first conversion's own. That takes one search out: 22 clocks at 2.5 MHz and 84 at 20 MHz.
+- The 20 MHz deck starts out at vcm (0.6 V) instead of 0.65 V. Out moves eight times less a clock there, so the search after reset takes 18 clocks instead of 101. The deck runs k = 64 first instead of k = 96. A k = 64 charge moves out by about twice the I_REF step that stopped k = 32. A window that holds a trip search now fails the bench, so a first conversion that ends as a dead source cannot pass unseen. The 20 MHz window starts at edge 129 instead of 345, and the deck stops at 345 clocks instead of 620. The 2.5 MHz window starts at edge 76 instead of 98, and that deck stops at 285 clocks instead of 300. In standalone runs of the decks at tt with the extracted core, the analog currents did not move: 37.1855 uA at 2.5 MHz and 43.3636 uA at 20 MHz, against 37.185 and 43.3633 uA before.
+- The end run of the cells holds 3 clocks instead of 10: the last inner clock of the discharge, its closing clock and the done. It is the last run of the bench, and the one that the bench waits for. An every-clock run of the 2.5 MHz window of the new deck at tt had 199 clocks in five 40-clock segments side by side (89 CPU-minutes), and no flop state was wrong. The cells drew 3.1759 uA in it. The sample plan taken from the same clocks gives +0.31% with the 3-clock end run, +0.02% with 10 clocks, +0.54% with 2 and -0.33% with 4. The bench's own sampled runs start from `.ic`. Their first clock drew up to 8.5% more than the same clock of the every-clock run, and single clocks later in a run differed by up to ±7%, mostly cancelled by the next clock. Together that put the bench's standalone figure at 3.188 uA (+0.4%).
+- The runs of the cells share three places instead of two, so the last 20 MHz runs need not wait for the 2.5 MHz ones.
+- The cells run on the 2.5 MHz window only. Their charge per clock does not depend on the clock: in the clean-clone run of 2168cfe, with both windows sampled on the cells, it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz. Each clock of the 20 MHz window now takes the charge of the clock as far from the start of its phase's run in the 2.5 MHz window, or in the second half of the run as far from its end. So every clock that opens or closes a run takes its like. Both windows must run the same phases, or the bench fails. From the sampled clocks of that run this gives 25.51 uA at 20 MHz, against 25.59 uA from the 20 MHz window's own cells (-0.3%). The clock input gives 0.391 against 0.344 uA; that figure is printed, not added. In that run the 20 MHz window's three runs of the cells took 22 minutes of wall time on the loaded machine.
+- `make check` runs the tests beside the sign-off instead of before it, which took 2 minutes of one core.
+- `make signoff` starts the three configurations side by side, the channel first, and prints each log whole when its run ends. The two drawn blocks take about three minutes, which used to come before the channel's longest bench.
 
 ## The clock input
 
