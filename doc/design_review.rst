@@ -137,11 +137,11 @@ The plan was reviewed before design work by readers who had only the specificati
      - A clean-clone .ci/run of 168f804 took 46.9 minutes and 300 CPU-minutes on one machine. The 40 mismatch samples of the ratio bench each swept 34 temperatures, and every channel transient carried a second copy of both sources for the prediction, about 30% of each time point.
      - moderate
      - A mismatch sample sweeps eight temperatures, which gave the same worst error as the full grid (doc/failures/ci_runtime.md). The prediction comes from the sources alone at the corner (benches/prediction.sp), which the chan bench runs beside its conversion deck, so no channel transient carries the copy. Every row, corner and sample is kept. A looser charge tolerance was tried and dropped, because it moved a residue by 0.6 LSB.
-     - .ci/run in a clean clone of 1fad09a: 15.0 minutes of wall time and 72.9 CPU-minutes on 8 cores, with the same figures as before (temp_error_mismatch 1.69 C at sample 17 on the sparse grid, as on the full one), and of 7007985 with the quiet comparator and its idle_ripple bench: 16.8 minutes and 80.8 CPU-minutes
-     - fixed
+     - .ci/run in a clean clone of 1fad09a: 15.0 minutes of wall time and 72.9 CPU-minutes on 8 cores, with the same figures as before (temp_error_mismatch 1.69 C at sample 17 on the sparse grid, as on the full one), and of 7007985 with the quiet comparator and its idle_ripple bench: 16.8 minutes and 80.8 CPU-minutes. With the logic's cells in the supply bench: 6916c9b 42.5 minutes (CI's landing run), 2168cfe 33.4 minutes and 220.5 CPU-minutes, 0bd4287 27.7 minutes and 195.8 CPU-minutes (doc/failures/logic_supply_runtime.md)
+     - open: the wall time is under 30 minutes, the CPU time over 150 minutes
    * - E4
      - The supply row left out the logic. The 2.5 MHz run with the synthesized sequencer on the kit's cells in place of d_cosim took 91 minutes, so CI judged the analog current alone.
      - moderate
      - The channel deck logs every clock of the sequencer in d_cosim (inputs and registers), and the sequencer's cells then run alone from that log in segments started by .ic from the logged state. Every flop of the cells is checked against the log at every clock. CI samples 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, 3 at its end), every clock that opens or closes a phase among them, and gives every other clock the mean of the sampled inner clocks of its phase. One clkbuf_16 drives the cells' clock pins in place of the clock tree, since the bench's 2 ns edge on 64 clock pins let a counter flop take two counts in one clock. The 20 MHz deck runs k = 64 first, because a k = 32 charge at T1 = 128 and 20 MHz ended as a dead source and put a trip search into its window, and a window that holds a trip search fails the bench. The cells run on the 2.5 MHz window only, and each clock of the 20 MHz window takes the charge of its like there (1.2756 and 1.2797 pC a clock when both ran on the cells, 2168cfe). Both supply decks raise start with the reset, so the search owed after reset is the first conversion's own, and the 20 MHz deck starts out at vcm.
-     - supply_current and supply_current_20mhz through thuslope.supply_bench; `signoff sim signoff/thuslope.toml supply --corner tt`: 40.40 uA (37.19 analog, 2.82 cells, 0.39 clock pins), supply_20mhz: 69.24 uA (43.36, 22.75, 3.12); `make supply_logic` simulates every clock outside CI
+     - supply_current and supply_current_20mhz through thuslope.supply_bench, in the clean-clone run of 0bd4287: 40.37 uA at 2.5 MHz (37.19 analog, 3.19 cells, 0.05 into the clock input) and 68.88 uA at 20 MHz (43.36, 25.51, 0.39); every clock of the 2.5 MHz window on the cells gave 3.176 uA for the cells (outside CI); `make supply_logic` simulates every clock of both windows outside CI
      - fixed

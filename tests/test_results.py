@@ -16,6 +16,21 @@ def test_rows_of_a_run():
     assert lines[4].startswith("| pm_ref | at least 55 | 72.1 | 78.6 | 69.6 | deg |")
 
 
+def test_a_figure_of_no_corner_goes_below_the_table(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\npm_integrator,tt,76.1,deg,layout\n"
+                      "integrator_area,the bounding box of integrator,35775.7,um2,layout\n")
+    lines = results.table(results.read_values(values),
+                          {"pm_integrator": {"min": 55}, "integrator_area": {"max": 42088, "stretch": True}})
+    assert lines[2].startswith("| pm_integrator | at least 55 | 76.1 |  |  | deg |")
+    assert lines[-1] == ("- integrator_area (stretch): 35,776 um2 (the bounding box of integrator), at most 42,088; "
+                         "drawn integrator")
+    # a row with values at a corner and of none is garbled
+    values.write_text("row,where,value,unit\npm_integrator,tt,76.1,deg\npm_integrator,the box,1,deg\n")
+    with pytest.raises(results.ResultsError):
+        results.table(results.read_values(values), {"pm_integrator": {"min": 55}})
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_is_the_least_margin_in_either_order(order):
     entries = [("sample 1", 0.4), ("sample 2", -0.7), ("sample 3", 0.6)][::order]

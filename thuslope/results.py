@@ -20,7 +20,7 @@ NETLIST = {
     "code_typical": "extracted core", "code_corners": "extracted core", "scale_k32": "extracted core",
     "scale_k96": "extracted core", "test_mode": "extracted core",
     "supply_current": "extracted core, sequencer on the kit's cells",
-    "supply_current_20mhz": "extracted core, sequencer on the kit's cells",
+    "supply_current_20mhz": "extracted core, sequencer's cells of the 2.5 MHz window",
     "temp_error": "sources, schematic", "temp_error_mismatch": "sources, schematic",
     "temp_error_fast_low_supply": "sources, schematic", "temp_error_fast_low_supply_mismatch": "sources, schematic",
     "pm_integrator": "extracted integrator", "pm_ctat": "schematic", "pm_ref": "schematic",
@@ -71,7 +71,11 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise ResultsError(f"{path}:{number}: {line['value']!r} is not a number") from None
-            found.append((line["row"], words[0], words[1] if len(words) > 1 else "", value, line["unit"]))
+            if words[0] in CORNERS:
+                found.append((line["row"], words[0], words[1] if len(words) > 1 else "", value, line["unit"]))
+            else:
+                # a figure of no corner, such as a drawn block's area
+                found.append((line["row"], "", line["where"] or "", value, line["unit"]))
     if not found:
         raise ResultsError(f"{path} holds no value")
     return found
@@ -116,20 +120,26 @@ def table(values, specs):
             raise ResultsError(f"row {row} has no spec")
         rows.setdefault(row, {"unit": unit, "corners": {}})["corners"].setdefault(corner, []).append((where, value))
     lines = ["| row | limit | tt | slow_cold | fast_hot | unit | netlist |", "|---|---|---|---|---|---|---|"]
+    unbound = []
     for row, found in rows.items():
         spec = specs[row]
         name = f"{row} (stretch)" if spec.get("stretch") else row
+        if "" in found["corners"]:
+            if len(found["corners"]) > 1 or len(found["corners"][""]) > 1:
+                raise ResultsError(f"row {row} mixes a figure of no corner with others")
+            where, value = found["corners"][""][0]
+            unbound.append(f"- {name}: {number(value)} {found['unit']} ({where}), {limit_text(spec)}; "
+                           f"{NETLIST.get(row, 'schematic')}")
+            continue
         cells = [cell(found["corners"][corner], spec) if corner in found["corners"] else "" for corner in CORNERS]
-        others = sorted(set(found["corners"]) - set(CORNERS))
-        if others:
-            raise ResultsError(f"row {row} has values at {', '.join(others)}")
         lines.append(f"| {name} | {limit_text(spec)} | {' | '.join(cells)} | {found['unit']} | "
                      f"{NETLIST.get(row, 'schematic')} |")
-    return lines
+    return lines + ([""] + unbound if unbound else [])
 
 
 def block(build, commit):
-    lines = [START, "", f"Values of `signoff run` in {build} at commit {commit}, one table a configuration.", ""]
+    lines = [START, "", f"Values of `signoff run` at commit {commit} (spec/values.csv of each configuration), one "
+             "table a configuration.", ""]
     for config in CONFIGS:
         specs = read_specs(ROOT / "signoff" / f"{config}.toml")
         values = read_values(Path(build) / config / "spec" / "values.csv")

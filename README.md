@@ -22,11 +22,63 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 7007985 on 2026-12-22 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml). `time bash .ci/run` gave 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) on 8 cores. All three configurations ended SIGNOFF PASS, with every row met. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a clean clone of commit 0bd4287 on 2026-12-23 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, side by side, with the 270 tests beside them). `time bash .ci/run` gave 27.7 minutes of wall time and 195.8 CPU-minutes (user 194.0, sys 1.8) on 8 cores. That is over the aim of 150 CPU-minutes: the logic's cells in the supply bench and the eight busy cores sharing one cache cost the rest (doc/failures/logic_supply_runtime.md). All three configurations ended SIGNOFF PASS, with every row met (28 of 28 rows and 4 of 4 faults in signoff/thuslope.toml). The tables are written from that run's values by `python3 -m thuslope.results`. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-(written from the closing sign-off run)
+Values of `signoff run` at commit 0bd4287 (spec/values.csv of each configuration), one table a configuration.
+
+signoff/thuslope.toml:
+
+| row | limit | tt | slow_cold | fast_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| code_typical | -1 to 1 | 0.7176 |  |  | LSB | extracted core |
+| code_corners | -2 to 2 | 0.7176 | -0.265 | -0.7783 | LSB | extracted core |
+| scale_k32 | -2 to 2 | -0.5 | 0.25 | 0.5 | LSB | extracted core |
+| scale_k96 | -2 to 2 | -0.5 | -0.25 | 0.5 | LSB | extracted core |
+| test_mode | 62 to 66 | 64 | 64 | 64 | LSB | extracted core |
+| supply_current | at most 80 | 40.37 |  |  | uA | extracted core, sequencer on the kit's cells |
+| temp_error | at most 3 | 0.0454 | 0.8093 | 0.1595 | C | sources, schematic |
+| temp_error_mismatch | at most 3 | 1.823 (sample 17, worst of 20) |  |  | C | sources, schematic |
+| pm_integrator | at least 55 | 76.11 | 79.08 | 71.78 | deg | extracted integrator |
+| pm_ctat | at least 55 | 84.84 | 73.77 | 87.22 | deg | schematic |
+| pm_ref | at least 55 | 72.1 | 78.62 | 69.63 | deg | schematic |
+| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 241.9 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
+| startup_time | at most 100 | 12.53 (ramp_us=1, worst of 2) | 18.71 (ramp_us=1, worst of 2) | 17.44 (ramp_us=1, worst of 2) | us | schematic |
+| model_agreement | -1 to 1 | 0 | 0 | 0 | LSB | model, extracted core |
+| inl_1024 (stretch) | -1 to 1 | -0.1112 | -0.1148 | -0.1179 | LSB | model |
+| temp_step_1024 (stretch) | at most 0.7 | 0.6087 | 0.6214 | 0.6069 | C | model |
+| logic_bench | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
+| logic_checks | at least 100 | 30,229 |  |  | count | sequencer and model in Icarus |
+| logic_reset | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
+| flow_violations | at most 0 | 0 |  |  | count | routed sequencer, sky130hd |
+| flow_setup | at least 0 | 34.85 |  |  | ns | routed sequencer |
+| flow_hold | at least 0 | 0.13 |  |  | ns | routed sequencer |
+| supply_current_20mhz (stretch) | at most 80 | 68.88 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
+| steering_charge | at most 0.07 | 0.001563 | 0.001601 | 0.003122 | LSB | extracted core |
+| comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
+| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.185 (fclk=20000000.0, worst of 2) | 0.8567 (fclk=2500000.0, worst of 2) | mV | extracted core |
+| temp_error_fast_low_supply | at most 3 |  |  | 0.3384 | C | sources, schematic |
+| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.992 (vdd=1.62 sample 17, worst of 20) | C | sources, schematic |
+| startup_zero_current | at least 100 | 272.5 | 241.9 | 276.2 | nA | schematic |
+| startup_zero_time | at most 100 | 31 | 35.51 | 32.41 | us | schematic |
+| test_mode_replica_mismatch | 62 to 66 | 63.65 (sample 6, worst of 20) |  |  | LSB | ref_src, schematic |
+
+signoff/integrator.toml:
+
+| row | limit | tt | slow_cold | fast_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| pm_integrator | at least 55 | 76.11 | 79.11 | 71.73 | deg | extracted integrator |
+
+- integrator_area (stretch): 35,776 um2 (the bounding box of integrator), at most 42,088; drawn integrator
+
+signoff/comparator.toml:
+
+| row | limit | tt | slow_cold | fast_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
+
+- comparator_area (stretch): 5323 um2 (the bounding box of comparator), at most 5400; drawn comparator
 
 <!-- end of results table -->
 
@@ -78,7 +130,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | command | what it does |
 |---|---|
 | `make chan` | builds the sequencer image and runs one whole-channel conversion on transistors, for example `make chan CORNER=ss VDD=1.62 T=125 K=32`, and prints the code beside k·I_CTAT/I_REF of the same corner's sources |
-| `make check` | installs pytest and matplotlib if they are missing, runs the tests, prints `signoff/pending`, draws the core and runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml |
+| `make check` | installs pytest and matplotlib if they are missing, prints `signoff/pending`, draws the core and runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml side by side, with the tests beside them; any failure fails it |
 
 `make testmode` prints the test-mode code against 64. Both run on the extracted integrator and comparator. `make gds` draws the core, `make core` also signs off both drawn blocks and reruns the chan and testmode benches on them, and `make crossings` runs each block's shortest bench at the four crossings of the ranges and writes doc/crossings.md. `make tables` writes gm/ID, V_EB, inverter delay and string R(T) tables to build/tables and says whether ngspice follows the card's R(T).
 

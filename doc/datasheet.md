@@ -45,11 +45,63 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Results
 
-Every figure comes from the sign-off run in a clean clone of commit 7007985 (16.8 minutes and 80.8 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+Every figure comes from the sign-off run in a clean clone of commit 0bd4287 on 2026-12-23 (27.7 minutes and 195.8 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-(written from the closing sign-off run)
+Values of `signoff run` at commit 0bd4287 (spec/values.csv of each configuration), one table a configuration.
+
+signoff/thuslope.toml:
+
+| row | limit | tt | slow_cold | fast_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| code_typical | -1 to 1 | 0.7176 |  |  | LSB | extracted core |
+| code_corners | -2 to 2 | 0.7176 | -0.265 | -0.7783 | LSB | extracted core |
+| scale_k32 | -2 to 2 | -0.5 | 0.25 | 0.5 | LSB | extracted core |
+| scale_k96 | -2 to 2 | -0.5 | -0.25 | 0.5 | LSB | extracted core |
+| test_mode | 62 to 66 | 64 | 64 | 64 | LSB | extracted core |
+| supply_current | at most 80 | 40.37 |  |  | uA | extracted core, sequencer on the kit's cells |
+| temp_error | at most 3 | 0.0454 | 0.8093 | 0.1595 | C | sources, schematic |
+| temp_error_mismatch | at most 3 | 1.823 (sample 17, worst of 20) |  |  | C | sources, schematic |
+| pm_integrator | at least 55 | 76.11 | 79.08 | 71.78 | deg | extracted integrator |
+| pm_ctat | at least 55 | 84.84 | 73.77 | 87.22 | deg | schematic |
+| pm_ref | at least 55 | 72.1 | 78.62 | 69.63 | deg | schematic |
+| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 241.9 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
+| startup_time | at most 100 | 12.53 (ramp_us=1, worst of 2) | 18.71 (ramp_us=1, worst of 2) | 17.44 (ramp_us=1, worst of 2) | us | schematic |
+| model_agreement | -1 to 1 | 0 | 0 | 0 | LSB | model, extracted core |
+| inl_1024 (stretch) | -1 to 1 | -0.1112 | -0.1148 | -0.1179 | LSB | model |
+| temp_step_1024 (stretch) | at most 0.7 | 0.6087 | 0.6214 | 0.6069 | C | model |
+| logic_bench | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
+| logic_checks | at least 100 | 30,229 |  |  | count | sequencer and model in Icarus |
+| logic_reset | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
+| flow_violations | at most 0 | 0 |  |  | count | routed sequencer, sky130hd |
+| flow_setup | at least 0 | 34.85 |  |  | ns | routed sequencer |
+| flow_hold | at least 0 | 0.13 |  |  | ns | routed sequencer |
+| supply_current_20mhz (stretch) | at most 80 | 68.88 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
+| steering_charge | at most 0.07 | 0.001563 | 0.001601 | 0.003122 | LSB | extracted core |
+| comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
+| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.185 (fclk=20000000.0, worst of 2) | 0.8567 (fclk=2500000.0, worst of 2) | mV | extracted core |
+| temp_error_fast_low_supply | at most 3 |  |  | 0.3384 | C | sources, schematic |
+| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.992 (vdd=1.62 sample 17, worst of 20) | C | sources, schematic |
+| startup_zero_current | at least 100 | 272.5 | 241.9 | 276.2 | nA | schematic |
+| startup_zero_time | at most 100 | 31 | 35.51 | 32.41 | us | schematic |
+| test_mode_replica_mismatch | 62 to 66 | 63.65 (sample 6, worst of 20) |  |  | LSB | ref_src, schematic |
+
+signoff/integrator.toml:
+
+| row | limit | tt | slow_cold | fast_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| pm_integrator | at least 55 | 76.11 | 79.11 | 71.73 | deg | extracted integrator |
+
+- integrator_area (stretch): 35,776 um2 (the bounding box of integrator), at most 42,088; drawn integrator
+
+signoff/comparator.toml:
+
+| row | limit | tt | slow_cold | fast_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
+
+- comparator_area (stretch): 5323 um2 (the bounding box of comparator), at most 5400; drawn comparator
 
 <!-- end of results table -->
 
@@ -65,7 +117,7 @@ The host turns the ratio into temperature through the fixed quadratic fit made a
 
 ![Temperature error](temperature_error.png)
 
-The error after the 25 C offset stays within 0.81 C at the three corners (slow_cold is worst at -40 C) and within 1.69 C over the 20 mismatch samples at tt. Most of the slow_cold error comes from the CTAT OTA's tail, which leaves saturation at ss, 1.62 V and -40 C. The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
+The error after the 25 C offset stays within 0.81 C at the three corners (slow_cold is worst at -40 C) and within 1.82 C over the 20 mismatch samples at tt (sample 17; 1.99 C at fast_hot with 1.62 V), in the run of 0bd4287. Most of the slow_cold error comes from the CTAT OTA's tail, which leaves saturation at ss, 1.62 V and -40 C. The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
 
 ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, and the fit was made the same way. Without that correction the simulated V_EB would be off against silicon by +3.3 mV at -40 C and -9.3 mV at 125 C, because the pnp is biased at V_EB/R.
 

@@ -23,3 +23,5 @@ Most time points of a channel transient sit on the clock edges, about 130 a cloc
 `time bash .ci/run` in a clean clone of 1fad09a, with ../shared beside it and HOME empty, took 15.0 minutes of wall time and 72.9 CPU-minutes (user 72.4, sys 0.6) on 8 cores and ended SIGNOFF PASS for all three configurations with the same figures as before. A run of each bench alone at tt on one core (`signoff sim ... --corner tt -j 1`): chan 4.6 CPU-minutes (6.4 with the copy), testmode 2.6, model 5.7 (7.2 with the copy), the ratio bench 47 s nominal and 11 s a sample.
 
 After the comparator moved to bias branches of its own and the idle_ripple bench joined, the clean-clone run of 7007985 took 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) and ended SIGNOFF PASS for all three configurations.
+
+The logic's cells then joined the supply bench. The clean-clone runs of 6916c9b (42.5 minutes, CI's landing run), 2168cfe (33.4 minutes and 220.5 CPU-minutes) and 0bd4287 (27.7 minutes and 195.8 CPU-minutes, user 194.0 and sys 1.8) all ended SIGNOFF PASS. doc/failures/logic_supply_runtime.md has what each changed. The wall time is under 30 minutes again, and the CPU time is over 150 minutes.
