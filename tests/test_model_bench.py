@@ -246,3 +246,14 @@ def test_steering_charge_in_lsb():
     # 2 fC and -1 fC of pair charge against 0.5 uA for one 400 ns clock
     found = bench.steering_figures(bench.steering_parameters(steering_run()))
     assert found["charge_lsb"] == pytest.approx(3e-15 / (0.5e-6 * 400e-9), rel=2e-2)
+
+
+def test_signoff_environment_in_order_and_missing(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert decks.signoff_environment("SIGNOFF_TEMP", "SIGNOFF_HEADER") == ["27", "h.spice"]
+    assert decks.signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP") is None
+    assert "SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_NETLIST", "")
+    assert decks.signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST") is None

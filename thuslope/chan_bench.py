@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thuslope import codes
-from thuslope.decks import DeckError, run_deck
+from thuslope.decks import DeckError, run_deck, signoff_environment
 
 PREDICTION = "benches/prediction.sp"
 # deck, the table it writes, the k of its conversions in order, T1
@@ -39,11 +39,10 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m thuslope.chan_bench {'|'.join(BENCHES)}", file=sys.stderr)
         return 2
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if not header or not netlist or temperature is None:
-        print("Error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set", file=sys.stderr)
+    found = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    if found is None:
         return 2
+    header, netlist, temperature = found
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = measure(argv[0], folder, header, netlist, float(temperature))

@@ -1,8 +1,10 @@
 """Bench decks run through a corner's header and cells, as signoff runs them, for the command benches."""
 
 import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from thuslope import spice
@@ -12,6 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 
 class DeckError(Exception):
     pass
+
+
+def signoff_environment(*names):
+    """The values of the variables that signoff sets for a command bench, in order, or None after saying on stderr
+    that one of them is missing or empty."""
+    values = [os.environ.get(name, "") for name in names]
+    if not all(values):
+        print(f"Error: {', '.join(names[:-1])} and {names[-1]} must be set", file=sys.stderr)
+        return None
+    return values
 
 
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from thuslope import codes
-from thuslope.decks import FIGURE, DeckError, run_deck
+from thuslope.decks import FIGURE, DeckError, run_deck, signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 400e-9                  # s, 2.5 MHz
@@ -369,12 +369,10 @@ def main():
         print("usage: python3 -m thuslope.model_bench [steering]", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if not header or not netlist or temperature is None:
-        print("Error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP must be set", file=sys.stderr)
+    found = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    if found is None:
         return 2
+    header, netlist, temperature = found
     folder.mkdir(parents=True, exist_ok=True)
     try:
         rows, ratio, parameters, steering, comparator, noise, transistor = measure(folder, header, netlist, float(temperature))

@@ -10,7 +10,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from thuslope import codes, netlist
-from thuslope.decks import ROOT, DeckError, run_deck
+from thuslope.decks import ROOT, DeckError, run_deck, signoff_environment
 
 LOGIC_DECK = "benches/supply_logic.sp"
 SYNTH_VERILOG = ROOT / "build/synth/orfs/results/sky130hd/thuslope_seq/base/1_2_yosys.v"
@@ -447,11 +447,10 @@ def main(argv=None):
     if not names or any(name not in BENCHES for name in names) or len(set(names)) != len(names):
         print(f"usage: python3 -m thuslope.supply_bench {{{'|'.join(BENCHES)}}}... [--every-clock]", file=sys.stderr)
         return 2
-    header, netlist_path = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not header or not netlist_path or vdd is None:
-        print("Error: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set", file=sys.stderr)
+    found = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    if found is None:
         return 2
+    header, netlist_path, vdd = found
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # a bench whose cells' charges come from another bench's runs no cells of its own, unless every clock is wanted
     borrows = {name: BENCHES[name][3] for name in names
