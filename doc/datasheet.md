@@ -45,11 +45,11 @@ k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a 
 
 ## Results
 
-Every figure comes from the sign-off run in a clean clone of commit 0bd4287 on 2026-12-23 (27.7 minutes and 195.8 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+Every figure comes from the sign-off run in a clean clone of commit 5bf83ad on 2026-12-23 (27.2 minutes and 190.6 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit 0bd4287 (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit 5bf83ad (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 
