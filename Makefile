@@ -19,33 +19,34 @@ deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # COSIMULATION IMAGES
+# Each image's parameters are in its rule, so an image is rebuilt when this file changes.
 cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/supply_20mhz.vvp $(COSIM)/single.vvp
 
-$(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL)
+$(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s chan_stim $^
+	iverilog -g2012 -o $@ -s chan_stim $(filter-out Makefile,$^)
 
-$(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL)
+$(COSIM)/supply.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=32 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
-	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $^
+	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $(filter-out Makefile,$^)
 
-$(COSIM)/supply_20mhz.vvp: benches/chan_stim.sv $(RTL)
+$(COSIM)/supply_20mhz.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=64 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
-	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $^
+	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $(filter-out Makefile,$^)
 
-$(COSIM)/single.vvp: benches/chan_stim.sv $(RTL)
+$(COSIM)/single.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.CONVERSIONS=1 $^
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.CONVERSIONS=1 $(filter-out Makefile,$^)
 
-$(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL)
+$(COSIM)/testmode.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $^
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.TEST_MODE=1 -Pchan_stim.PRELOAD=128 -Pchan_stim.CONVERSIONS=1 $(filter-out Makefile,$^)
 
-$(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL)
+$(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.T1_LONG=1 -Pchan_stim.CONVERSIONS=1 $^
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.T1_LONG=1 -Pchan_stim.CONVERSIONS=1 $(filter-out Makefile,$^)
 
 # SEQUENCER ON STANDARD CELLS
 # the flow's synthesis, then a SPICE subcircuit of the kit's cells; the load-once registers must keep their enable
@@ -143,11 +144,11 @@ test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and any failure fails the target; the drawn blocks run beside the channel, whose supply
-# bench is the longest run, and each log is printed whole when its run ends
+# bench is the longest run, and each log is printed whole, in this order, when its run ends
 SIGNOFF_CONFIGS := integrator comparator thuslope
 signoff: cosim gds synth
 	@mkdir -p build/signoff; status=0; \
-	for config in thuslope integrator comparator; do signoff run signoff/$$config.toml > build/signoff/$$config.log 2>&1 & \
+	for config in $(SIGNOFF_CONFIGS); do signoff run signoff/$$config.toml > build/signoff/$$config.log 2>&1 & \
 	  eval "pid_$$config=$$!"; done; \
 	for config in $(SIGNOFF_CONFIGS); do eval "wait \$$pid_$$config" || status=1; cat build/signoff/$$config.log; done; \
 	exit $$status

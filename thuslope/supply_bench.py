@@ -447,10 +447,10 @@ def main(argv=None):
     if not names or any(name not in BENCHES for name in names) or len(set(names)) != len(names):
         print(f"usage: python3 -m thuslope.supply_bench {{{'|'.join(BENCHES)}}}... [--every-clock]", file=sys.stderr)
         return 2
-    found = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    if found is None:
+    environment = signoff_environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    if environment is None:
         return 2
-    header, netlist_path, vdd = found
+    header, netlist_path, vdd = environment
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # a bench whose cells' charges come from another bench's runs no cells of its own, unless every clock is wanted
     borrows = {name: BENCHES[name][3] for name in names
