@@ -143,5 +143,5 @@ The plan was reviewed before design work by readers who had only the specificati
      - The supply row left out the logic. The 2.5 MHz run with the synthesized sequencer on the kit's cells in place of d_cosim took 91 minutes, so CI judged the analog current alone.
      - moderate
      - The channel deck logs every clock of the sequencer in d_cosim (inputs and registers), and the sequencer's cells then run alone from that log in segments started by .ic from the logged state. Every flop of the cells is checked against the log at every clock. CI samples 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, 3 at its end), every clock that opens or closes a phase among them, and gives every other clock the mean of the sampled inner clocks of its phase. One clkbuf_16 drives the cells' clock pins in place of the clock tree, since the bench's 2 ns edge on 64 clock pins let a counter flop take two counts in one clock. The 20 MHz deck runs k = 64 first, because a k = 32 charge at T1 = 128 and 20 MHz ended as a dead source and put a trip search into its window, and a window that holds a trip search fails the bench. The cells run on the 2.5 MHz window only, and each clock of the 20 MHz window takes the charge of its like there (1.2756 and 1.2797 pC a clock when both ran on the cells, 2168cfe). Both supply decks raise start with the reset, so the search owed after reset is the first conversion's own, and the 20 MHz deck starts out at vcm.
-     - supply_current and supply_current_20mhz through thuslope.supply_bench, in the clean-clone run of 0bd4287: 40.37 uA at 2.5 MHz (37.19 analog, 3.19 cells, 0.05 into the clock input) and 68.88 uA at 20 MHz (43.36, 25.51, 0.39); every clock of the 2.5 MHz window on the cells gave 3.176 uA for the cells (outside CI); `make supply_logic` simulates every clock of both windows outside CI
+     - supply_current and supply_current_20mhz through thuslope.supply_bench, in the clean-clone run of 0bd4287: 40.37 uA at 2.5 MHz (37.19 analog, 3.19 cells, 0.05 into the clock input) and 68.88 uA at 20 MHz (43.36, 25.51, 0.39); every clock of the 2.5 MHz window of 2168cfe's deck on the cells gave 3.176 uA for the cells (outside CI); `make supply_logic` simulates every clock of both windows outside CI
      - fixed

@@ -84,7 +84,7 @@ signoff/comparator.toml:
 
 The k = 128 errors lie within one count of quantization, and the chan bench prints the fractional part of the prediction and the residues beside them (at tt the prediction is 69.28 and the count 70). The 20 MHz supply figure uses T1 = 128 to keep the run short, with a k = 64 conversion ahead of the k = 128 one, because a k = 32 charge at T1 = 128 and 20 MHz ends as a dead source. A window that holds a trip search fails the supply bench. Every planted fault was caught in the same run: ref_miller_cap, startup_open and dump_tail_length in the circuits (the last through the steering charge that the model takes), hold_one_clock in the logic, and one layout fault of each drawn block.
 
-The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, and 3 at its end), which hold every clock that opens or closes a phase, and gives every other clock the mean charge of the sampled inner clocks of its phase. Taken from the sampled clocks of an every-clock run of the 2.5 MHz window at tt, that estimate was 3.186 uA against 3.176 uA for every clock (+0.31%). The cells' charge per clock does not depend on the clock: with both windows sampled on the cells it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz (clean-clone run of 2168cfe). So the 20 MHz figure runs only its channel deck, and each clock of its window takes the charge of the same clock of the same phase in the 2.5 MHz window. The bench fails if the two windows do not run the same phases. In that run this gave 25.51 uA for the cells at 20 MHz, against 25.59 uA from the 20 MHz window's own cells. `make supply_logic` simulates every clock of both windows outside CI (doc/failures/logic_supply_runtime.md).
+The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, and 3 at its end), which hold every clock that opens or closes a phase, and gives every other clock the mean charge of the sampled inner clocks of its phase. Taken from the sampled clocks of an every-clock run of the 2.5 MHz window at tt (the supply deck of 2168cfe, 199 clocks in 40-clock segments, outside CI, schematic sources with the extracted core), that estimate was 3.186 uA against 3.176 uA for every clock (+0.31%). The cells' charge per clock does not depend on the clock: with both windows sampled on the cells it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz (clean-clone run of 2168cfe). So the 20 MHz figure runs only its channel deck, and each clock of its window takes the charge of the same clock of the same phase in the 2.5 MHz window. The bench fails if the two windows do not run the same phases. In that run this gave 25.51 uA for the cells at 20 MHz, against 25.59 uA from the 20 MHz window's own cells. `make supply_logic` simulates every clock of both windows outside CI (doc/failures/logic_supply_runtime.md).
 
 The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C, which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
 

@@ -42,6 +42,7 @@ So the supply bench runs fewer clocks, of both decks and of the cells:
 - The runs of the cells share three places instead of two, so the last 20 MHz runs need not wait for the 2.5 MHz ones.
 - The cells run on the 2.5 MHz window only. Their charge per clock does not depend on the clock: in the clean-clone run of 2168cfe, with both windows sampled on the cells, it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz. Each clock of the 20 MHz window now takes the charge of the clock as far from the start of its phase's run in the 2.5 MHz window, or in the second half of the run as far from its end. So every clock that opens or closes a run takes its like. Both windows must run the same phases, or the bench fails. From the sampled clocks of that run this gives 25.51 uA at 20 MHz, against 25.59 uA from the 20 MHz window's own cells (-0.3%). The clock input gives 0.391 against 0.344 uA; that figure is printed, not added. In that run the 20 MHz window's three runs of the cells took 22 minutes of wall time on the loaded machine.
 - `make check` runs the tests beside the sign-off instead of before it, which took 2 minutes of one core.
+- The first run of the k = 64 deck still ran k = 96: the cosimulation images take their parameters from the Makefile's rules but did not depend on the Makefile, so `make cosim` kept the old image. Every image now depends on the Makefile.
 - `make signoff` starts the three configurations side by side, the channel first, and prints each log whole when its run ends. The two drawn blocks take about three minutes, which used to come before the channel's longest bench.
 
 ## The clean-clone runs
