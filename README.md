@@ -22,7 +22,7 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 5bf83ad on 2026-12-23 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, side by side, with the 272 tests beside them). `time bash .ci/run` gave 27.2 minutes of wall time and 190.6 CPU-minutes (user 188.9, sys 1.7) on 8 cores, and every value equal to that of the run of 0bd4287 (27.7 minutes, 195.8 CPU-minutes). That is over the aim of 150 CPU-minutes: the logic's cells in the supply bench and the eight busy cores sharing one cache cost the rest (doc/failures/logic_supply_runtime.md). All three configurations ended SIGNOFF PASS, with every row met (28 of 28 rows and 4 of 4 faults in signoff/thuslope.toml). The tables are written from that run's values by `python3 -m thuslope.results`. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a clean clone of commit 5bf83ad on 2026-12-23 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, side by side, with the 272 tests beside them). `time bash .ci/run` gave 27.2 minutes of wall time and 190.6 CPU-minutes (user 188.9, sys 1.7) on 8 cores, and every value equal to that of the run of 0bd4287 (27.7 minutes, 195.8 CPU-minutes). A later clean clone of 298be9c gave the same values in 23.9 minutes and 169.9 CPU-minutes. That is over the aim of 150 CPU-minutes: the logic's cells in the supply bench and the eight busy cores sharing one cache cost the rest (doc/failures/logic_supply_runtime.md). All three configurations ended SIGNOFF PASS, with every row met (28 of 28 rows and 4 of 4 faults in signoff/thuslope.toml). The tables are written from that run's values by `python3 -m thuslope.results`. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 

@@ -24,4 +24,4 @@ Most time points of a channel transient sit on the clock edges, about 130 a cloc
 
 After the comparator moved to bias branches of its own and the idle_ripple bench joined, the clean-clone run of 7007985 took 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) and ended SIGNOFF PASS for all three configurations.
 
-The logic's cells then joined the supply bench. The clean-clone runs of 6916c9b (42.5 minutes, CI's landing run), 2168cfe (33.4 minutes and 220.5 CPU-minutes) 0bd4287 (27.7 minutes and 195.8 CPU-minutes, user 194.0 and sys 1.8) and 5bf83ad (27.2 minutes and 190.6 CPU-minutes) all ended SIGNOFF PASS. doc/failures/logic_supply_runtime.md has what each changed. The wall time is under 30 minutes again, and the CPU time is over 150 minutes.
+The logic's cells then joined the supply bench. The clean-clone runs of 6916c9b (42.5 minutes, CI's landing run), 2168cfe (33.4 minutes and 220.5 CPU-minutes) 0bd4287 (27.7 minutes and 195.8 CPU-minutes, user 194.0 and sys 1.8) 5bf83ad (27.2 minutes and 190.6 CPU-minutes) and 298be9c (23.9 minutes and 169.9 CPU-minutes, in a clone with no ../shared beside it) all ended SIGNOFF PASS. doc/failures/logic_supply_runtime.md has what each changed. The wall time is under 30 minutes again, and the CPU time is over 150 minutes.

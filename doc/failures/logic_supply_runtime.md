@@ -56,8 +56,9 @@ So the supply bench runs fewer clocks, of both decks and of the cells:
 | 2168cfe | 33.4 min | 220.5 min (user 218.4, sys 2.1) | shorter supply decks, the 3-clock end run, three places, configurations side by side |
 | 0bd4287 | 27.7 min | 195.8 min (user 194.0, sys 1.8) | the cells of the 2.5 MHz window only, the tests beside the sign-off |
 | 5bf83ad | 27.2 min | 190.6 min (user 188.9, sys 1.7) | one reader of the sign-off variables, the results tables; every value equal to 0bd4287's |
+| 298be9c | 23.9 min | 169.9 min (user 168.4, sys 1.5) | images rebuilt with the Makefile; a clone in a temporary folder with no ../shared beside it, so the lock check was not applicable; every value equal to 5bf83ad's |
 
-All five ended SIGNOFF PASS. In the run of 0bd4287 the channel's spec check took 1,426 s and its faults 219 s, and the channel's sign-off started 24 s after the run did. The supply bench printed 40.37 uA (37.19 analog, 3.19 cells) and 68.88 uA (43.36, 25.51).
+All six ended SIGNOFF PASS. In the run of 0bd4287 the channel's spec check took 1,426 s and its faults 219 s, and the channel's sign-off started 24 s after the run did. The supply bench printed 40.37 uA (37.19 analog, 3.19 cells) and 68.88 uA (43.36, 25.51).
 
 The machine stays full for the whole run, so the wall time follows the CPU time. The CPU time is over the aim of 150 minutes. Each ngspice run here costs more CPU when others share the machine. Two signoff sims of the ratio bench (two runs each) took 170 s of CPU alone, 211 to 273 s with four side by side, and 251 s with six side by side. chan at tt took 455 s of CPU alone at 2168cfe, and 348 s at 7007985 on the same deck and netlist a few minutes later. The 3-clock segment of the cells took 139 s and, three hours later, 123 s. So single runs vary by tens of percent from one hour to the next. In the run of 0bd4287, the three runs of the cells took 19 minutes of wall time and the two supply decks 18. Those are summed over runs side by side, out of about 209 for all of the channel's runs. chan, ratio, model and testmode took 43, 35, 28 and 24. A cut to 150 CPU-minutes needs those benches shorter, not only the cells.
 
