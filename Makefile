@@ -10,7 +10,7 @@ RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 LOGIC_DIR ?= build/logic
 LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim synth gds core tables chan testmode crossings model logic long plots supply_logic flow test signoff check pending clean
+.PHONY: all deps cosim synth gds core tables chan testmode crossings model budget logic long plots supply_logic flow test signoff check pending clean
 
 all: cosim
 
@@ -102,6 +102,16 @@ model: deps cosim gds
 # outside CI; writes doc/crossings.md, failures too
 crossings: cosim gds
 	$(PYTHON) -m thuslope.crossings
+
+# MISMATCH BUDGET
+# outside CI: the sources bench at tt with its 20 samples, then each group of devices' share of the temperature
+# error (thuslope.budget), written to doc/mismatch_budget.md with the run that made it
+BUDGET_RUN := build/signoff/thuslope.sim.ratio/spec/ratio
+
+budget: deps
+	signoff sim signoff/thuslope.toml ratio --corner tt
+	$(PYTHON) -m thuslope.budget $(BUDGET_RUN) --corner tt --corner tt_vdd_1.62 > build/mismatch_budget.md
+	@cat build/mismatch_budget.md
 
 # LOGIC BENCH
 # the sequencer with the real-number model; the log is kept beside the image

@@ -28,6 +28,7 @@ set num_threads=1
 let tc1 = -2.47e-3
 let tc2 = 2.7e-6
 echo "# temp_c ratio ictat_a iref_a rt itest_a" > ratio.dat
+echo "# temp_c v_e v_r v_x i_a i_copy i_ctat i_b i_ref_copy i_ref" > factors.dat
 let offset_125 = 1e3
 
 * the deck composes grid, the temperatures in C
@@ -53,6 +54,10 @@ while step < points
   set temp = $temp_text
   option method=gear
   save v(xctat.xsrc.r) v(xctat.xsrc.e) v(xref.top) i(victat) i(viref) i(vitest)
+  * the stacks that feed each string and its copies, for the mismatch budget (thuslope.budget)
+  save @m.xctat.xsrc.xmp6.msky130_fd_pr__pfet_01v8[id] @m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id]
+  save @m.xref.xsrc.xmp5.msky130_fd_pr__pfet_01v8[id] @m.xref.xsrc.xmp10.msky130_fd_pr__pfet_01v8[id]
+  save @m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id]
   tran 1u 100u 0 5u
   let last = length(time) - 1
   let vr = v(xctat.xsrc.r)[last]
@@ -69,6 +74,16 @@ while step < points
   end
   let ratio = ictat / iref
   echo "$temp_text $&ratio $&ictat $&iref $factor_text $&itest" >> ratio.dat
+
+  * FACTORS OF THE RATIO
+  * I_CTAT/I_REF = (v(r)/v(x)) (R_B/R_A) (I_copy/I_A) (I_CTAT/I_copy) / (I_REF/I_B), with I_A the pass
+  * cascode's drain current into string A, I_copy the output copy's into the flip, I_B the master's
+  * into string B and I_REF the held output; the copy's own drain current is printed beside it
+  let ia = abs(@m.xctat.xsrc.xmp6.msky130_fd_pr__pfet_01v8[id][last])
+  let icopy = abs(@m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id][last])
+  let ib = abs(@m.xref.xsrc.xmp5.msky130_fd_pr__pfet_01v8[id][last]) + abs(@m.xref.xsrc.xmp10.msky130_fd_pr__pfet_01v8[id][last])
+  let irc = abs(@m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id][last])
+  echo "$temp_text $&ve $&vr $&vx $&ia $&icopy $&ictat $&ib $&irc $&iref" >> factors.dat
 
   * CTAT OTA OFFSET AT 125 C
   if tc = 125
