@@ -12,6 +12,6 @@ Rclk clk_src clk 100
 .include ../spice/thuslope_chan.spice
 .include ../spice/ctat_unit.spice
 .include ../spice/ref_unit.spice
-Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm thuslope_chan rt={rt}
+Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref rot cmp out vcm thuslope_chan rt={rt}
 * out starts just above the trip point and sum at vcm rather than at a rail, which saves a 100 us search
 .ic v(out)=0.65 v(xchan.sum)=0.6

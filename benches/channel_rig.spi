@@ -1,5 +1,9 @@
 .include channel_core.spi
 
+* ROTATION STATE
+* state 0, which every conversion with dem low runs in
+Vrot rot 0 0
+
 * SEQUENCER IN D_COSIM
 * d_cosim lists each vector from its top bit down
 Abridge [cmp clk] [dcmp dclk] tologic

@@ -8,7 +8,8 @@ Ibias vdd ibias 1u
 Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
-Xctat vdd 0 ibias pbias ret fwd ictat ctat_src rt={rt}
+Vstate s 0 0
+Xctat vdd 0 ibias pbias ret fwd ictat s ctat_src rt={rt}
 Vout ictat hold 0
 Vhold hold 0 0.6
 

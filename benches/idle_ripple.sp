@@ -21,12 +21,13 @@ Rclk clk_src clk 100
 Vctat sel_ctat 0 0
 Vtest sel_test 0 0
 Vrefsel sel_ref 0 0
+Vrot rot 0 0
 
 * CHANNEL
 .include ../spice/thuslope_chan.spice
 .include ../spice/ctat_unit.spice
 .include ../spice/ref_unit.spice
-Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm thuslope_chan rt={rt}
+Xchan vdd 0 vref12 ibias clk sel_ctat sel_test sel_ref rot cmp out vcm thuslope_chan rt={rt}
 Ccmp cmp 0 5f
 * out just above the trip point, so the comparator decides the same way at every clock
 .ic v(out)=0.65 v(xchan.sum)=0.6

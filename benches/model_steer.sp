@@ -3,6 +3,7 @@ thuslope model bench, steering pairs of each source, leakage and a bench current
 .param sel_edge=1n
 
 .include channel_core.spi
+Vrot rot 0 0
 .include string_rt.spi
 
 * SELECTS

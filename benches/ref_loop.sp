@@ -9,7 +9,8 @@ Vref vref12 0 1.2
 Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
-Xref vdd 0 vref12 ibias pcas ret fwd iref itest vcm ref_src rt={rt}
+Vstate s 0 0
+Xref vdd 0 vref12 ibias pcas ret fwd iref itest vcm s ref_src rt={rt}
 
 * LOADS
 * outputs held at the integrator's 0.6 V, vcm loaded by a gate of the size of an lvt input device

@@ -11,7 +11,8 @@ Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 .include spice/ref_unit.spice
-Xref vdd 0 vref12 ibias pcas iref itest vcm ref_unit rt={rt}
+Vstate s 0 0
+Xref vdd 0 vref12 ibias pcas iref itest vcm s ref_unit rt={rt}
 
 * OUTPUTS HELD AT 0.6 V
 Viref hold iref 0

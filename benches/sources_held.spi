@@ -12,8 +12,9 @@ Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 * SOURCES
 .include ../spice/ctat_unit.spice
 .include ../spice/ref_unit.spice
-Xctat vdd 0 ibias pbias ictat ctat_unit rt={rt}
-Xref vdd 0 vref12 ibias pcas iref itest vcm ref_unit rt={rt}
+Vstate s 0 0
+Xctat vdd 0 ibias pbias ictat s ctat_unit rt={rt}
+Xref vdd 0 vref12 ibias pcas iref itest vcm s ref_unit rt={rt}
 
 * OUTPUTS HELD AT 0.6 V
 Victat ictat hold 0

@@ -13,7 +13,8 @@ Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 
 * SOURCE
 .include spice/ctat_unit.spice
-Xctat vdd 0 ibias pbias ictat ctat_unit rt={rt}
+Vstate s 0 0
+Xctat vdd 0 ibias pbias ictat s ctat_unit rt={rt}
 Vmeas ictat hold 0
 Vhold hold 0 0.6
 

@@ -1,5 +1,5 @@
 * ctat_src
-.subckt ctat_src vdd vss ibias pbias og pg ictat rt=1
+.subckt ctat_src vdd vss ibias pbias og pg ictat s rt=1
 
 * PNP
 Xq vss vss e sky130_fd_pr__pnp_05v5_W3p40L3p40 ; large emitter, V_EB near 0.65 V at 0.27 uA

@@ -1,5 +1,5 @@
 * ref_src
-.subckt ref_src vdd vss vref12 ibias pcas x fb iref itest vcm rt=1
+.subckt ref_src vdd vss vref12 ibias pcas x fb iref itest vcm s rt=1
 
 * REFERENCE STRING
 * rt stands for R(T)/R(25) because ngspice drops the card's tc1 and tc2 on this resistor

@@ -1,4 +1,4 @@
 * ref_unit
-.subckt ref_unit vdd vss vref12 ibias pcas iref itest vcm rt=1
-Xsrc vdd vss vref12 ibias pcas top top iref itest vcm ref_src rt={rt}
+.subckt ref_unit vdd vss vref12 ibias pcas iref itest vcm s rt=1
+Xsrc vdd vss vref12 ibias pcas top top iref itest vcm s ref_src rt={rt}
 .ends
