@@ -137,8 +137,8 @@ The plan was reviewed before design work by readers who had only the specificati
      - A clean-clone .ci/run of 168f804 took 46.9 minutes and 300 CPU-minutes on one machine. The 40 mismatch samples of the ratio bench each swept 34 temperatures, and every channel transient carried a second copy of both sources for the prediction, about 30% of each time point.
      - moderate
      - A mismatch sample sweeps eight temperatures, which gave the same worst error as the full grid (doc/failures/ci_runtime.md). The prediction comes from the sources alone at the corner (benches/prediction.sp), which the chan bench runs beside its conversion deck, so no channel transient carries the copy. Every row, corner and sample is kept. A looser charge tolerance was tried and dropped, because it moved a residue by 0.6 LSB.
-     - .ci/run in a clean clone of 1fad09a: 15.0 minutes of wall time and 72.9 CPU-minutes on 8 cores, with the same figures as before (temp_error_mismatch 1.69 C at sample 17 on the sparse grid, as on the full one), and of 7007985 with the quiet comparator and its idle_ripple bench: 16.8 minutes and 80.8 CPU-minutes. With the logic's cells in the supply bench: 6916c9b 42.5 minutes (CI's landing run), 2168cfe 33.4 minutes and 220.5 CPU-minutes, 0bd4287 27.7 minutes and 195.8 CPU-minutes, 5bf83ad 27.2 minutes and 190.6 CPU-minutes (doc/failures/logic_supply_runtime.md)
-     - open: the wall time is under 30 minutes, the CPU time over 150 minutes
+     - .ci/run in a clean clone of 1fad09a: 15.0 minutes of wall time and 72.9 CPU-minutes on 8 cores, with the same figures as before (temp_error_mismatch 1.69 C at sample 17 on the sparse grid, as on the full one), and of 7007985 with the quiet comparator and its idle_ripple bench: 16.8 minutes and 80.8 CPU-minutes. With the logic's cells in the supply bench: 6916c9b 42.5 minutes (CI's landing run), 2168cfe 33.4 minutes and 220.5 CPU-minutes, 0bd4287 27.7 minutes and 195.8 CPU-minutes, 5bf83ad 27.2 minutes and 190.6 CPU-minutes, 298be9c 23.9 minutes and 169.9 CPU-minutes (doc/failures/logic_supply_runtime.md, doc/failures/ci_runtime.md)
+     - open: the wall time is under 30 minutes; the CPU time stays over 150 minutes after four attempts and is pending as ci_cpu_minutes
    * - E4
      - The supply row left out the logic. The 2.5 MHz run with the synthesized sequencer on the kit's cells in place of d_cosim took 91 minutes, so CI judged the analog current alone.
      - moderate

@@ -25,3 +25,11 @@ Most time points of a channel transient sit on the clock edges, about 130 a cloc
 After the comparator moved to bias branches of its own and the idle_ripple bench joined, the clean-clone run of 7007985 took 16.8 minutes of wall time and 80.8 CPU-minutes (user 80.1, sys 0.7) and ended SIGNOFF PASS for all three configurations.
 
 The logic's cells then joined the supply bench. The clean-clone runs of 6916c9b (42.5 minutes, CI's landing run), 2168cfe (33.4 minutes and 220.5 CPU-minutes) 0bd4287 (27.7 minutes and 195.8 CPU-minutes, user 194.0 and sys 1.8) 5bf83ad (27.2 minutes and 190.6 CPU-minutes) and 298be9c (23.9 minutes and 169.9 CPU-minutes, in a clone with no ../shared beside it) all ended SIGNOFF PASS. doc/failures/logic_supply_runtime.md has what each changed. The wall time is under 30 minutes again, and the CPU time is over 150 minutes.
+
+## CPU time over 150 minutes
+
+Four recorded attempts (2168cfe, 0bd4287, 5bf83ad, 298be9c) brought the clean-clone CPU time from 220.5 to 169.9 minutes, and it stays over 150. Three causes remain, and none of them can go without dropping a row, a corner or a sample:
+- signoff benches share no results, so the model bench runs its own sources sweep, steering deck and k = 128 conversion at each corner beside the ratio, steering and chan benches. In the clean clone of 298be9c those three took 134, 192 and 410 s at tt, about a third of the model and chan benches' time.
+- The kit's res_xhigh_po body is a behavioural resistor with a voltage-dependent expression. A profile of a 6 us chan run at tt (perf, one core) spent 23% of its time in ngspice's expression evaluator, with most of the libm time beside it.
+- The machine is full for most of the run, and a loaded run takes longer on every core. The same chan deck at tt took 4.6 to 5.8 CPU-minutes alone (1fad09a, 7007985) and about 13 minutes in the clean clone of 298be9c, and two ratio sims took 170 s alone against 211 to 273 s with four side by side.
+The sparse solver and KLU gave the same time on that 16 us chan run (41.5 and 46.5 s in one pair of runs, 30.6 and 28.3 s in the next), so the solver is not the cost. The item stays in signoff/pending as ci_cpu_minutes with its best figure.
