@@ -10,7 +10,7 @@ RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 LOGIC_DIR ?= build/logic
 LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim synth gds core tables chan testmode crossings model budget logic long plots supply_logic flow test signoff check pending clean
+.PHONY: all deps cosim synth gds core tables chan testmode crossings model budget swap logic long plots supply_logic flow test signoff check pending clean
 
 all: cosim
 
@@ -112,6 +112,17 @@ budget: deps
 	signoff sim signoff/thuslope.toml ratio --corner tt
 	$(PYTHON) -m thuslope.budget $(BUDGET_RUN) --corner tt --corner tt_vdd_1.62 > build/mismatch_budget.md
 	@cat build/mismatch_budget.md
+
+# ROTATION SWAP
+# outside CI until the rotation switches are in: the sources stepped from state 0 to 1 and back at the three
+# corners, with the time until the remaining error of a code at T1 = 1024 is under 0.02 LSB (thuslope.swap)
+SWAP_CONFIG := build/swap/swap.toml
+
+swap: deps
+	@mkdir -p build/swap
+	@printf '%s\n' 'include = "signoff/thuslope.toml"' '' '[[bench]]' 'name = "swap"' 'deck = "benches/swap.sp"' \
+	  'post = "python3 -m thuslope.swap"' > $(SWAP_CONFIG)
+	signoff sim $(SWAP_CONFIG) swap --out build/swap/run
 
 # LOGIC BENCH
 # the sequencer with the real-number model; the log is kept beside the image

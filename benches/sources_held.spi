@@ -1,6 +1,7 @@
 * SOURCES WITH THEIR OUTPUTS HELD AT 0.6 V
 * Every source ramps from zero, so each point is reached by a power-up transient from a
-* trivial operating point at t = 0.
+* trivial operating point at t = 0. The rotation state steps to 1 at 100 us, and the
+* same transient settles in state 1 by 160 us.
 .param rt=1
 
 * SUPPLY, BIAS AND REFERENCE
@@ -12,7 +13,7 @@ Xbias vdd 0 ibias ncas pbias pcas cmp_ptail cmp_lbias bias_gen
 * SOURCES
 .include ../spice/ctat_unit.spice
 .include ../spice/ref_unit.spice
-Vstate s 0 0
+Vstate s 0 pwl(0 0 100u 0 100.001u {vdd})
 Xctat vdd 0 ibias pbias ictat s ctat_unit rt={rt}
 Xref vdd 0 vref12 ibias pcas iref itest vcm s ref_unit rt={rt}
 
@@ -29,7 +30,9 @@ set num_threads=1
 let tc1 = -2.47e-3
 let tc2 = 2.7e-6
 echo "# temp_c ratio ictat_a iref_a rt itest_a" > ratio.dat
+echo "# temp_c ratio_0 ratio_1 ictat_1_a iref_1_a itest_1_a" > ratio_dem.dat
 echo "# temp_c v_e v_r v_x i_a i_copy i_ctat i_b i_ref_copy i_ref" > factors.dat
+echo "# temp_c v_e v_r v_x i_a i_copy i_ctat i_b i_ref_copy i_ref" > factors_1.dat
 let offset_125 = 1e3
 
 * the deck composes grid, the temperatures in C
@@ -56,11 +59,16 @@ while step < points
   option method=gear
   save v(xctat.xsrc.r) v(xctat.xsrc.e) v(xref.top) i(victat) i(viref) i(vitest)
   * the stacks that feed each string and its copies, for the mismatch budget (thuslope.budget)
-  save @m.xctat.xsrc.xmp6.msky130_fd_pr__pfet_01v8[id] @m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id]
-  save @m.xref.xsrc.xmp5.msky130_fd_pr__pfet_01v8[id] @m.xref.xsrc.xmp10.msky130_fd_pr__pfet_01v8[id]
-  save @m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id]
-  tran 1u 100u 0 5u
-  let last = length(time) - 1
+  save @r.xctat.xsrc.xr1.x0.rend1[i] @m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id]
+  save @r.xref.xsrc.xr1.x0.rend1[i] @m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id]
+  tran 1u 160u 0 5u
+
+  * STATE 0
+  * the last point before the swap, which the pwl's corner puts at 100 us
+  let last = 0
+  while time[last + 1] <= 100u
+    let last = last + 1
+  end
   let vr = v(xctat.xsrc.r)[last]
   let ve = v(xctat.xsrc.e)[last]
   let vx = v(xref.top)[last]
@@ -77,12 +85,12 @@ while step < points
   echo "$temp_text $&ratio $&ictat $&iref $factor_text $&itest" >> ratio.dat
 
   * FACTORS OF THE RATIO
-  * I_CTAT/I_REF = (v(r)/v(x)) (R_B/R_A) (I_copy/I_A) (I_CTAT/I_copy) / (I_REF/I_B), with I_A the pass
-  * cascode's drain current into string A, I_copy the output copy's into the flip, I_B the master's
-  * into string B and I_REF the held output; the copy's own drain current is printed beside it
-  let ia = abs(@m.xctat.xsrc.xmp6.msky130_fd_pr__pfet_01v8[id][last])
+  * I_CTAT/I_REF = (v(r)/v(x)) (R_B/R_A) (I_copy/I_A) (I_CTAT/I_copy) / (I_REF/I_B), with I_A and I_B
+  * the currents of each string's top unit, I_copy the output copy's into the flip and I_REF the held
+  * output; the reference copy's own drain current is printed beside it
+  let ia = abs(@r.xctat.xsrc.xr1.x0.rend1[i][last])
   let icopy = abs(@m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id][last])
-  let ib = abs(@m.xref.xsrc.xmp5.msky130_fd_pr__pfet_01v8[id][last]) + abs(@m.xref.xsrc.xmp10.msky130_fd_pr__pfet_01v8[id][last])
+  let ib = abs(@r.xref.xsrc.xr1.x0.rend1[i][last])
   let irc = abs(@m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id][last])
   echo "$temp_text $&ve $&vr $&vx $&ia $&icopy $&ictat $&ib $&irc $&iref" >> factors.dat
 
@@ -90,6 +98,28 @@ while step < points
   if tc = 125
     let offset_125 = (vr - ve) * 1e3
   end
+
+  * STATE 1
+  let last = length(time) - 1
+  let vr = v(xctat.xsrc.r)[last]
+  let ve = v(xctat.xsrc.e)[last]
+  let vx = v(xref.top)[last]
+  let ictat_1 = -i(victat)[last]
+  let iref_1 = -i(viref)[last]
+  let itest_1 = -i(vitest)[last]
+  meas tran ictat_150 find i(victat) at=150u
+  let drift = abs(ictat_1 + ictat_150) / ictat_1
+  if (abs(vr - ve) > 0.05) | (abs(vx - 1.2) > 0.02) | (ictat_1 < 5e-8) | (iref_1 < 5e-8) | (drift > 1e-5)
+    echo "error: no settled operating point in state 1 at $temp_text C, r = $&vr e = $&ve x = $&vx"
+    quit 1
+  end
+  let ratio_1 = ictat_1 / iref_1
+  echo "$temp_text $&ratio $&ratio_1 $&ictat_1 $&iref_1 $&itest_1" >> ratio_dem.dat
+  let ia = abs(@r.xctat.xsrc.xr1.x0.rend1[i][last])
+  let icopy = abs(@m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id][last])
+  let ib = abs(@r.xref.xsrc.xr1.x0.rend1[i][last])
+  let irc = abs(@m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id][last])
+  echo "$temp_text $&ve $&vr $&vx $&ia $&icopy $&ictat_1 $&ib $&irc $&iref_1" >> factors_1.dat
   let step = step + 1
 end
 echo "ratio steps = $&points"

@@ -23,6 +23,13 @@ def write_ratio(folder, temperatures, ratios):
     (folder / fit.RATIO_FILE).write_text("\n".join(lines) + "\n")
 
 
+def write_dem(folder, temperatures, states):
+    lines = ["# temp_c ratio_0 ratio_1 ictat_1_a iref_1_a itest_1_a"]
+    lines += [f"{temperature:g} {zero:.12g} {one:.12g} 2.7e-07 5e-07 2.5e-07"
+              for temperature, (zero, one) in zip(temperatures, states)]
+    (folder / fit.DEM_FILE).write_text("\n".join(lines) + "\n")
+
+
 def write_fit(path, coefficients):
     path.write_text(json.dumps({"generated": "test", "coefficients": coefficients}))
 
@@ -80,12 +87,51 @@ def test_worst_is_picked_in_both_orders(cold, hot, worst, where):
 # CHECK COMMAND
 def test_check_prints_the_figure(tmp_path, monkeypatch, capsys):
     write_ratio(tmp_path, TEMPERATURES, [straight(temperature) * 0.98 for temperature in TEMPERATURES])
+    write_dem(tmp_path, TEMPERATURES, [(straight(t) * 0.98, straight(t) * 1.01) for t in TEMPERATURES])
     fit_path = tmp_path / "fit.json"
     write_fit(fit_path, EXACT)
     monkeypatch.setattr(fit, "FIT_PATH", fit_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     fit.main(["check"])
-    assert "temp_error_c = 2.0000" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "temp_error_c = 2.0000" in out
+    # the mean ratio is 0.995 of the line: 0.5 C at 125 C
+    assert "temp_error_dem_c = 0.5000" in out
+
+
+# DEM FIGURES
+@pytest.mark.parametrize("zero, one, worst, step", [(0.98, 1.02, 0.0, -6.471), (0.98, 1.00, 1.0, -3.235), (1.00, 0.96, 2.0, 6.471)])
+def test_dem_error_and_step_have_known_values(zero, one, worst, step):
+    states = [(straight(t) * zero, straight(t) * one) for t in TEMPERATURES]
+    error, where, found = fit.dem_errors(TEMPERATURES, states, EXACT)
+    assert error == pytest.approx(worst, abs=1e-6)
+    if worst:
+        assert where == 125.0
+    # at 25 C a gain g reads (1 - g) * RATIO_25 / SLOPE away from the line
+    expected = ((1 - (zero + one) / 2) - (1 - zero)) * RATIO_25 / SLOPE
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert found == pytest.approx(step, abs=1e-3)
+
+
+def test_dem_file_must_agree_with_the_ratio_file(tmp_path, monkeypatch):
+    fit_path = tmp_path / "fit.json"
+    write_fit(fit_path, EXACT)
+    write_ratio(tmp_path, TEMPERATURES, [straight(t) for t in TEMPERATURES])
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.check_dem(tmp_path, fit_path)
+    write_dem(tmp_path, TEMPERATURES, [(straight(t) * 1.001, straight(t)) for t in TEMPERATURES])
+    with pytest.raises(fit.FitError, match="differ"):
+        fit.check_dem(tmp_path, fit_path)
+    write_dem(tmp_path, TEMPERATURES[:-1], [(straight(t), straight(t)) for t in TEMPERATURES[:-1]])
+    with pytest.raises(fit.FitError, match="different temperatures"):
+        fit.check_dem(tmp_path, fit_path)
+
+
+@pytest.mark.parametrize("text", ["-40 0.6 0.6 1 1\n", "-40 0.6 x 1 1 1\n", "-40 0.6 -0.6 1 1 1\n", "25 0.5 0.5 1 1 1\n-40 0.6 0.6 1 1 1\n0 0.5 0.5 1 1 1\n"])
+def test_garbled_dem_file_fails(tmp_path, text):
+    (tmp_path / fit.DEM_FILE).write_text(text)
+    with pytest.raises(fit.FitError):
+        fit.read_dem(tmp_path / fit.DEM_FILE)
 
 
 def test_missing_ratio_file_fails(tmp_path):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 FIT_PATH = Path(__file__).with_name("fit_tt.json")
 RATIO_FILE = "ratio.dat"
+DEM_FILE = "ratio_dem.dat"
 TT_RUN = Path("build/signoff/thuslope.sim.ratio/spec/ratio/tt")
 MAKE_COMMAND = "python3 -m thuslope.fit make"
 OFFSET_TEMPERATURE = 25.0
@@ -46,6 +47,31 @@ def read_ratio(path):
     if temperatures[0] > COLDEST or temperatures[-1] < HOTTEST:
         raise FitError(f"{path} covers {temperatures[0]:g} to {temperatures[-1]:g} C, not {COLDEST:g} to {HOTTEST:g} C")
     return temperatures, ratios
+
+
+def read_dem(path):
+    """Temperatures and the ratios of both rotation states from the sources bench's ratio_dem.dat."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    temperatures, states = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 6:
+            raise FitError(f"{path}:{number}: expected six values")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FitError(f"{path}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in values) or min(values[1:]) <= 0:
+            raise FitError(f"{path}:{number}: a ratio or current is not a positive number")
+        temperatures.append(values[0])
+        states.append((values[1], values[2]))
+    if len(temperatures) < 3 or any(later <= earlier for earlier, later in zip(temperatures, temperatures[1:])):
+        raise FitError(f"{path}: fewer than three points, or temperatures that do not rise")
+    return temperatures, states
 
 
 def solve(matrix, vector):
@@ -102,6 +128,27 @@ def worst_error(temperatures, ratios, coefficients):
     return abs(errors[index]), temperatures[index]
 
 
+def dem_errors(temperatures, states, coefficients):
+    """Worst error of the mean ratio of the two states after its own 25 C offset, where it falls, and the step
+    between the dem-low and dem-high readings at 25 C before their offsets."""
+    mean = [(zero + one) / 2 for zero, one in states]
+    worst, where = worst_error(temperatures, mean, coefficients)
+    low = [to_temperature(coefficients, zero) - temperature for temperature, (zero, _) in zip(temperatures, states)]
+    high = [to_temperature(coefficients, ratio) - temperature for temperature, ratio in zip(temperatures, mean)]
+    return worst, where, offset_at(temperatures, high) - offset_at(temperatures, low)
+
+
+def check_dem(run_folder, fit_path=None):
+    """The dem figures of one run, whose state-0 ratios must be those of its ratio.dat."""
+    temperatures, ratios = read_ratio(Path(run_folder) / RATIO_FILE)
+    dem_temperatures, states = read_dem(Path(run_folder) / DEM_FILE)
+    if dem_temperatures != temperatures:
+        raise FitError(f"{DEM_FILE} and {RATIO_FILE} hold different temperatures")
+    if any(abs(zero / ratio - 1) > 1e-5 for (zero, _), ratio in zip(states, ratios)):
+        raise FitError(f"the state-0 ratios of {DEM_FILE} differ from {RATIO_FILE}")
+    return dem_errors(temperatures, states, load_fit(fit_path))
+
+
 def load_fit(path=None):
     path = Path(path or FIT_PATH)
     if not path.exists():
@@ -148,8 +195,12 @@ def main(arguments):
         if not run_folder:
             raise FitError("SIGNOFF_DIR is not set")
         error, where = check(run_folder)
+        dem_error, dem_where, step = check_dem(run_folder)
         print(f"temp_error_c = {error:.4f}")
         print(f"largest error at {where:g} C")
+        print(f"temp_error_dem_c = {dem_error:.4f}")
+        print(f"largest dem error at {dem_where:g} C")
+        print(f"dem_step_c = {step:.4f}")
     elif arguments == ["make"]:
         record = make()
         print(f"wrote {FIT_PATH} from {record['points']} points, largest residue {record['largest_residue_c']:.3f} C")
