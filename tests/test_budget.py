@@ -107,3 +107,29 @@ def test_missing_inputs_fail(tmp_path):
     nominal = [row(t) for t in (-40, 125)] + [row(130)]
     with pytest.raises(budget.BudgetError, match="no point at 25"):
         budget.group_errors(nominal, [row(t) for t in SAMPLE_GRID], COEFFICIENTS)
+
+
+def test_rotated_errors_cancel_in_the_mean_of_the_states():
+    nominal = [[row(t) for t in NOMINAL_GRID], [row(t) for t in NOMINAL_GRID]]
+    sample = [[row(t, string_gain=1.01) for t in SAMPLE_GRID], [row(t, string_gain=1 / 1.01) for t in SAMPLE_GRID]]
+    _, curves, total = budget.group_errors(nominal, sample, COEFFICIENTS)
+    assert max(abs(value) for value in curves["strings"]) < 1e-9
+    # the mean of 1.01 and 1/1.01 is 1 + 0.5e-4 / 1.01
+    assert budget.worst(total) == pytest.approx(100 * (1.01 + 1 / 1.01 - 2) / 2, rel=1e-4)
+    unrotated = [[row(t, string_gain=1.01) for t in SAMPLE_GRID], [row(t, string_gain=1.01) for t in SAMPLE_GRID]]
+    _, curves, total = budget.group_errors(nominal, unrotated, COEFFICIENTS)
+    assert budget.worst(curves["strings"]) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_report_reads_both_states(tmp_path):
+    for folder, gains in (("tt", (1.0, 1.0)), ("tt_sample_1", (1.02, 1.0))):
+        (tmp_path / folder).mkdir()
+        for name, gain in zip(budget.STATE_FILES, gains):
+            grid = NOMINAL_GRID if folder == "tt" else SAMPLE_GRID
+            write(tmp_path / folder / name, [row(t, string_gain=gain) for t in grid])
+    text = budget.report(tmp_path, "tt", COEFFICIENTS, "test run", dem=True)
+    assert "mean of the two rotation states" in text
+    assert "| strings | the two strings (R_B/R_A) | 0.995 |" in text
+    with pytest.raises(budget.BudgetError, match="missing"):
+        (tmp_path / "tt" / "factors_1.dat").unlink()
+        budget.report(tmp_path, "tt", COEFFICIENTS, "test run", dem=True)

@@ -20,6 +20,7 @@ from pathlib import Path
 from thuslope import fit
 
 FACTORS_FILE = "factors.dat"
+STATE_FILES = ["factors.dat", "factors_1.dat"]  # rotation states 0 and 1
 COLUMNS = ["temp_c", "v_e", "v_r", "v_x", "i_a", "i_copy", "i_ctat", "i_b", "i_ref_copy", "i_ref"]
 
 # name, devices, factor of the ratio that their mismatch moves
@@ -75,18 +76,38 @@ def on_grid(nominal, temperatures):
     return [by_temperature[value] for value in temperatures]
 
 
+def states_of(run):
+    """A run as a list of its rotation states' rows; a bare list of rows is one state."""
+    return [run] if run and isinstance(run[0], dict) else list(run)
+
+
 def group_errors(nominal, sample, coefficients):
-    """Each group's error curve in one sample, and the sample's own error curve, both less the nominal run's."""
-    temperatures = [row["temp_c"] for row in sample]
-    reference = on_grid(nominal, temperatures)
-    base_ratios = [ratio_of(row) for row in reference]
+    """Each group's error curve in one sample, and the sample's own error curve, both less the nominal run's.
+
+    With both rotation states, the ratio is the mean of the two, and a group moves it by the geometric mean of its
+    factor's moves in the two states, each against the nominal run's same state."""
+    nominal, sample = states_of(nominal), states_of(sample)
+    if len(nominal) != len(sample):
+        raise BudgetError("the nominal run and the sample hold different numbers of states")
+    temperatures = [row["temp_c"] for row in sample[0]]
+    if any([row["temp_c"] for row in state] != temperatures for state in sample):
+        raise BudgetError("the states of a sample hold different temperatures")
+    references = [on_grid(state, temperatures) for state in nominal]
+    base_ratios = [sum(ratio_of(state[index]) for state in references) / len(references)
+                   for index in range(len(temperatures))]
     base = fit.temperature_errors(temperatures, base_ratios, coefficients)
     curves = {}
     for name, _, factor in GROUPS:
-        moved = [ratio * factor(own) / factor(ref) for ratio, own, ref in zip(base_ratios, sample, reference)]
+        moved = []
+        for index, ratio in enumerate(base_ratios):
+            product = 1.0
+            for own, reference in zip(sample, references):
+                product *= factor(own[index]) / factor(reference[index])
+            moved.append(ratio * product ** (1 / len(sample)))
         errors = fit.temperature_errors(temperatures, moved, coefficients)
         curves[name] = [error - zero for error, zero in zip(errors, base)]
-    errors = fit.temperature_errors(temperatures, [ratio_of(row) for row in sample], coefficients)
+    ratios = [sum(ratio_of(state[index]) for state in sample) / len(sample) for index in range(len(temperatures))]
+    errors = fit.temperature_errors(temperatures, ratios, coefficients)
     total = [error - zero for error, zero in zip(errors, base)]
     return temperatures, curves, total
 
@@ -137,12 +158,14 @@ def sample_folders(folder, corner):
     return nominal, samples
 
 
-def report(folder, corner, coefficients, run):
+def report(folder, corner, coefficients, run, dem=False):
     nominal_path, sample_paths = sample_folders(folder, corner)
-    nominal = read_factors(nominal_path / FACTORS_FILE)
-    samples = [(number, read_factors(path / FACTORS_FILE)) for number, path in sample_paths]
+    files = STATE_FILES if dem else [FACTORS_FILE]
+    nominal = [read_factors(nominal_path / name) for name in files]
+    samples = [(number, [read_factors(path / name) for name in files]) for number, path in sample_paths]
     table, per_sample = budget(nominal, samples, coefficients)
-    lines = [f"### {corner}, {len(samples)} samples", "",
+    setting = ", mean of the two rotation states (dem high)" if dem else ""
+    lines = [f"### {corner}, {len(samples)} samples{setting}", "",
              f"{run}. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each "
              "group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole "
              "error to first order.", "",
@@ -170,6 +193,7 @@ def main(arguments):
     parser.add_argument("folder", help="spec folder of the ratio bench, such as build/signoff/thuslope.sim.ratio/spec/ratio")
     parser.add_argument("--corner", action="append", required=True, help="corner whose samples to read; may repeat")
     parser.add_argument("--run", help="the run's words in the table; by default the commit of the working tree")
+    parser.add_argument("--dem", action="store_true", help="the mean of both rotation states, as dem high converts")
     options = parser.parse_args(arguments)
     run = options.run
     if not run:
@@ -180,7 +204,7 @@ def main(arguments):
             raise BudgetError("no commit to name the run by; give --run")
         run = f"`make budget` at {commit}{' with uncommitted changes' if dirty else ''}, schematic sources"
     coefficients = fit.load_fit()
-    print("\n".join(report(options.folder, corner, coefficients, run) for corner in options.corner), end="")
+    print("\n".join(report(options.folder, corner, coefficients, run, options.dem) for corner in options.corner), end="")
 
 
 if __name__ == "__main__":
