@@ -172,3 +172,69 @@ def test_long_conversion_and_both_residues():
 def test_long_conversion_is_not_read_at_t1_128():
     with pytest.raises(codes.MeasureError):
         chan(make_run([1024], [543]), sequence=(128,))
+
+
+# DEM CONVERSIONS
+def make_dem_run(halves, counts, step=50e-9):
+    """Dem conversions: two charges of the given halves each, a settle wait between, then done."""
+    events, moment = [], 10 * PERIOD
+    for (first, second), count in zip(halves, counts):
+        charges = [(moment, moment + first * PERIOD)]
+        moment += (first + 20) * PERIOD
+        charges.append((moment, moment + second * PERIOD))
+        done = moment + (second + 2 + count) * PERIOD
+        events.append((charges, done, -count))
+        moment = done + 6 * PERIOD
+    end = moment + 10 * PERIOD
+    time = [index * step for index in range(int(end / step) + 1)]
+    data = {"time": time, "vsupply": [VDD] * len(time), "clk": square(time, PERIOD)}
+    data["sel_charge"] = [VDD if any(a <= t < b for charges, _, _ in events for a, b in charges) else 0.0 for t in time]
+    data["done"] = [VDD if any(done <= t < done + PERIOD for _, done, _ in events) else 0.0 for t in time]
+    held = []
+    for t in time:
+        latest = [code for _, done, code in events if done <= t]
+        held.append(latest[-1] if latest else 0)
+    for bit in range(codes.CODE_BITS):
+        data[f"code{bit}"] = [VDD if (code & (1 << bit)) else 0.0 for code in held]
+    data["out"] = [0.6] * len(time)
+    data["overrange"] = [0.0] * len(time)
+    return data
+
+
+def test_dem_known_answer_sums_both_charges():
+    data = make_dem_run([(64, 64), (39, 38)], [70, 42])
+    found, _ = codes.conversions(data, split=True)
+    assert [conversion["charge_clocks"] for conversion in found] == [128, 77]
+    # without split only the second charge counts
+    found, _ = codes.conversions(data)
+    assert [conversion["charge_clocks"] for conversion in found] == [64, 38]
+    figures = codes.dem_figures(data, (0.54, 0.55), 0.5e-6)
+    assert figures["count_k128"] == 70
+    assert figures["k128_error_lsb"] == pytest.approx(70 - 128 * 0.545)
+    assert figures["k77_error_lsb"] == pytest.approx(42 - 77 * 0.545)
+    # a factor of two in the count or the ratio shows
+    assert abs(codes.dem_figures(data, (1.08, 1.10), 0.5e-6)["k128_error_lsb"]) > 60
+
+
+def test_dem_reads_k_in_either_order():
+    forward = codes.dem_figures(make_dem_run([(64, 64), (39, 38)], [70, 42]), (0.54, 0.54), 0.5e-6)
+    backward = codes.dem_figures(make_dem_run([(38, 39), (64, 64)], [42, 70]), (0.54, 0.54), 0.5e-6)
+    assert forward["count_k128"] == backward["count_k128"] == 70
+    assert forward["count_k77"] == backward["count_k77"] == 42
+
+
+def test_dem_missing_conversion_fails():
+    with pytest.raises(codes.MeasureError, match="k = \\[77\\]"):
+        codes.dem_figures(make_dem_run([(64, 64), (32, 32)], [70, 35]), (0.54, 0.54), 0.5e-6)
+
+
+def test_dem_prediction_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "ratio_dem.dat"
+    path.write_text("# temp_c ratio_0 ratio_1 ictat_1_a iref_1_a itest_1_a\n27 0.541 0.539 2.7e-07 5e-07 2.5e-07\n")
+    assert codes.read_dem_prediction(path) == (27.0, (0.541, 0.539))
+    for text in ("", "27 0.541 0.539 1 1\n", "27 0.541 -0.5 1 1 1\n", "27 x 0.5 1 1 1\n", "27 0.5 0.5 1 1 1\n28 0.5 0.5 1 1 1\n"):
+        path.write_text(text)
+        with pytest.raises(codes.MeasureError):
+            codes.read_dem_prediction(path)
+    with pytest.raises(codes.MeasureError, match="missing"):
+        codes.read_dem_prediction(tmp_path / "none.dat")

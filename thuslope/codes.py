@@ -87,8 +87,9 @@ def clock_period(data, threshold):
     return statistics.median(later - earlier for earlier, later in zip(edges, edges[1:]))
 
 
-def conversions(data):
-    """Every done strobe with its code, its charge length in clocks and out at that moment."""
+def conversions(data, split=False):
+    """Every done strobe with its code, its charge length in clocks and out at that moment. With split, the charge
+    is the sum of every charge between the previous done and this one, as a dem conversion charges twice."""
     for name in ["time", "vsupply", "clk", "done", "overrange", "sel_charge", "out"] + [f"code{bit}" for bit in range(CODE_BITS)]:
         if name not in data:
             raise MeasureError(f"the waveform file has no column {name}")
@@ -113,6 +114,13 @@ def conversions(data):
         end = max((moment for moment in charge_ends if earliest < moment < rise), default=None)
         charged = start is not None and end is not None and end > start
         charge = round((end - start) / period) if charged else 0
+        if split and charged:
+            starts = [moment for moment in charge_starts if earliest < moment < rise]
+            ends = [moment for moment in charge_ends if earliest < moment < rise]
+            if len(starts) != len(ends) or any(stop <= begin for begin, stop in zip(starts, ends)):
+                raise MeasureError(f"the charges before the done at {rise:.4g} s do not pair up")
+            charge = sum(round((stop - begin) / period) for begin, stop in zip(starts, ends))
+            start = starts[0]
         previous = rise
         found.append({"time": rise, "code": signed(bits), "charge_clocks": charge, "out": value_at(time, data["out"], rise),
                       "out_at_charge": value_at(time, data["out"], start) if charged else None,
@@ -143,6 +151,23 @@ def read_prediction(path):
     if not (math.isfinite(ctat) and math.isfinite(reference)) or ctat <= 0 or reference <= 0:
         raise MeasureError(f"{path}: a prediction source gives no current")
     return temperature, ctat / reference, reference
+
+
+def read_dem_prediction(path):
+    """Temperature and the ratios of both rotation states from the prediction bench's one row of ratio_dem.dat."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if len(rows) != 1 or len(rows[0]) != 6:
+        raise MeasureError(f"{path} should hold one row of temperature, both ratios, I_CTAT, I_REF and I_TEST of state 1")
+    try:
+        temperature, zero, one = (float(word) for word in rows[0][:3])
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if not (math.isfinite(zero) and math.isfinite(one)) or zero <= 0 or one <= 0:
+        raise MeasureError(f"{path}: a prediction ratio is not a positive number")
+    return temperature, (zero, one)
 
 
 def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
@@ -181,6 +206,38 @@ def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
             figures[f"residue_start_k{k}_lsb"] = (start - vcm) / lsb_volts
     figures["prediction_k128"] = prediction
     figures["prediction_fraction_k128"] = prediction - math.floor(prediction)
+    return figures
+
+
+def dem_figures(data, ratios, reference, sequence=(128, 77), t1=128):
+    """Errors of dem conversions against k*(T1/128) times the mean ratio of the two rotation states, with residues."""
+    found, period = conversions(data, split=True)
+    vcm = mean_between(data, "vcm", 0, data["time"][-1]) if "vcm" in data else 0.6
+    lsb_volts = reference * period / INTEGRATOR_FARAD
+    mean = sum(ratios) / 2
+    figures = {"ratio_0": ratios[0], "ratio_1": ratios[1], "clock_period_ns": period * 1e9}
+    by_k, previous_out = {}, None
+    for conversion in found:
+        k = conversion["charge_clocks"] * 128 // t1
+        start = previous_out if previous_out is not None else conversion["out_at_charge"]
+        if k in sequence and k not in by_k:
+            by_k[k] = dict(conversion, residue_start=start)
+        previous_out = conversion["out"]
+    missing = [k for k in sequence if k not in by_k]
+    if missing:
+        raise MeasureError(f"no dem conversion with a charge of k = {missing} (charges seen: {[c['charge_clocks'] for c in found]})")
+    flagged = [k for k in sequence if by_k[k]["overrange"]]
+    if flagged:
+        raise MeasureError(f"the dem conversion at k = {flagged} ended with overrange")
+    for k in sequence:
+        count = -by_k[k]["code"]
+        prediction = k * (t1 / 128) * mean
+        figures[f"count_k{k}"] = count
+        figures[f"prediction_k{k}"] = prediction
+        figures[f"k{k}_error_lsb"] = count - prediction
+        figures[f"residue_end_k{k}_lsb"] = (by_k[k]["out"] - vcm) / lsb_volts
+        if by_k[k]["residue_start"] is not None:
+            figures[f"residue_start_k{k}_lsb"] = (by_k[k]["residue_start"] - vcm) / lsb_volts
     return figures
 
 
