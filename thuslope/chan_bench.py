@@ -13,16 +13,20 @@ PREDICTION = "benches/prediction.sp"
 BENCHES = {
     "chan": ("benches/chan.sp", "chan.txt", (128, 32, 96), 128),
     "chan_long": ("benches/chan_long.sp", "chan_long.txt", (128,), codes.LONG_T1),
+    "chan_dem": ("benches/chan_dem.sp", "chan.txt", (128, 77), 128),
 }
+DEM_BENCHES = {"chan_dem"}
 
 
 def prediction(folder, header, netlist, temperature):
-    """I_CTAT/I_REF and I_REF of the sources alone at the corner, outputs at 0.6 V."""
+    """I_CTAT/I_REF and I_REF of the sources alone at the corner, outputs at 0.6 V, and the ratios of both
+    rotation states."""
     run, _ = run_deck(PREDICTION, folder, "prediction", header, netlist)
     found, ratio, reference = codes.read_prediction(run / "ratio.dat")
     if abs(found - temperature) > 1e-6:
         raise codes.MeasureError(f"the prediction ran at {found:g} C, not at the corner's {temperature:g} C")
-    return ratio, reference
+    _, states = codes.read_dem_prediction(run / "ratio_dem.dat")
+    return ratio, reference, states
 
 
 def measure(bench, folder, header, netlist, temperature):
@@ -30,7 +34,9 @@ def measure(bench, folder, header, netlist, temperature):
     with ThreadPoolExecutor(max_workers=1) as beside:
         predicted = beside.submit(prediction, folder, header, netlist, temperature)
         run, _ = run_deck(deck, folder, "channel", header, netlist)
-        ratio, reference = predicted.result()
+        ratio, reference, states = predicted.result()
+    if bench in DEM_BENCHES:
+        return codes.dem_figures(codes.read_table(run / table), states, reference, sequence, t1)
     return codes.chan_figures(codes.read_table(run / table), ratio, reference, sequence, t1)
 
 
