@@ -45,6 +45,19 @@ def test_settle_times_follow_each_direction(tau_up, tau_down):
     assert found["vcm_shift_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_the_edge_itself_is_not_part_of_the_settled_state():
+    # a point a third of the way up the edge, where a switch's charge already moves the reference current
+    data = record()
+    index = next(position for position, moment in enumerate(data["time"]) if moment >= UP)
+    data["time"].insert(index, UP - 1e-9)
+    data["state"].insert(index, 0.6)
+    data["ictat"].insert(index, 2.7e-7)
+    data["iref"].insert(index, 5.0e-7 * 1.05)
+    data["vcm_v"].insert(index, 0.6)
+    found = swap.figures(data)
+    assert found["settle_up_us"] == pytest.approx(expected_settle(5e-6) * 1e6 + 1e-3, abs=0.15)
+
+
 def test_a_larger_step_takes_longer():
     small = swap.figures(record(step=0.005))["settle_us"]
     large = swap.figures(record(step=0.02))["settle_us"]

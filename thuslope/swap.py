@@ -12,11 +12,12 @@ SETTLED_SHARE = 0.1  # last tenth of each state's segment, which must itself be 
 
 
 def segments(data):
-    """The swap times from state 0 to 1 and back, and the end of the record."""
+    """The swap times from state 0 to 1 and back, and the end of the record. A swap starts where its edge leaves
+    the old level, a tenth of the swing away, because the sources answer within the edge."""
     time, state = data["time"], data["state"]
-    threshold = (max(state) + min(state)) / 2
-    up = codes.crossings(time, state, threshold, rising=True)
-    down = codes.crossings(time, state, threshold, rising=False)
+    low, high = min(state), max(state)
+    up = codes.crossings(time, state, low + 0.1 * (high - low), rising=True)
+    down = codes.crossings(time, state, high - 0.1 * (high - low), rising=False)
     if len(up) != 1 or len(down) != 1 or not up[0] < down[0] < time[-1]:
         raise codes.MeasureError(f"expected one swap to state 1 and one back, found {len(up)} and {len(down)}")
     return [(0.0, up[0]), (up[0], down[0]), (down[0], time[-1])]
@@ -32,7 +33,7 @@ def remaining_lsb(data, index, final):
 def settle(data, start, end):
     """Final currents of one state, the time from its swap until the error stays under the limit, and vcm."""
     time = data["time"]
-    inside = [index for index, moment in enumerate(time) if start < moment <= end]
+    inside = [index for index, moment in enumerate(time) if start < moment < end]
     tail = [index for index in inside if time[index] >= end - SETTLED_SHARE * (end - start)]
     if len(tail) < 2:
         raise codes.MeasureError(f"too few points from {start * 1e6:.1f} to {end * 1e6:.1f} us")
