@@ -1,4 +1,4 @@
-* ref_src forcing loop, Tian probe between fb and x
+* ref_src forcing loop in both rotation states, Tian probe between fb and x
 
 .param vdd=1.8
 
@@ -29,17 +29,75 @@ Iprobe 0 ret dc 0 ac 0
 
 .include string_rt.spi
 
+.csparam supply={vdd}
 .control
 set num_threads=1
-op
-let vx = v(ret)
-let iout = -i(viref)
-echo "op: x = $&vx iref = $&iout"
-if abs(vx - 1.2) > 0.01
-  echo "error: ref_src operating point is off, x = $&vx"
-  quit 1
-end
-.endc
+set wr_singlescale
+set wr_vecnames
 
-.include loop_gain.spi
+* Each state prints its own pm_deg, ugf_hz and dc_gain_db. loop_gain.spi quits after one
+* loop, so the same Tian calculation is written out here for two.
+foreach state 0 1
+  let level = $state * supply
+  alter vstate dc = $&level
+
+  * OPERATING POINT
+  op
+  let vx = v(ret)
+  let iout = -i(viref)
+  echo "op, state $state: x = $&vx iref = $&iout"
+  if abs(vx - 1.2) > 0.01
+    echo "error: ref_src operating point is off in state $state, x = $&vx"
+    quit 1
+  end
+
+  * VOLTAGE AND CURRENT INJECTION
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 20 1m 1g
+  set voltage_plot = $curplot
+  let vfwd = v(fwd)
+  let vret = v(ret)
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 1m 1g
+  let iprobe = i(vprobe)
+
+  * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run, Ti from the current run
+  let tv = -{$voltage_plot}.vret/{$voltage_plot}.vfwd
+  let ti = (1 + iprobe)/(-iprobe)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loopdb = db(loop)
+  let loopdeg = cph(loop)*180/pi
+  wrdata loop_gain_state{$state}.txt loopdb loopdeg
+
+  * a positive-feedback loop would otherwise read as a wide margin
+  let dc_phase = abs(loopdeg[0])
+  if dc_phase > 90
+    echo "error: the loop is positive feedback at DC in state $state"
+    quit 1
+  end
+
+  let ugf_hz = -1
+  meas ac ugf_hz when loopdb=0 fall=1
+  if ugf_hz < 0
+    echo "error: loop gain never falls through 0 dB in state $state"
+    quit 1
+  end
+  let phase_deg = 1000
+  meas ac phase_deg find loopdeg at=ugf_hz
+  if phase_deg > 999
+    echo "error: no phase at the crossover in state $state"
+    quit 1
+  end
+
+  let pm_deg = 180 + phase_deg
+  let dc_gain_db = loopdb[0]
+  echo "state = $state"
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_hz = $&ugf_hz"
+  echo "dc_gain_db = $&dc_gain_db"
+end
+quit 0
+.endc
 .end

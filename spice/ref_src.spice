@@ -21,31 +21,35 @@ XR12 s11 vss vss sky130_fd_pr__res_xhigh_po_1p41 l={0.0592+135*rt}
 * forcing loop, and a larger one costs phase margin.
 XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF
 
-* MASTER
+* UNITS 1 AND 2
+* master in state 0 and copy in state 1
 * two units of 7.1/85, five in series each because kit L ends at 20 um; 0.29 V overdrive at tt
 XMP1 m1 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP2 m2 mg m1 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP3 m3 mg m2 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP4 m4 mg m3 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
-XMP5 x mg m4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP5 u12 mg m4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP6 m5 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP7 m6 mg m5 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP8 m7 mg m6 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP9 m8 mg m7 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
-XMP10 x mg m8 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP10 u12 mg m8 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 
-* IREF COPY
+* UNITS 3 AND 4
+* copy in state 0 and master in state 1
 XMP11 c1 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP12 c2 mg c1 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP13 c3 mg c2 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP14 c4 mg c3 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
-XMP15 ca mg c4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+XMP15 u34 mg c4 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP16 c5 mg vdd vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP17 c6 mg c5 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP18 c7 mg c6 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
 XMP19 c8 mg c7 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
-XMP20 ca mg c8 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
-* pcas puts the copy drains near 1.15 V at every corner, close to the master's 1.2 V
+XMP20 u34 mg c8 vdd sky130_fd_pr__pfet_01v8 w=7.1 l=17 ad=2.06 as=2.06 pd=14.8 ps=14.8
+
+* IREF CASCODE
+* pcas puts the copy drains between 1.21 and 1.37 V over the corners, close to the master's 1.2 V
 XMP21 iref pcas ca vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; wide, so iref holds up to 1.0 V
 
 * REPLICA
@@ -78,13 +82,15 @@ XMN13 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * degeneration lowers the pair's gm, so the loop gain of about 10 in the master fits under a 16 pF Miller cap
 XRSA tail sa vss sky130_fd_pr__res_high_po_0p35 l=860
 XRSB tail sb vss sky130_fd_pr__res_high_po_0p35 l=860
-* fb sits on the output side of the pair because the master inverts, so the loop is negative
-XMN14 da vref12 sa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 16 um2 for matching
-XMN15 n1 fb sb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* In state 0 ga is vref12 and gb is fb, and db feeds the second stage because the master inverts.
+* State 1 swaps the gates, the diode and the output together, so the loop stays negative and the
+* pair's and loads' offsets change sign.
+XMN14 da ga sa vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 16 um2 for matching
+XMN15 db gb sb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * the loads carry the same degeneration, so their mismatch is not magnified at the input;
 * lvt at W/L = 2 leaves the pair 150 mV beyond saturation at ss, 1.62 V and -40 C
-XMP28 da da la vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 for matching
-XMP29 n1 da lb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP28 da lg la vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 for matching
+XMP29 db lg lb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRLA vdd la vss sky130_fd_pr__res_high_po_0p35 l=860
 XRLB vdd lb vss sky130_fd_pr__res_high_po_0p35 l=860
 
@@ -106,4 +112,49 @@ Cwnin nin vss 5f
 Cwvcm vcm vss 5f
 Cwi iref vss 5f
 Cwt itest vss 5f
+Cwu12 u12 vss 5f
+Cwu34 u34 vss 5f
+Cwga ga vss 3f
+Cwgb gb vss 3f
+Cwda da vss 3f
+Cwdb db vss 3f
+Cwlg lg vss 3f
+Cwns ns vss 10f
+Cwsbuf sbuf vss 10f
+
+* ROTATION
+* Every rotation device follows the devices above, so that they keep the mismatch draws of a
+* sample in the same order.
+
+* STATE DRIVERS
+* minimum inverters, because each net carries only eight switch gates (about 20 fF) and nothing is timed
+XMND1 ns s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD1 ns s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMND2 sbuf ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD2 sbuf ns vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* UNIT SWITCHES
+* lvt, because x and ca leave a regular PMOS gate at 0 V with under 0.1 V of overdrive at ss and -40 C
+XMS1 x sbuf u12 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 ca ns u12 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 ca sbuf u34 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 x ns u34 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PAIR GATE SWITCHES
+* no current flows, so the smallest lvt device serves
+XMS5 ga sbuf vref12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS6 ga ns fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS7 gb sbuf fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS8 gb ns vref12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* LOAD SWITCHES
+* transmission gates, because da and db sit near 0.7 V at slow_cold and 1.47 V at fast_hot
+XMS9 lg ns da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS10 lg sbuf da vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS11 lg sbuf db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS12 lg ns db vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS13 n1 ns db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS14 n1 sbuf db vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS15 n1 sbuf da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS16 n1 ns da vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends
