@@ -123,32 +123,34 @@ Cwns ns vss 10f
 Cwsbuf sbuf vss 10f
 
 * ROTATION
-* Every rotation device follows the devices above, so that they keep the mismatch draws of a
-* sample in the same order.
+* The rotation devices sit below the wire loads, so that every transistor above keeps its mismatch
+* draw in a sample. The resistors' draws still move with any added device.
 
 * STATE DRIVERS
-* minimum inverters, because each net carries only eight switch gates (about 20 fF) and nothing is timed
+* minimum inverters, because each net drives eight switch gates (about 15 fF) and nothing is timed
 XMND1 ns s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD1 ns s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMND2 sbuf ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPD2 sbuf ns vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * UNIT SWITCHES
-* lvt, because x and ca leave a regular PMOS gate at 0 V with under 0.1 V of overdrive at ss and -40 C
+* lvt, because a regular PMOS with its source at x or ca has under 0.1 V of overdrive at ss and -40 C
+* 1/0.35 drops about 3 mV at slow_cold and leaks about 3 pA a junction at fast_hot
 XMS1 x sbuf u12 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2 ca ns u12 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS3 ca sbuf u34 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS4 x ns u34 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PAIR GATE SWITCHES
-* no current flows, so the smallest lvt device serves
+* no current flows, so the smallest device serves, lvt for the same reason as the unit switches
 XMS5 ga sbuf vref12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS6 ga ns fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS7 gb sbuf fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS8 gb ns vref12 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LOAD SWITCHES
-* transmission gates, because da and db sit near 0.7 V at slow_cold and 1.47 V at fast_hot
+* smallest transmission gates, because no current flows and da and db sit near 0.7 V at slow_cold
+* and 1.47 V at fast_hot
 XMS9 lg ns da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS10 lg sbuf da vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMS11 lg sbuf db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
