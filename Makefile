@@ -54,7 +54,7 @@ $(COSIM)/chan_long.vvp: benches/chan_stim.sv $(RTL) Makefile
 # One clkbuf_16 stands in for the clock tree. A 2 ns bench edge on the 64 clock pins let a counter flop take
 # two counts in one clock on transistors, a hold race that the routed block's clock tree does not have.
 SYNTH := build/synth
-LOAD_ONCE := k_q k_over preload_q t1_q test_q code k_error overrange
+LOAD_ONCE := k_q k_over preload_q t1_q test_q dem_q code k_error overrange
 
 synth: $(SYNTH)/thuslope_seq.spice
 

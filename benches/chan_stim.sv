@@ -9,12 +9,13 @@ module chan_stim #(
     parameter bit TEST_MODE = 1'b0,
     parameter int PRELOAD = 0,
     parameter bit T1_LONG = 1'b0,
+    parameter bit DEM = 1'b0,
     parameter bit LOG_CLOCKS = 1'b0,  // write clocks.txt for the logic's supply decks
     // clocks until start rises; at 4, with rst_n, the search owed after reset is the first conversion's own
     parameter int START_CLOCKS = 8
 ) (
     input  logic [1:0]  din,  // clk, cmp
-    output logic [18:0] dout  // as thuslope_cosim
+    output logic [19:0] dout  // as thuslope_cosim
 );
 
   logic clk, cmp, rst_n, start;
@@ -53,22 +54,29 @@ module chan_stim #(
   int edge_index = 0;
 
   if (LOG_CLOCKS) begin : clock_log
+    string head;
+
     initial begin
       log_file = $fopen("clocks.txt", "w");
-      $fdisplay(log_file, "edge rst_n start t1_long test_mode k:8 preload:12 cmp reset_sync:2 cmp_q state:3 second",
-                " count:13 power_up convert busy done sel_ctat sel_test sel_ref k_q:8 k_over preload_q:12 t1_q test_q",
-                " code:12 k_error overrange");
+      head = $sformatf("edge rst_n start t1_long test_mode dem k:8 preload:12 cmp reset_sync:2 cmp_q state:4 second");
+      $fdisplay(log_file, "%s count:13 power_up convert busy done sel_ctat sel_test sel_ref rot phase:%0d settle",
+                head, $bits(channel.sequencer.phase),
+                " first_low failed turn k_q:8 k_over preload_q:12 t1_q test_q dem_q code:12 k_error overrange");
     end
 
+    // one write a line, so that a run cut short leaves whole records
     always @(posedge clk) begin
-      $fdisplay(log_file, "%0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
-                edge_index, rst_n, start, T1_LONG, TEST_MODE, k, 12'(PRELOAD), cmp,
-                channel.sequencer.reset_sync, channel.sequencer.cmp_q, channel.sequencer.state,
-                channel.sequencer.second, channel.sequencer.count, channel.sequencer.power_up,
-                channel.sequencer.convert, channel.sequencer.busy, channel.sequencer.done,
-                channel.sequencer.sel_ctat, channel.sequencer.sel_test, channel.sequencer.sel_ref,
+      head = $sformatf("%0d %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+                       edge_index, rst_n, start, T1_LONG, TEST_MODE, DEM, k, 12'(PRELOAD), cmp,
+                       channel.sequencer.reset_sync, channel.sequencer.cmp_q, channel.sequencer.state,
+                       channel.sequencer.second, channel.sequencer.count, channel.sequencer.power_up,
+                       channel.sequencer.convert, channel.sequencer.busy, channel.sequencer.done,
+                       channel.sequencer.sel_ctat, channel.sequencer.sel_test, channel.sequencer.sel_ref);
+      $fdisplay(log_file, "%s %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b",
+                head, channel.sequencer.rot, channel.sequencer.phase, channel.sequencer.settle,
+                channel.sequencer.first_low, channel.sequencer.failed, channel.sequencer.turn,
                 channel.sequencer.k_q, channel.sequencer.k_over, channel.sequencer.preload_q,
-                channel.sequencer.t1_q, channel.sequencer.test_q, channel.sequencer.code,
+                channel.sequencer.t1_q, channel.sequencer.test_q, channel.sequencer.dem_q, channel.sequencer.code,
                 channel.sequencer.k_error, channel.sequencer.overrange);
       $fflush(log_file);
       edge_index <= edge_index + 1;
@@ -76,7 +84,7 @@ module chan_stim #(
   end
 
   thuslope_cosim channel (
-      .din ({12'(PRELOAD), k, TEST_MODE, T1_LONG, cmp, start, rst_n, clk}),
+      .din ({DEM, 12'(PRELOAD), k, TEST_MODE, T1_LONG, cmp, start, rst_n, clk}),
       .dout(dout)
   );
 

@@ -22,14 +22,19 @@ module logic_tb;
   localparam real T_CMP      = 9.3;
   localparam real I_LEAK_HOT = 100e-12;    // A, bound at 125 C
 
+  // State 1 carries a gain error of the ratio, another I_REF and an integrator offset, so that every dem code is
+  // checked against the count of each state and the rotation's own errors show.
+  localparam real RATIO_1    = 0.985 * I_CTAT / I_REF;
+  localparam real I_REF_1    = 1.01 * I_REF;
+  localparam real I_TEST_1   = 1.01 * I_TEST;
+  localparam real V_INT_1    = 1.5e-3;
+  localparam real TAU_SWAP   = 4e3;        // ns, a tenth of the settle wait at T1 = 128
+
   // CLOCKS
   localparam real    HALF_SLOW   = 200.0;  // ns, 2.5 MHz for T1 = 128
   localparam real    HALF_FAST   = 25.0;   // ns, 20 MHz for T1 = 1024
   localparam real    IDLE_GAP_NS = 10e6;
   localparam longint CLOCK_LIMIT = 3_000_000;
-
-  // A conversion lasts at most a search, a charge, the hold and a discharge, 7*T1 clocks and a few.
-  localparam int CONVERSION_CLOCKS = 7 * 1024 + 16;
 
   // TOLERANCES
   localparam real CODE_TOLERANCE = 1.0;    // LSB, one code
@@ -37,14 +42,15 @@ module logic_tb;
   localparam real MARGIN         = 0.1;    // LSB, injected charge and leakage at the edges of a window
 
   // SEQUENCER STATES
-  localparam logic [2:0] IDLE          = 3'd0;
-  localparam logic [2:0] SEARCH_WAIT   = 3'd1;
-  localparam logic [2:0] SEARCH_UP     = 3'd2;
-  localparam logic [2:0] SEARCH_DOWN   = 3'd3;
-  localparam logic [2:0] SEARCH_SETTLE = 3'd4;
-  localparam logic [2:0] CHARGE        = 3'd5;
-  localparam logic [2:0] HOLD          = 3'd6;
-  localparam logic [2:0] DISCHARGE     = 3'd7;
+  localparam logic [3:0] IDLE          = 4'd0;
+  localparam logic [3:0] SEARCH_WAIT   = 4'd1;
+  localparam logic [3:0] SEARCH_UP     = 4'd2;
+  localparam logic [3:0] SEARCH_DOWN   = 4'd3;
+  localparam logic [3:0] SEARCH_SETTLE = 4'd4;
+  localparam logic [3:0] CHARGE        = 4'd5;
+  localparam logic [3:0] HOLD          = 4'd6;
+  localparam logic [3:0] DISCHARGE     = 4'd7;
+  localparam logic [3:0] SWAP          = 4'd8;
 
   // FAULTS
   localparam int STUCK_HIGH = 0;
@@ -55,7 +61,7 @@ module logic_tb;
 
   // CHANNEL
   logic        clk = 1'b0;
-  logic        rst_n, start, t1_long, test_mode;
+  logic        rst_n, start, t1_long, test_mode, dem;
   logic [7:0]  k;
   logic [11:0] preload;
   wire  [11:0] code;
@@ -64,11 +70,22 @@ module logic_tb;
   thuslope_channel_model #(
       .I_CTAT(I_CTAT), .I_TEST(I_TEST), .I_REF(I_REF), .C_FB(C_FB), .GAIN(GAIN),
       .Q_CTAT(Q_CTAT), .Q_TEST(Q_TEST), .Q_REF(Q_REF),
-      .STEP_CTAT(STEP_CTAT), .STEP_REF(STEP_REF), .V_OS(V_OS), .T_CMP(T_CMP)
+      .STEP_CTAT(STEP_CTAT), .STEP_REF(STEP_REF), .V_OS(V_OS), .T_CMP(T_CMP),
+      .RATIO_1(RATIO_1), .I_REF_1(I_REF_1), .I_TEST_1(I_TEST_1), .V_INT_1(V_INT_1), .TAU_SWAP(TAU_SWAP)
   ) dut (
-      .clk, .rst_n, .start, .k, .preload, .t1_long, .test_mode,
+      .clk, .rst_n, .start, .k, .preload, .t1_long, .test_mode, .dem,
       .code, .done, .busy, .k_error, .overrange
   );
+
+  // SETTLE WAIT AND CONVERSION LENGTH
+  // A conversion lasts at most a search, a charge, the hold and a discharge, 7*T1 clocks and a few, and a dem
+  // conversion adds three settle waits (one of them the search wait after reset) and a hold.
+  int settle_clocks     = dut.sequencer.SETTLE_CLOCKS;
+  int conversion_clocks = 7 * 1024 + 16 + 3 * (8 * dut.sequencer.SETTLE_CLOCKS + 1);
+
+  function automatic int settle_length(input bit fast);
+    return fast ? 8 * settle_clocks : settle_clocks;
+  endfunction
 
   // CLOCK
   real    half_ns = HALF_SLOW;
@@ -92,19 +109,19 @@ module logic_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
-  function automatic logic [7:0] unknown_outputs();
+  function automatic logic [8:0] unknown_outputs();
     return {$isunknown(code), $isunknown(done), $isunknown(busy), $isunknown(k_error),
             $isunknown(overrange), $isunknown(dut.sel_ctat), $isunknown(dut.sel_test),
-            $isunknown(dut.sel_ref)};
+            $isunknown(dut.sel_ref), $isunknown(dut.rot)};
   endfunction
 
   // CONVERSION MONITOR
   // At a rising edge the outputs read are those of the edge before, and the inputs, which change only at
   // falling edges, are the ones the sequencer samples now.
-  bit  was_start, was_t1, was_test, was_busy, was_done;
+  bit  was_start, was_t1, was_test, was_dem, was_busy, was_done;
   int  was_k, was_preload;
   bit  fault_present;                // a case holds a fault in the model
-  logic [2:0] last_state;
+  logic [3:0] last_state;
 
   bit     running, rec_t1, rec_test, rec_expect_search, rec_searched, rec_fault;
   int     rec_k, rec_preload, rec_charge, rec_ref, rec_steering_errors;
@@ -127,6 +144,64 @@ module logic_tb;
   // sums a case reads back
   int  case_conversions;
   real case_x, case_n2;
+
+  // rotation
+  bit  rec_dem;
+  int  rec_state_charge [2];         // charge clocks in each state
+  int  rec_state_ref [2];
+  int  first_skips;                  // dem conversions whose first sub-conversion counted nothing
+  int  rec_swaps;
+  real rec_carried;                  // carried into the conversion, LSB
+  real dem_pending;                  // C charged since out was last left below the trip point
+  real dem_expected;                 // LSB of the discharges that ended
+  bit  ref_open, ended_on_discharge;
+  bit  ref_state;
+  bit  end_state;                    // state in which the last discharge ended
+  bit  last_rot, last_charging, last_any_current;
+  bit  swap_recent;                  // no current in sum since rot last moved
+  realtime swap_ns, edge_ns;         // rising edges of the last swap and of the last clock
+  int  odd_state_last;               // state that took the odd charge clock last time, -1 none
+  bit  after_reset;
+  int  wait_clocks, wait_expected;
+  int  rotation_errors;
+  string rotation_first;
+
+  task automatic rotation_fault(input string message);
+    if (rotation_errors == 0) rotation_first = $sformatf("%0.3f us: %s", $realtime / 1000.0, message);
+    rotation_errors++;
+  endtask
+
+  function automatic real ctat_in(input bit state_1);
+    return state_1 ? dut.analog.i_ctat_1 : dut.analog.i_ctat;
+  endfunction
+
+  function automatic real test_in(input bit state_1);
+    return state_1 ? dut.analog.i_test_1 : dut.analog.i_test;
+  endfunction
+
+  function automatic real ref_in(input bit state_1);
+    return state_1 ? dut.analog.i_ref_1 : dut.analog.i_ref;
+  endfunction
+
+  // state 0 has the model's default integrator offset, none
+  function automatic real offset_in(input bit state_1);
+    return state_1 ? V_INT_1 : 0.0;
+  endfunction
+
+  // Each discharge counts what was charged since the last one ended, in LSB of its own state's I_REF. It ends
+  // lower by its state's integrator offset, so it also counts the change of offset since the last end.
+  task automatic close_discharge();
+    real period;
+
+    period             = 2.0 * half_ns * 1e-9;
+    dem_expected       = dem_expected + (dem_pending + Q_REF) / (ref_in(ref_state) * period)
+                         + (offset_in(ref_state) - offset_in(end_state)) * dut.analog.c_eff
+                           / (ref_in(ref_state) * period);
+    dem_pending        = 0.0;
+    ref_open           = 1'b0;
+    ended_on_discharge = 1'b1;
+    end_state          = ref_state;
+  endtask
 
   task automatic close_run();
     if (run_closed_conversions > 0) begin
@@ -156,6 +231,13 @@ module logic_tb;
     rec_steering_errors = 0;
     rec_searched        = 1'b0;
     rec_fault           = fault_present;
+    rec_dem             = was_dem;
+    rec_state_charge    = '{0, 0};
+    rec_state_ref       = '{0, 0};
+    rec_swaps           = 0;
+    ref_open            = 1'b0;
+    ended_on_discharge  = 1'b0;
+    dem_expected        = 0.0;
     loads++;
 
     // Leakage over idle time is no part of the count, because a search follows it.
@@ -170,11 +252,105 @@ module logic_tb;
 
     // The clock follows T1 from here, inside the dump clocks of the search that a new T1 brings.
     half_ns = rec_t1 ? HALF_FAST : HALF_SLOW;
+
+    rec_carried = carried;
+    dem_pending = carried * dut.analog.i_ref * 2.0 * half_ns * 1e-9;
+  endtask
+
+  // rot back in state 0 at the done, two swaps a dem conversion, and the charge split between the states
+  task automatic check_rotation(input int n_charge);
+    int extra_state;
+
+    `CHECK(dut.rot === 1'b0, "done in state 1");
+    if (!rec_dem) begin
+      `CHECK(rec_swaps == 0, $sformatf("%0d swaps with dem low", rec_swaps));
+      return;
+    end
+    `CHECK(rec_swaps == 2 || (rec_fault && rec_swaps == 0),
+          $sformatf("%0d swaps in a dem conversion", rec_swaps));
+    if (rec_fault || rec_state_charge[0] + rec_state_charge[1] != n_charge) begin
+      odd_state_last = -1;
+      return;
+    end
+    if (n_charge % 2 == 0) begin
+      `CHECK(rec_state_charge[0] == rec_state_charge[1],
+            $sformatf("charge split %0d and %0d", rec_state_charge[1], rec_state_charge[0]));
+    end else begin
+      extra_state = rec_state_charge[1] > rec_state_charge[0];
+      `CHECK(rec_state_charge[extra_state] == rec_state_charge[!extra_state] + 1,
+            $sformatf("charge split %0d and %0d", rec_state_charge[1], rec_state_charge[0]));
+      `CHECK(extra_state != odd_state_last, $sformatf("odd charge clock in state %0d twice running", extra_state));
+      odd_state_last = extra_state;
+    end
+  endtask
+
+  // The expected count is that of every discharge of the conversion, each in its own state.
+  task automatic finish_dem(input int n_charge, input real period);
+    int  code_value, n2;
+    real lsb_charge, lsb_volts, step, pending, out_lsb, shift;
+
+    code_value = $signed(code);
+    lsb_charge = dut.analog.i_ref * period;
+    lsb_volts  = lsb_charge / dut.analog.c_eff;
+    step       = STEP_REF / lsb_volts;
+
+    `CHECK(rec_charge == n_charge,
+          $sformatf("charge of %0d clocks for k %0d, T1 %0d", rec_charge, rec_k, rec_t1 ? 1024 : 128));
+    if (ref_open) close_discharge();
+    pending = dem_pending / lsb_charge;
+    shift   = offset_in(end_state) / lsb_volts;
+
+    if (overrange) begin
+      saturations++;
+      `CHECK(code == 12'h800 && rec_preload - (dem_expected + pending + CODE_TOLERANCE) < -2048.0,
+            $sformatf("overrange with code %0d, preload %0d and N2 near %.2f", code_value, rec_preload,
+                      dem_expected + pending));
+      close_run();
+      carried = 0.0;
+      return;
+    end
+
+    n2      = rec_preload - code_value;
+    out_lsb = (dut.analog.settled - V_OS) / lsb_volts;
+    run_conversions++;
+    case_conversions++;
+    if (rec_state_ref[1] == 0) first_skips++;
+    `CHECK(rec_ref == n2, $sformatf("I_REF in sum for %0d clocks against N2 %0d", rec_ref, n2));
+    if (n2 == 0) begin
+      `CHECK(pending <= step + 2.5 + MARGIN + shift,
+            $sformatf("both discharges skipped with %.2f LSB charged", pending));
+    end else begin
+      `CHECK(magnitude(n2 - dem_expected) <= CODE_TOLERANCE,
+            $sformatf("N2 %0d against %.2f (dem, k %0d, T1 %0d, preload %0d)", n2, dem_expected, rec_k,
+                      rec_t1 ? 1024 : 128, rec_preload));
+    end
+
+    if (ended_on_discharge) begin
+      `CHECK(out_lsb >= -step - 2.5 - MARGIN + 0.5 * Q_REF / lsb_charge - shift
+             && out_lsb <= -step - 1.5 + MARGIN + 0.5 * Q_REF / lsb_charge - shift,
+            $sformatf("out %.2f LSB from the trip point after a discharge", out_lsb));
+      carried = 0.0;
+    end else begin
+      `CHECK(out_lsb >= -step - 2.5 - MARGIN - shift && out_lsb <= MARGIN,
+            $sformatf("out %.2f LSB from the trip point after a skipped discharge", out_lsb));
+      carried = pending;
+    end
+
+    // A run closes at the last discharge, which has counted everything before it.
+    if (n2 > 0) begin
+      run_n2                 = run_n2 + n2;
+      run_closed_x           = run_x + dem_expected - rec_carried;
+      run_closed_n2          = run_n2;
+      run_closed_conversions = run_conversions;
+    end
+    run_x   = run_x + dem_expected + carried - rec_carried;
+    case_x  = case_x + dem_expected + carried - rec_carried;
+    case_n2 = case_n2 + n2;
   endtask
 
   task automatic finish_conversion();
     int  k_eff, n_charge, code_value, n2;
-    real period, lsb_charge, lsb_volts, step, x, total, out_lsb;
+    real period, lsb_charge, lsb_volts, step, x, total, out_lsb, shift;
 
     k_eff      = rec_k > 128 ? 128 : rec_k;
     n_charge   = rec_t1 ? 8 * k_eff : k_eff;
@@ -194,6 +370,7 @@ module logic_tb;
     last_skipped   = !overrange && code_value == rec_preload;
     last_t1        = rec_t1;
     last_k         = k_eff;
+    check_rotation(n_charge);
 
     if (rec_fault) begin
       fault_codes++;
@@ -201,11 +378,15 @@ module logic_tb;
             $sformatf("fault gave code %0d with overrange %0b", code_value, overrange));
       close_run();
       carried = 0.0;
+    end else if (rec_dem) begin
+      finish_dem(n_charge, period);
     end else begin
       // ideal count of this conversion, in LSB of the discharge
       lsb_charge = dut.analog.i_ref * period;
       lsb_volts  = lsb_charge / dut.analog.c_eff;
       step       = STEP_REF / lsb_volts;
+      // out starts lower by the offset of state 1 where a dem conversion's last discharge ended there
+      shift      = offset_in(end_state) / lsb_volts;
       x = (n_charge * period * (rec_test ? dut.analog.i_test : dut.analog.i_ctat)
            + (n_charge > 0 ? (rec_test ? Q_TEST : Q_CTAT) : 0.0)
            + dut.analog.i_leak * period * since_boundary) / lsb_charge;
@@ -230,15 +411,16 @@ module logic_tb;
         case_conversions++;
 
         if (n2 == 0) begin
-          `CHECK(total <= step + 2.5 + MARGIN,
+          `CHECK(total <= step + 2.5 + MARGIN + shift,
                 $sformatf("discharge skipped with %.2f LSB charged", total));
           `CHECK(rec_ref == 0, $sformatf("I_REF in sum for %0d clocks of a skipped discharge", rec_ref));
-          `CHECK(out_lsb >= -step - 2.5 - MARGIN && out_lsb <= MARGIN,
+          `CHECK(out_lsb >= -step - 2.5 - MARGIN - shift && out_lsb <= MARGIN,
                 $sformatf("out %.2f LSB from the trip point after a skipped discharge", out_lsb));
           carried = total;
         end else begin
-          x     = x + Q_REF / lsb_charge;
-          total = total + Q_REF / lsb_charge;
+          x     = x + Q_REF / lsb_charge - shift;
+          total = total + Q_REF / lsb_charge - shift;
+          end_state = 1'b0;
           `CHECK(magnitude(n2 - total) <= CODE_TOLERANCE,
                 $sformatf("N2 %0d against %.2f (k %0d, T1 %0d, preload %0d)", n2, total, rec_k,
                           rec_t1 ? 1024 : 128, rec_preload));
@@ -266,9 +448,9 @@ module logic_tb;
   endtask
 
   always @(posedge clk) begin : monitor
-    bit         in_search, any_current;
+    bit         in_search, any_current, charging;
     int         busy_limit;
-    logic [2:0] state;
+    logic [3:0] state;
 
     clocks++;
     if (clocks > CLOCK_LIMIT) $fatal(1, "time-out after %0d clocks in %s", clocks, case_name);
@@ -283,6 +465,14 @@ module logic_tb;
       busy_clocks    = 0;
       was_busy       = 1'b0;
       was_done       = 1'b0;
+      after_reset    = 1'b1;
+      wait_expected  = 0;
+      swap_recent    = 1'b0;
+      odd_state_last = -1;
+      end_state      = 1'b0;
+      last_rot       = 1'b0;
+      last_any_current = 1'b0;
+      last_charging  = 1'b0;
     end else if (unknown_outputs() != 0) begin
       unknown_clocks++;
     end else begin
@@ -304,20 +494,72 @@ module logic_tb;
         close_run();
       end
 
+      // The search wait after reset lasts the settle time when dem is high at its load, else two clocks.
+      if (state == SEARCH_WAIT) begin
+        if (last_state != SEARCH_WAIT) begin
+          wait_clocks   = 0;
+          wait_expected = after_reset && was_dem ? settle_length(was_t1) : 2;
+          after_reset   = 1'b0;
+        end
+        wait_clocks++;
+      end else if (last_state == SEARCH_WAIT && wait_expected > 0) begin
+        `CHECK(wait_clocks == wait_expected,
+              $sformatf("search wait of %0d clocks against %0d", wait_clocks, wait_expected));
+        wait_expected = 0;
+      end
+
+      charging    = dut.sel_ctat || dut.sel_test;
+      any_current = charging || dut.sel_ref;
+
       if (in_search) begin
         if (running) rec_searched = 1'b1;
         carried        = 0.0;
         since_boundary = 0;
+        dem_pending    = 0.0;
+        rec_carried    = 0.0;
+        end_state      = 1'b0;
       end else begin
         since_boundary++;
         if (running) begin
-          if (dut.sel_ctat || dut.sel_test) rec_charge++;
+          if (charging) rec_charge++;
           if (dut.sel_ref) rec_ref++;
           if ((dut.sel_ctat && rec_test) || (dut.sel_test && !rec_test)) rec_steering_errors++;
         end
+
+        // charge of a dem conversion, clock by clock in the state of the clock
+        if (running && rec_dem) begin
+          dem_pending = dem_pending + dut.analog.i_leak * 2.0 * half_ns * 1e-9;
+          if (charging) begin
+            rec_state_charge[dut.rot]++;
+            dem_pending = dem_pending + (rec_test ? test_in(dut.rot) : ctat_in(dut.rot)) * 2.0 * half_ns * 1e-9;
+            if (!last_charging) dem_pending = dem_pending + (rec_test ? Q_TEST : Q_CTAT);
+            ended_on_discharge = 1'b0;
+          end
+          if (dut.sel_ref) begin
+            rec_state_ref[dut.rot]++;
+            ref_open  = 1'b1;
+            ref_state = dut.rot;
+          end else if (ref_open)
+            close_discharge();
+        end
       end
 
-      any_current = dut.sel_ctat || dut.sel_test || dut.sel_ref;
+      // rot moves only between two dump clocks in a swap, and the next current waits for the settle time, which
+      // is the same time at both clocks
+      if (dut.rot != last_rot) begin
+        if (any_current || last_any_current) rotation_fault("rot moved beside a current in sum");
+        if (state != SWAP) rotation_fault($sformatf("rot moved in state %0d", state));
+        swap_recent = 1'b1;
+        swap_ns     = edge_ns;
+        if (running) rec_swaps++;
+      end
+      if (any_current && !last_any_current && swap_recent) begin
+        if (edge_ns - swap_ns < settle_clocks * 2.0 * HALF_SLOW - 1.0)
+          rotation_fault($sformatf("current in sum %.2f us after a swap", (edge_ns - swap_ns) / 1000.0));
+        swap_recent = 1'b0;
+      end
+      if (state == SWAP && any_current) rotation_fault("current in sum during a swap");
+      if (dut.rot && (!busy || in_search || !running || !rec_dem)) rotation_fault("state 1 outside a dem conversion");
       if ((dut.sel_ref && (dut.sel_ctat || dut.sel_test)) || (dut.sel_ctat && dut.sel_test)) begin
         if (running) rec_steering_errors++;
         else idle_steering++;
@@ -326,7 +568,8 @@ module logic_tb;
       if (running && fault_present) rec_fault = 1'b1;
 
       // busy never longer than one conversion without a done
-      busy_limit = 7 * (rec_t1 || was_t1 ? 1024 : 128) + 16;
+      busy_limit = 7 * (rec_t1 || was_t1 ? 1024 : 128) + 16
+                   + (rec_dem || was_dem ? 3 * (settle_length(rec_t1 || was_t1) + 1) + 2 : 0);
       if (busy && was_busy && !done) busy_clocks++;
       else busy_clocks = 0;
       if (busy_clocks == 0) busy_reported = 1'b0;
@@ -337,14 +580,19 @@ module logic_tb;
 
       was_busy = busy;
       was_done = done;
+      last_rot = dut.rot;
+      last_charging    = charging;
+      last_any_current = any_current;
     end
 
     last_state  = state;
+    edge_ns     = $realtime;
     was_start   = start === 1'b1;
     was_k       = k;
     was_preload = $signed(preload);
     was_t1      = t1_long === 1'b1;
     was_test    = test_mode === 1'b1;
+    was_dem     = dem === 1'b1;
   end
 
   // STIMULUS HELPERS
@@ -354,7 +602,7 @@ module logic_tb;
     longint limit;
 
     target = loads + conversions;
-    limit  = clocks + conversions * CONVERSION_CLOCKS;
+    limit  = clocks + conversions * conversion_clocks;
     start  = 1'b1;
     @(negedge clk);
     while (loads < target && clocks < limit) @(negedge clk);
@@ -365,7 +613,7 @@ module logic_tb;
   task automatic stop();
     longint limit;
 
-    limit = clocks + CONVERSION_CLOCKS;
+    limit = clocks + conversion_clocks;
     start = 1'b0;
     @(negedge clk);
     while ((busy !== 1'b0 || running) && clocks < limit) @(negedge clk);
@@ -382,10 +630,10 @@ module logic_tb;
     repeat ($rtoi(ns / (2.0 * half_ns))) @(negedge clk);
   endtask
 
-  task automatic wait_state(input logic [2:0] target, input int extra_clocks);
+  task automatic wait_state(input logic [3:0] target, input int extra_clocks);
     longint limit;
 
-    limit = clocks + CONVERSION_CLOCKS;
+    limit = clocks + conversion_clocks;
     while (dut.sequencer.state !== target && clocks < limit) @(negedge clk);
     `CHECK(dut.sequencer.state === target, $sformatf("state %0d never reached", target));
     repeat (extra_clocks) @(negedge clk);
@@ -399,7 +647,7 @@ module logic_tb;
   // Outputs are sampled at every falling edge while rst_n is low, from the second one, and for eight
   // clocks after release. Each output found unknown counts once for each reset.
   task automatic reset_and_release(input int low_clocks, output bit busy_seen);
-    logic [7:0] seen;
+    logic [8:0] seen;
 
     close_run();
     seen      = '0;
@@ -409,6 +657,8 @@ module logic_tb;
       @(negedge clk);
       if (i > 0) seen |= unknown_outputs();
     end
+
+    `CHECK(dut.rot === 1'b0, "rot not in state 0 during reset");
 
     rst_n = 1'b1;
     for (int i = 0; i < 8; i++) begin
@@ -432,7 +682,7 @@ module logic_tb;
     searches_before = searches;
     reset_and_release(4, busy_seen);
 
-    limit = clocks + CONVERSION_CLOCKS;
+    limit = clocks + conversion_clocks;
     while (busy !== 1'b0 && clocks < limit) @(negedge clk);
     `CHECK(busy_seen && searches > searches_before, "no power-up search after reset");
     `CHECK(busy === 1'b0, "busy stuck in the power-up search");
@@ -447,7 +697,7 @@ module logic_tb;
   endtask
 
   // CASE FRAME
-  task automatic begin_case(input string name, input bit fast);
+  task automatic begin_case(input string name, input bit fast, input bit dem_mode = 1'b0);
     case_name = name;
     @(negedge clk);
     start         = 1'b0;
@@ -455,12 +705,16 @@ module logic_tb;
     preload       = 12'd0;
     t1_long       = fast;
     test_mode     = 1'b0;
+    dem           = dem_mode;
     half_ns       = fast ? HALF_FAST : HALF_SLOW;
     fault_present = 1'b0;
     release dut.analog.cmp;
     dut.analog.i_ctat = I_CTAT;
     dut.analog.i_test = I_TEST;
     dut.analog.i_ref  = I_REF;
+    dut.analog.i_ctat_1 = RATIO_1 * I_REF_1;
+    dut.analog.i_test_1 = I_TEST_1;
+    dut.analog.i_ref_1  = I_REF_1;
     dut.analog.i_leak = 0.0;
     restart();
   endtask
@@ -469,13 +723,15 @@ module logic_tb;
     close_run();
     `CHECK(unknown_clocks == 0, $sformatf("outputs unknown on %0d clocks outside reset", unknown_clocks));
     `CHECK(idle_steering == 0, $sformatf("current steered while idle or doubled on %0d clocks", idle_steering));
-    unknown_clocks = 0;
-    idle_steering  = 0;
+    `CHECK(rotation_errors == 0, $sformatf("%0d rotation faults, the first at %s", rotation_errors, rotation_first));
+    unknown_clocks  = 0;
+    idle_steering   = 0;
+    rotation_errors = 0;
   endtask
 
   // CASES
   task automatic case_unknown_inputs();
-    logic [7:0] seen;
+    logic [8:0] seen;
 
     case_name = "every input unknown before reset";
     seen = '0;
@@ -491,6 +747,7 @@ module logic_tb;
         preload   = 12'd0;
         t1_long   = 1'b0;
         test_mode = 1'b0;
+        dem       = 1'b0;
       end
     end
     reset_unknowns += $countones(seen);
@@ -554,7 +811,7 @@ module logic_tb;
     end_case();
   endtask
 
-  task automatic case_reset_in_phase(input logic [2:0] phase);
+  task automatic case_reset_in_phase(input logic [3:0] phase);
     int dones_before;
 
     begin_case($sformatf("reset in state %0d", phase), 1'b0);
@@ -602,10 +859,11 @@ module logic_tb;
     end_case();
   endtask
 
-  task automatic case_leakage(input real leak, input bit fast);
+  task automatic case_leakage(input real leak, input bit fast, input bit dem_mode = 1'b0);
     real out_before, lsb_volts;
 
-    begin_case($sformatf("leakage %0.0f pA, T1 %0d", leak * 1e12, fast ? 1024 : 128), fast);
+    begin_case($sformatf("%sleakage %0.0f pA, T1 %0d", dem_mode ? "dem, " : "", leak * 1e12, fast ? 1024 : 128),
+               fast, dem_mode);
     dut.analog.i_leak = leak;
     lsb_volts = I_REF * 2.0 * half_ns * 1e-9 / dut.analog.c_eff;
 
@@ -650,9 +908,9 @@ module logic_tb;
     case (fault)
       STUCK_HIGH: force dut.analog.cmp = 1'b1;
       STUCK_LOW:  force dut.analog.cmp = 1'b0;
-      DEAD_CTAT:  dut.analog.i_ctat = 0.0;
-      DEAD_TEST:  dut.analog.i_test = 0.0;
-      DEAD_REF:   dut.analog.i_ref = 0.0;
+      DEAD_CTAT:  begin dut.analog.i_ctat = 0.0; dut.analog.i_ctat_1 = 0.0; end
+      DEAD_TEST:  begin dut.analog.i_test = 0.0; dut.analog.i_test_1 = 0.0; end
+      DEAD_REF:   begin dut.analog.i_ref = 0.0; dut.analog.i_ref_1 = 0.0; end
     endcase
     fault_present = 1'b1;
   endtask
@@ -662,12 +920,15 @@ module logic_tb;
     dut.analog.i_ctat = I_CTAT;
     dut.analog.i_test = I_TEST;
     dut.analog.i_ref  = I_REF;
+    dut.analog.i_ctat_1 = RATIO_1 * I_REF_1;
+    dut.analog.i_test_1 = I_TEST_1;
+    dut.analog.i_ref_1  = I_REF_1;
     fault_present = 1'b0;
   endtask
 
   // The fault comes in during a charge (caught by the hold or the discharge time-out), stays through two
   // searches and a power-up search, and goes while idle.
-  task automatic case_fault(input int fault, input bit fast);
+  task automatic case_fault(input int fault, input bit fast, input bit dem_mode = 1'b0, input int k_value = 128);
     string name;
     int    faults_before, overranges_before;
 
@@ -678,7 +939,9 @@ module logic_tb;
       DEAD_TEST:  name = "I_TEST dead";
       default:    name = "I_REF dead";
     endcase
-    begin_case($sformatf("%s, T1 %0d", name, fast ? 1024 : 128), fast);
+    begin_case($sformatf("%s%s, k %0d, T1 %0d", dem_mode ? "dem, " : "", name, k_value, fast ? 1024 : 128),
+               fast, dem_mode);
+    k         = k_value;
     test_mode = fault == DEAD_TEST;
     preload   = fault == DEAD_TEST ? 12'd128 : 12'd0;
     run(2);
@@ -720,6 +983,118 @@ module logic_tb;
     end_case();
   endtask
 
+  // DEM CASES
+  task automatic case_dem_counts(input bit fast);
+    begin_case($sformatf("dem, k 0, 1, 37 and 128, T1 %0d", fast ? 1024 : 128), fast, 1'b1);
+    for (int k_small = 0; k_small <= 1; k_small++) begin
+      k = k_small;
+      run(fast ? 20 : 100);
+      k = 128;
+      run(2);
+    end
+    k = 37;
+    run(8);
+    k = 128;
+    run(4);
+    stop();
+    end_case();
+  endtask
+
+  // After a done out sits below the trip point by the I_REF step and the latency, more than half the charge of
+  // the smallest k here, so the first hold may find cmp low.
+  task automatic case_dem_sweep(input bit fast);
+    int overranges_before, skips_before, conversions_before;
+
+    begin_case($sformatf("dem, k 16 to 31 back to back, T1 %0d", fast ? 1024 : 128), fast, 1'b1);
+    overranges_before  = overranges;
+    skips_before       = first_skips;
+    conversions_before = loads;
+    for (int round = 0; round < 2; round++)
+      for (int index = 0; index < 16; index++) begin
+        k = round == 0 ? 16 + index : 31 - index;
+        run(1);
+      end
+    stop();
+    `CHECK(overranges == overranges_before, $sformatf("%0d overranges", overranges - overranges_before));
+    $display("%s: first sub-conversion counted nothing in %0d of %0d conversions", case_name,
+             first_skips - skips_before, loads - conversions_before);
+    end_case();
+  endtask
+
+  task automatic case_dem_toggle();
+    begin_case("dem toggled with start held", 1'b0);
+    run(3);
+    dem = 1'b1;
+    run(3);
+    dem = 1'b0;
+    run(3);
+    dem = 1'b1;
+    k = 8'd37;
+    run(3);
+    dem = 1'b0;
+    run(2);
+    dem = 1'b1;
+    t1_long = 1'b1;
+    run(2);
+    dem = 1'b0;
+    run(2);
+    dem = 1'b1;
+    t1_long = 1'b0;
+    run(2);
+    stop();
+    end_case();
+  endtask
+
+  task automatic wait_dem(input logic [3:0] target, input bit state_1, input int extra_clocks);
+    longint limit;
+
+    limit = clocks + conversion_clocks;
+    while ((dut.sequencer.state !== target || dut.rot !== state_1) && clocks < limit) @(negedge clk);
+    `CHECK(dut.sequencer.state === target && dut.rot === state_1,
+          $sformatf("state %0d in state %0d of the rotation never reached", target, state_1));
+    repeat (extra_clocks) @(negedge clk);
+  endtask
+
+  // Places: the search wait after reset, the first swap, charge, hold and discharge in state 1, the second swap,
+  // charge, hold and discharge in state 0.
+  task automatic case_reset_in_dem(input int place);
+    string names [9] = '{"the search wait after reset", "the swap to state 1", "the charge in state 1",
+                         "the hold in state 1", "the discharge in state 1", "the swap to state 0",
+                         "the charge in state 0", "the hold in state 0", "the discharge in state 0"};
+    bit busy_seen;
+    int dones_before;
+
+    begin_case($sformatf("dem, reset in %s", names[place]), 1'b0, 1'b1);
+    if (place == 0) begin
+      reset_and_release(4, busy_seen);
+      wait_state(SEARCH_WAIT, 30);
+    end else begin
+      pulse();
+      start = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+      if (place >= 5) wait_dem(DISCHARGE, 1'b1, 0);
+      case (place)
+        1:       wait_dem(SWAP, 1'b1, 20);
+        2:       wait_dem(CHARGE, 1'b1, 20);
+        3:       wait_dem(HOLD, 1'b1, 0);
+        4:       wait_dem(DISCHARGE, 1'b1, 10);
+        5:       wait_dem(SWAP, 1'b0, 20);
+        6:       wait_dem(CHARGE, 1'b0, 20);
+        7:       wait_dem(HOLD, 1'b0, 0);
+        default: wait_dem(DISCHARGE, 1'b0, 10);
+      endcase
+    end
+
+    #(half_ns / 2.0);
+    restart();
+    dones_before = dones;
+    run(2);
+    stop();
+    `CHECK(dones - dones_before == 2, $sformatf("%0d conversions after reset", dones - dones_before));
+    end_case();
+  endtask
+
   // SEQUENCE OF CASES
   initial begin
     case_unknown_inputs();
@@ -729,7 +1104,7 @@ module logic_tb;
     case_preload_ends(1'b0);
     case_preload_ends(1'b1);
 
-    for (int phase = 0; phase < 8; phase++) case_reset_in_phase(phase[2:0]);
+    for (int phase = 0; phase < 8; phase++) case_reset_in_phase(phase[3:0]);
     case_reset_start_held();
 
     case_leakage(I_LEAK_HOT, 1'b0);
@@ -744,6 +1119,21 @@ module logic_tb;
     case_fault(STUCK_LOW, 1'b1);
 
     case_out_offset();
+
+    case_dem_counts(1'b0);
+    case_dem_counts(1'b1);
+    case_dem_sweep(1'b0);
+    case_dem_sweep(1'b1);
+    case_dem_toggle();
+    for (int place = 0; place < 9; place++) case_reset_in_dem(place);
+    case_leakage(I_LEAK_HOT, 1'b1, 1'b1);
+    case_leakage(-I_LEAK_HOT, 1'b1, 1'b1);
+    case_fault(STUCK_HIGH, 1'b0, 1'b1);
+    case_fault(STUCK_LOW, 1'b0, 1'b1);
+    case_fault(DEAD_CTAT, 1'b0, 1'b1, 16);
+    case_fault(DEAD_REF, 1'b0, 1'b1);
+    case_fault(STUCK_HIGH, 1'b1, 1'b1);
+    case_fault(STUCK_LOW, 1'b1, 1'b1);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

@@ -18,8 +18,15 @@ module model_tb #(
     parameter real V_OS       = 0.0,
     parameter real T_CMP      = 2.0,
     parameter real OUT_START  = 0.05,
+    parameter real V_INT      = 0.0,
+    parameter real RATIO_1    = I_CTAT / I_REF,
+    parameter real I_REF_1    = I_REF,
+    parameter real I_TEST_1   = I_TEST,
+    parameter real V_INT_1    = V_INT,
+    parameter real TAU_SWAP   = 2000.0,
     parameter real CLOCK_NS   = 400.0,
-    parameter bit  T1_LONG    = 1'b0
+    parameter bit  T1_LONG    = 1'b0,
+    parameter bit  DEM        = 1'b0
 );
 
   logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
@@ -33,9 +40,11 @@ module model_tb #(
       .I_CTAT(I_CTAT), .I_TEST(I_TEST), .I_REF(I_REF), .C_FB(C_FB), .C_SUM(C_SUM), .GAIN(GAIN),
       .I_LEAK(I_LEAK), .Q_CTAT(Q_CTAT), .Q_TEST(Q_TEST), .Q_REF(Q_REF),
       .STEP_CTAT(STEP_CTAT), .STEP_TEST(STEP_TEST), .STEP_REF(STEP_REF),
-      .V_OS(V_OS), .T_CMP(T_CMP), .OUT_START(OUT_START)
+      .V_OS(V_OS), .T_CMP(T_CMP), .OUT_START(OUT_START),
+      .V_INT(V_INT), .RATIO_1(RATIO_1), .I_REF_1(I_REF_1), .I_TEST_1(I_TEST_1), .V_INT_1(V_INT_1),
+      .TAU_SWAP(TAU_SWAP)
   ) channel (
-      .clk, .rst_n, .start, .k, .preload(12'd0), .t1_long(T1_LONG), .test_mode(1'b0),
+      .clk, .rst_n, .start, .k, .preload(12'd0), .t1_long(T1_LONG), .test_mode(1'b0), .dem(DEM),
       .code, .done, .busy, .k_error, .overrange
   );
 

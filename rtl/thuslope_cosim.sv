@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module thuslope_cosim (
-    input  logic [25:0] din,
-    output logic [18:0] dout
+    input  logic [26:0] din,
+    output logic [19:0] dout
 );
 
   thuslope_seq sequencer (
@@ -15,6 +15,7 @@ module thuslope_cosim (
     .test_mode (din[5]),
     .k         (din[13:6]),
     .preload   (din[25:14]),
+    .dem       (din[26]),
     .sel_ctat  (dout[0]),
     .sel_test  (dout[1]),
     .sel_ref   (dout[2]),
@@ -22,7 +23,8 @@ module thuslope_cosim (
     .busy      (dout[4]),
     .k_error   (dout[5]),
     .overrange (dout[6]),
-    .code      (dout[18:7])
+    .code      (dout[18:7]),
+    .rot       (dout[19])
   );
 
 endmodule

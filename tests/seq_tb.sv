@@ -13,14 +13,16 @@ module seq_tb;
   logic [11:0] preload = 12'd0;
   logic        t1_long = 1'b0;
   logic        test_mode = 1'b0;
+  logic        dem = 1'b0;
   logic        cmp = 1'b0;
   wire  [11:0] code;
   wire         done, busy, k_error, overrange;
-  wire         sel_ctat, sel_test, sel_ref;
+  wire         sel_ctat, sel_test, sel_ref, rot;
 
+  // dem stays low here; the logic bench covers the rotation
   thuslope_seq dut (
-    .clk, .rst_n, .start, .k, .preload, .t1_long, .test_mode, .cmp,
-    .code, .done, .busy, .k_error, .overrange, .sel_ctat, .sel_test, .sel_ref
+    .clk, .rst_n, .start, .k, .preload, .t1_long, .test_mode, .dem, .cmp,
+    .code, .done, .busy, .k_error, .overrange, .sel_ctat, .sel_test, .sel_ref, .rot
   );
 
   // INTEGRATOR AND COMPARATOR MODEL
@@ -126,6 +128,7 @@ module seq_tb;
     if ($isunknown(sel_ctat))  mask |= 1 << 5;
     if ($isunknown(sel_test))  mask |= 1 << 6;
     if ($isunknown(sel_ref))   mask |= 1 << 7;
+    if ($isunknown(rot))       mask |= 1 << 8;
     return mask;
   endfunction
 
@@ -256,6 +259,7 @@ module seq_tb;
       if (sel_ctat + sel_test + sel_ref > 1) protocol_fault("two currents steered in");
       if ((sel_ctat || sel_test || sel_ref) && !busy) protocol_fault("steering while not busy");
       if (sel_ctat && mode_test) protocol_fault("I_CTAT in test mode");
+      if (rot) protocol_fault("state 1 with dem low");
       if (sel_test && !mode_test) protocol_fault("I_TEST outside test mode");
       if (done && prev_done) protocol_fault("done longer than one clock");
       if (!prev_busy && snap_start && !busy && clocks_since_reset > 4 && rst_n)

@@ -47,3 +47,26 @@ def test_sweep_slope(tmp_path):
 def test_dead_reference_fails(tmp_path):
     with pytest.raises(bench.ModelError):
         conversion(tmp_path, residue=0.0, I_REF=0.0)
+
+
+# ROTATION
+def test_dem_with_equal_states_counts_as_before(tmp_path):
+    assert conversion(tmp_path, DEM=1)["count"] == conversion(tmp_path)["count"]
+
+
+def test_dem_averages_the_ratio_of_both_states(tmp_path):
+    # state 0 reads 2% high and state 1 2% low: 128 * 0.5508 = 70.5 alone, 128 * 0.54 = 69.1 rotated
+    skewed = {"I_CTAT": 0.27e-6 * 1.02, "RATIO_1": 0.54 * 0.98}
+    assert conversion(tmp_path, **skewed)["count"] in (70, 71)
+    assert conversion(tmp_path, DEM=1, **skewed)["count"] in (69, 70)
+
+
+def test_offset_of_state_one_cancels(tmp_path):
+    # 20 mV is four LSB at out, taken by the first discharge and given back by the second
+    assert conversion(tmp_path, DEM=1, V_INT_1=0.02)["count"] == conversion(tmp_path, DEM=1)["count"]
+
+
+def test_sources_settle_after_a_swap(tmp_path):
+    # state 1 at 0.9 of the ratio: (0.54 + 0.486) / 2 * 128 = 65.7 once settled, 69.1 while the sources never move
+    assert conversion(tmp_path, DEM=1, RATIO_1=0.486, TAU_SWAP=1.0)["count"] in (65, 66)
+    assert conversion(tmp_path, DEM=1, RATIO_1=0.486, TAU_SWAP=1e9)["count"] in (69, 70)

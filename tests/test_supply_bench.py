@@ -93,6 +93,19 @@ def test_window_with_a_trip_search_fails(tmp_path):
         supply_bench.window(records, PERIOD, 3 * PERIOD + 1.6e-9, 8 * PERIOD + 1.6e-9)
 
 
+@pytest.mark.parametrize("state, search", [("0001", True), ("0100", True), ("0101", False), ("1000", False),
+                                           ("0000", False)])
+def test_search_states_at_the_present_width(records, state, search):
+    # four bits of state as the present log writes them; 1000 is the swap of a dem conversion, no search
+    changed = [dict(record) for record in records]
+    changed[6]["state"] = state
+    if search:
+        with pytest.raises(codes.MeasureError, match="trip search"):
+            supply_bench.window(changed, PERIOD, 3 * PERIOD + 1.6e-9, 8 * PERIOD + 1.6e-9)
+    else:
+        assert supply_bench.window(changed, PERIOD, 3 * PERIOD + 1.6e-9, 8 * PERIOD + 1.6e-9) == (3, 8)
+
+
 def test_window_needs_two_strobes(records):
     with pytest.raises(codes.MeasureError):
         supply_bench.window(records[:8], PERIOD, 3 * PERIOD, 8 * PERIOD)
@@ -137,8 +150,13 @@ def test_unknown_flop_fails(tmp_path):
 FLOPS = [("count[0]", "xcount_0", "sky130_fd_sc_hd__dfrtp_1"), ("count[1]", "xcount_1", "sky130_fd_sc_hd__dfrtp_1")]
 
 
+def with_dem(records, high_edges=()):
+    """The case's records with the dem input that the present clock log also holds, high before high_edges."""
+    return [dict(record, dem="1" if edge in high_edges else "0") for edge, record in enumerate(records)]
+
+
 def test_segment_starts_in_the_recorded_state(records):
-    lines = supply_bench.segment_lines(records, FLOPS, 4, 7, PERIOD, VDD)
+    lines = supply_bench.segment_lines(with_dem(records), FLOPS, 4, 7, PERIOD, VDD)
     # before edge 5 the count reads 5: bit 0 high, bit 1 low
     assert ".ic v(xseq.xcount_0.a_1108_47#)=1.8 v(xseq.xcount_0.a_1283_21#)=0" in lines
     assert ".ic v(xseq.xcount_1.a_1108_47#)=0 v(xseq.xcount_1.a_1283_21#)=1.8" in lines
@@ -148,9 +166,23 @@ def test_segment_starts_in_the_recorded_state(records):
     assert "pwl(0 1.8 " in cmp and f"{2.75 * PERIOD:.6g} 1.8 " in cmp and cmp.endswith(" 0)")
 
 
+def test_segment_drives_dem_from_the_record(records):
+    lines = supply_bench.segment_lines(with_dem(records, high_edges=(6, 7)), FLOPS, 4, 7, PERIOD, VDD)
+    dem = next(line for line in lines if line.startswith("Vdem "))
+    # dem reads 0 before edge 5, the segment's first edge, and 1 before edges 6 and 7
+    assert dem.startswith("Vdem dem_src 0 pwl(0 0 ")
+    assert f"{0.75 * PERIOD:.6g} 0 " in dem and f"{0.75 * PERIOD + 2e-9:.6g} 1.8 " in dem
+    assert f"{2.75 * PERIOD:.6g} 1.8 " in dem and dem.endswith(" 0)")
+
+
+def test_segment_without_dem_fails(records):
+    with pytest.raises(codes.MeasureError, match="dem"):
+        supply_bench.segment_lines(records, FLOPS, 4, 7, PERIOD, VDD)
+
+
 def test_segment_past_the_record_fails(records):
     with pytest.raises(codes.MeasureError):
-        supply_bench.segment_lines(records, FLOPS, 8, 11, PERIOD, VDD)
+        supply_bench.segment_lines(with_dem(records), FLOPS, 8, 11, PERIOD, VDD)
 
 
 def states_table(levels):

@@ -43,7 +43,7 @@ SLAVE_NODES = {
     "sky130_fd_sc_hd__dfstp_1": ("a_1032_413#", "a_1182_261#"),
 }
 # sequencer inputs that each clock's record gives, in the cells' port names
-INPUTS = ["rst_n", "start", "t1_long", "test_mode", "cmp"] + [f"k_{bit}" for bit in range(8)] + \
+INPUTS = ["rst_n", "start", "t1_long", "test_mode", "dem", "cmp"] + [f"k_{bit}" for bit in range(8)] + \
     [f"preload_{bit}" for bit in range(12)]
 
 
@@ -87,6 +87,8 @@ def bit(record, name):
         register, index = name, None
     else:
         register, _, index = name.rpartition("_")
+        if not register:
+            register, index = name, None
     if register not in record:
         raise codes.MeasureError(f"the clock record has no {register}")
     value = record[register]
@@ -105,8 +107,9 @@ def done_edges(records):
             if bit(records[edge], "done") == 0 and bit(records[edge + 1], "done") == 1]
 
 
-# the sequencer's trip search states, SEARCH_WAIT to SEARCH_SETTLE in rtl/thuslope_seq.sv
-SEARCH_STATES = {"001", "010", "011", "100"}
+# the sequencer's trip search states, SEARCH_WAIT to SEARCH_SETTLE in rtl/thuslope_seq.sv, by value, since the state
+# register has grown by a bit
+SEARCH_STATES = {1, 2, 3, 4}
 
 
 def window(records, period, first_done, second_done):
@@ -120,7 +123,7 @@ def window(records, period, first_done, second_done):
         if not 0 < moment - edge * period < period / 4:
             raise codes.MeasureError(f"done at {moment:.6g} s is not the strobe of edge {edge}")
     for edge in range(edges[0] + 1, edges[1] + 1):
-        if phase(records, edge) in SEARCH_STATES:
+        if int(phase(records, edge), 2) in SEARCH_STATES:
             raise codes.MeasureError(f"the window holds a trip search at edge {edge}")
     return edges[0], edges[1]
 
