@@ -8,8 +8,8 @@
 Vdd vdd 0 {vdd}
 Xseq clk rst_n start k_7 k_6 k_5 k_4 k_3 k_2 k_1 k_0
 + preload_11 preload_10 preload_9 preload_8 preload_7 preload_6 preload_5 preload_4 preload_3 preload_2 preload_1 preload_0
-+ t1_long test_mode cmp code_11 code_10 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0
-+ done busy k_error overrange sel_ctat sel_test sel_ref vdd 0 thuslope_seq
++ t1_long test_mode dem cmp code_11 code_10 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0
++ done busy k_error overrange sel_ctat sel_test sel_ref rot vdd 0 thuslope_seq
 
 * CLOCK, 100 OHM SOURCE
 * It drives the cells' clock buffer, which stands in for the routed block's clock tree.
@@ -22,6 +22,7 @@ Rclk clk_src clk 100
 Vsteer vdd_steer 0 {vdd}
 Vheld held 0 0.6
 Xsteer vdd_steer 0 vdd_steer held held held held sel_ctat sel_test sel_ref steer
+Crot rot 0 20f
 Cdone done 0 20f
 Cbusy busy 0 20f
 Ck_error k_error 0 20f

@@ -11,7 +11,7 @@ DECK = ROOT / "benches/idle_ripple.sp"
 # A channel whose out steps by a known amount with the clock and drifts at a known rate, for testing the deck's
 # measure only.
 STAND_IN = """
-.subckt thuslope_chan vdd vss vref12 ibias clk sel_ctat sel_test sel_ref cmp out vcm rt=1
+.subckt thuslope_chan vdd vss vref12 ibias clk sel_ctat sel_test sel_ref rot cmp out vcm rt=1
 Bout level vss V = {rest} + {step}*u(v(clk) - 0.9) + {drift}*time
 Rout level out 1
 Vcm vcm vss 0.6
@@ -19,6 +19,7 @@ Rbias ibias vss 600k
 Rsum sum vss 1k
 Rcmp cmp vss 1k
 Rclk clk vss 1meg
+Rrot rot vss 1meg
 .ends
 """
 
