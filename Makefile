@@ -20,7 +20,8 @@ deps:
 
 # COSIMULATION IMAGES
 # Each image's parameters are in its rule, so an image is rebuilt when this file changes.
-cosim: $(COSIM)/chan.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/supply_20mhz.vvp $(COSIM)/single.vvp
+cosim: $(COSIM)/chan.vvp $(COSIM)/chan_dem.vvp $(COSIM)/testmode.vvp $(COSIM)/supply.vvp $(COSIM)/supply_20mhz.vvp \
+  $(COSIM)/single.vvp
 
 $(COSIM)/chan.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
@@ -35,6 +36,11 @@ $(COSIM)/supply_20mhz.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.K_FIRST=64 -Pchan_stim.K_SECOND=128 -Pchan_stim.CONVERSIONS=2 \
 	  -Pchan_stim.LOG_CLOCKS=1 -Pchan_stim.START_CLOCKS=4 $(filter-out Makefile,$^)
+
+$(COSIM)/chan_dem.vvp: benches/chan_stim.sv $(RTL) Makefile
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ -s chan_stim -Pchan_stim.DEM=1 -Pchan_stim.K_FIRST=128 -Pchan_stim.K_SECOND=77 \
+	  -Pchan_stim.CONVERSIONS=2 $(filter-out Makefile,$^)
 
 $(COSIM)/single.vvp: benches/chan_stim.sv $(RTL) Makefile
 	@mkdir -p $(COSIM)

@@ -4,6 +4,6 @@ thuslope channel, trip search then back-to-back dem conversions at k = 128 and 7
 .include channel_rig.spi
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/chan_dem.vvp"]
 
-.csparam tstop=400u
+.csparam tstop=300u
 .include channel_record.spi
 .end

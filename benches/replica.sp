@@ -26,7 +26,8 @@ Vhold hold 0 pwl(0 0 1u 0.6)
 set num_threads=1
 option method=gear
 save v(xref.top) i(viref) i(vitest)
-tran 1u 201u 0 5u
+* from the all-zero state, as the sources bench starts
+tran 1u 201u 0 5u uic
 
 * SETTLED POINT OF EACH STATE
 foreach state 0 1

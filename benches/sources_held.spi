@@ -1,6 +1,6 @@
 * SOURCES WITH THEIR OUTPUTS HELD AT 0.6 V
-* Every source ramps from zero, so each point is reached by a power-up transient from a
-* trivial operating point at t = 0. The rotation state steps to 1 at 100 us, and the
+* Every source ramps from zero, so each point is reached by a power-up transient from the
+* all-zero state at t = 0. The rotation state steps to 1 at 100 us, and the
 * same transient settles in state 1 by 160 us.
 .param rt=1
 
@@ -61,7 +61,9 @@ while step < points
   * the stacks that feed each string and its copies, for the mismatch budget (thuslope.budget)
   save @r.xctat.xsrc.xr1.x0.rend1[i] @m.xctat.xsrc.xmp15.msky130_fd_pr__pfet_01v8[id]
   save @r.xref.xsrc.xr1.x0.rend1[i] @m.xref.xsrc.xmp21.msky130_fd_pr__pfet_01v8[id]
-  tran 1u 160u 0 5u
+  * uic, because under mismatch the operating point at t = 0 can itself put the strings' inner nodes at
+  * kilovolts with every source at zero
+  tran 1u 160u 0 5u uic
 
   * STATE 0
   * the last point before the swap, which the pwl's corner puts at 100 us

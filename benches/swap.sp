@@ -35,7 +35,8 @@ set wr_vecnames
 option numdgt=9
 option method=gear
 save i(victat) i(viref) v(vcm) v(s)
-tran 100n $&tstop 0 200n
+* from the all-zero state, as the sources bench starts
+tran 100n $&tstop 0 200n uic
 let ictat = -i(victat)
 let iref = -i(viref)
 let state = v(s)

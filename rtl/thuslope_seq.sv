@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module thuslope_seq #(
-    parameter int SETTLE_CLOCKS = 104  // wait after a swap of the sources, in clocks at T1 = 128
+    parameter int SETTLE_CLOCKS = 64  // wait after a swap of the sources, in clocks at T1 = 128 (25.6 us at 2.5 MHz)
 ) (
     input  logic        clk,
     input  logic        rst_n,

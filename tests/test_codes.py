@@ -216,6 +216,25 @@ def test_dem_known_answer_sums_both_charges():
     assert abs(codes.dem_figures(data, (1.08, 1.10), 0.5e-6)["k128_error_lsb"]) > 60
 
 
+def test_dem_leaves_out_a_search_charge_before_the_first_conversion():
+    data = make_dem_run([(64, 64), (39, 38)], [70, 42])
+    # a search charge of 11 clocks ahead of the first conversion
+    for index, moment in enumerate(data["time"]):
+        if 2 * PERIOD <= moment < 8 * PERIOD:
+            data["sel_charge"][index] = VDD
+    found, _ = codes.conversions(data, split=True)
+    assert [conversion["charge_clocks"] for conversion in found] == [128, 77]
+
+
+def test_dem_needs_two_charges():
+    data = make_dem_run([(64, 64)], [70])
+    for index, moment in enumerate(data["time"]):
+        if moment < 80 * PERIOD:
+            data["sel_charge"][index] = 0.0
+    with pytest.raises(codes.MeasureError, match="two charges"):
+        codes.conversions(data, split=True)
+
+
 def test_dem_reads_k_in_either_order():
     forward = codes.dem_figures(make_dem_run([(64, 64), (39, 38)], [70, 42]), (0.54, 0.54), 0.5e-6)
     backward = codes.dem_figures(make_dem_run([(38, 39), (64, 64)], [42, 70]), (0.54, 0.54), 0.5e-6)

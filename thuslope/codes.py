@@ -89,7 +89,8 @@ def clock_period(data, threshold):
 
 def conversions(data, split=False):
     """Every done strobe with its code, its charge length in clocks and out at that moment. With split, the charge
-    is the sum of every charge between the previous done and this one, as a dem conversion charges twice."""
+    is the sum of the last two charges before the done, as a dem conversion charges once in each rotation state
+    (a trip search before the first conversion charges too)."""
     for name in ["time", "vsupply", "clk", "done", "overrange", "sel_charge", "out"] + [f"code{bit}" for bit in range(CODE_BITS)]:
         if name not in data:
             raise MeasureError(f"the waveform file has no column {name}")
@@ -115,10 +116,10 @@ def conversions(data, split=False):
         charged = start is not None and end is not None and end > start
         charge = round((end - start) / period) if charged else 0
         if split and charged:
-            starts = [moment for moment in charge_starts if earliest < moment < rise]
-            ends = [moment for moment in charge_ends if earliest < moment < rise]
-            if len(starts) != len(ends) or any(stop <= begin for begin, stop in zip(starts, ends)):
-                raise MeasureError(f"the charges before the done at {rise:.4g} s do not pair up")
+            starts = [moment for moment in charge_starts if earliest < moment < rise][-2:]
+            ends = [moment for moment in charge_ends if earliest < moment < rise][-2:]
+            if len(starts) != 2 or len(ends) != 2 or any(stop <= begin for begin, stop in zip(starts, ends)):
+                raise MeasureError(f"the done at {rise:.4g} s does not follow two charges")
             charge = sum(round((stop - begin) / period) for begin, stop in zip(starts, ends))
             start = starts[0]
         previous = rise

@@ -9,15 +9,16 @@ from thuslope import codes
 T1_LONG = 1024
 LIMIT_LSB = 0.02
 SETTLED_SHARE = 0.1  # last tenth of each state's segment, which must itself be settled
+EDGE_GUARD = 1e-9
 
 
 def segments(data):
     """The swap times from state 0 to 1 and back, and the end of the record. A swap starts where its edge leaves
-    the old level, a tenth of the swing away, because the sources answer within the edge."""
+    the old level, a hundredth of the swing away, less a nanosecond, because the sources answer within the edge."""
     time, state = data["time"], data["state"]
     low, high = min(state), max(state)
-    up = codes.crossings(time, state, low + 0.1 * (high - low), rising=True)
-    down = codes.crossings(time, state, high - 0.1 * (high - low), rising=False)
+    up = [moment - EDGE_GUARD for moment in codes.crossings(time, state, low + 0.01 * (high - low), rising=True)]
+    down = [moment - EDGE_GUARD for moment in codes.crossings(time, state, high - 0.01 * (high - low), rising=False)]
     if len(up) != 1 or len(down) != 1 or not up[0] < down[0] < time[-1]:
         raise codes.MeasureError(f"expected one swap to state 1 and one back, found {len(up)} and {len(down)}")
     return [(0.0, up[0]), (up[0], down[0]), (down[0], time[-1])]
