@@ -33,6 +33,11 @@ NETLIST = {
     "comparator_decisions": "extracted comparator", "idle_ripple": "extracted core",
     "test_mode_replica_mismatch": "ref_src, schematic", "steering_charge": "extracted core",
     "comparator_area": "drawn comparator", "integrator_area": "drawn integrator",
+    "code_dem_typical": "extracted core, dem high", "code_dem": "extracted core, dem high",
+    "code_dem_odd_typical": "extracted core, dem high", "code_dem_odd": "extracted core, dem high",
+    "temp_error_dem": "sources, schematic, both states", "temp_error_dem_mismatch": "sources, schematic, both states",
+    "temp_error_dem_fast_low_supply_mismatch": "sources, schematic, both states",
+    "swap_settle": "sources, schematic", "swap_settle_mismatch": "sources, schematic",
 }
 
 
