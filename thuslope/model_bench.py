@@ -300,6 +300,9 @@ def measure_blocks(folder, header, netlist, temperature):
     _, _ = run_deck("benches/ratio.sp", folder, "sources", header, netlist)
     rows = read_sources(Path(folder) / "sources" / "ratio.dat")
     _, ratio, i_ctat, i_ref, _, i_test = at_temperature(rows, temperature)
+    # rotation state 1: ratio_dem.dat holds both ratios and state 1's currents in the same six columns
+    _, _, ratio_1, _, i_ref_1, i_test_1 = at_temperature(read_sources(Path(folder) / "sources" / "ratio_dem.dat"),
+                                                         temperature)
 
     _, loop = run_deck("benches/int_loop.sp", folder, "integrator", header, netlist)
     if "dc_gain_db" not in loop:
@@ -321,6 +324,7 @@ def measure_blocks(folder, header, netlist, temperature):
     c_eff = steering["c_eff"]
     parameters = {
         "I_CTAT": i_ctat, "I_TEST": i_test, "I_REF": i_ref,
+        "RATIO_1": ratio_1, "I_REF_1": i_ref_1, "I_TEST_1": i_test_1,
         "C_FB": (c_eff - C_SUM / gain) / (1 + 1 / gain), "C_SUM": C_SUM, "GAIN": gain,
         "I_LEAK": steering["i_leak"], "Q_CTAT": steering["q_ctat"], "Q_TEST": steering["q_test"], "Q_REF": steering["q_ref"],
         "STEP_CTAT": steering["step_ctat"], "STEP_TEST": steering["step_test"], "STEP_REF": steering["step_ref"],
