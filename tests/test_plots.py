@@ -51,6 +51,29 @@ def test_ratio_plots_drawn_and_small(tmp_path):
     assert all(path.stat().st_size < LARGEST_PNG for path in tmp_path.iterdir())
 
 
+def test_dem_plot_from_both_states(tmp_path):
+    # state 0 runs 2% above the line, state 1 2% below, so dem low reads 2 C at 125 C and dem high nothing
+    temperatures = [-40, -20, 0, 25, 50, 75, 100, 125]
+    line = {row.split()[0]: float(row.split()[1]) for row in (SPEC / "ratio/tt/ratio.dat").read_text().splitlines()
+            if row.strip() and not row.startswith("#")}
+    base = [line[f"{t:g}"] / 1.01 for t in temperatures]
+    for number, (zero, one) in enumerate(((1.02, 0.98), (1.01, 0.99)), 1):
+        folder = tmp_path / f"ratio/tt_sample_{number}"
+        folder.mkdir(parents=True)
+        write_cells(folder)
+        (folder / "ratio.dat").write_text("".join(f"{t} {r * zero:.9g} 2.7e-07 5e-07 1 2.5e-07\n" for t, r in zip(temperatures, base)))
+        (folder / "ratio_dem.dat").write_text("".join(f"{t} {r * zero:.9g} {r * one:.9g} 2.7e-07 5e-07 2.5e-07\n"
+                                                      for t, r in zip(temperatures, base)))
+    files, _, summary = plots.dem_error_plot(tmp_path, tmp_path, FIT, 2)
+    assert (tmp_path / "temperature_error_dem.png").stat().st_size < LARGEST_PNG
+    assert "2.00 C with dem low (tt sample 1)" in summary
+    assert "0.00 C with dem high" in summary
+    assert len(files) == 4
+    (tmp_path / "ratio/tt_sample_2/ratio_dem.dat").unlink()
+    with pytest.raises(plots.PlotError, match="ratio_dem.dat"):
+        plots.dem_error_plot(tmp_path, tmp_path, FIT, 2)
+
+
 def test_missing_folder_fails(tmp_path, capsys):
     assert plots.main(["--spec", str(CASES / "absent"), "--out", str(tmp_path / "out")]) == 1
     assert "absent" in capsys.readouterr().err

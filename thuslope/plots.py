@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "build/signoff/thuslope/spec"
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff/thuslope.limits.toml"
+PROJECT_ROWS = ROOT / "signoff/thuslope.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 SAMPLES = 20
@@ -78,6 +79,12 @@ def temperature_errors(folder, coefficients):
     return temperatures, fit.temperature_errors(temperatures, ratios, coefficients)
 
 
+def dem_errors(folder, coefficients):
+    """Error against temperature of the mean ratio of both rotation states, after its own 25 C offset."""
+    temperatures, states = fit.read_dem(input_file(folder, fit.DEM_FILE))
+    return temperatures, fit.temperature_errors(temperatures, [(zero + one) / 2 for zero, one in states], coefficients)
+
+
 def worst_of(sets):
     """Name, |error| and temperature of the largest error over (name, temperatures, errors) sets."""
     if not sets:
@@ -120,11 +127,11 @@ def corner_words(name, swept=False):
     raise PlotError(f"{LIMITS} has no corner {name}")
 
 
-def limit(name):
-    for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
+def limit(name, path=LIMITS):
+    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
         if row.get("name") == name and "max" in row:
             return float(row["max"])
-    raise PlotError(f"{LIMITS} has no row {name} with a max")
+    raise PlotError(f"{path} has no row {name} with a max")
 
 
 # PLOTS
@@ -180,6 +187,34 @@ def error_plot(spec, out, fit_path, samples):
     name, error, where = worst_of(sets)
     files = [input_file(folder, fit.RATIO_FILE) for _, folder in folders]
     return files, note, f"largest |error| {error:.2f} C at {where:g} C ({name})"
+
+
+def dem_error_plot(spec, out, fit_path, samples):
+    coefficients = fit.load_fit(fit_path)
+    folders = sample_folders(spec, "ratio", "tt", samples)
+    low = [(name, *temperature_errors(folder, coefficients)) for name, folder in folders]
+    high = [(name, *dem_errors(folder, coefficients)) for name, folder in folders]
+    note = caption("ratio", [folder for _, folder in folders]) + f", fit {Path(fit_path).name}"
+    panels = [("dem low", low, limit("temp_error_mismatch")), ("dem high", high, limit("temp_error_dem_mismatch", PROJECT_ROWS))]
+
+    figure, axes_pair = pyplot.subplots(1, 2, figsize=(8, 3.6), sharey=True)
+    for axes, (title, sets, bound) in zip(axes_pair, panels):
+        for _, temperatures, errors in sets:
+            axes.plot(temperatures, errors, color="0.45", linewidth=0.8)
+        for level in (-bound, bound):
+            axes.axhline(level, color="0.2", linestyle="--", linewidth=0.8)
+        name, error, where = worst_of(sets)
+        axes.set_title(f"{title}: largest {error:.2f} C ({name})", fontsize=9)
+        axes.set_xlabel("temperature (C)")
+        axes.grid(alpha=0.3)
+    axes_pair[0].set_ylabel("temperature error (C)")
+    figure.suptitle(f"tt, {samples} mismatch samples, each setting after its own 25 C offset", fontsize=10)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, out / "temperature_error_dem.png", note)
+
+    files = [input_file(folder, name) for _, folder in folders for name in (fit.RATIO_FILE, fit.DEM_FILE)]
+    low_worst, high_worst = worst_of(low), worst_of(high)
+    return files, note, f"largest |error| {low_worst[1]:.2f} C with dem low ({low_worst[0]}), {high_worst[1]:.2f} C with dem high ({high_worst[0]})"
 
 
 def code_plot(spec, out, sweep=None):
@@ -287,6 +322,7 @@ def main(argv=None):
     plots = [
         ("ratio_vs_temperature.png", lambda: ratio_plot(options.spec, options.out)),
         ("temperature_error.png", lambda: error_plot(options.spec, options.out, options.fit, options.samples)),
+        ("temperature_error_dem.png", lambda: dem_error_plot(options.spec, options.out, options.fit, options.samples)),
         ("code_vs_k.png", lambda: code_plot(options.spec, options.out, options.model_sweep)),
         ("integrator_loop_gain.png", lambda: loop_plot(options.spec, options.out)),
         ("core_layout.png", lambda: layout_plot(options.out, DOC)),
