@@ -120,15 +120,10 @@ budget: deps
 	@cat build/mismatch_budget.md
 
 # ROTATION SWAP
-# outside CI until the rotation switches are in: the sources stepped from state 0 to 1 and back at the three
-# corners, with the time until the remaining error of a code at T1 = 1024 is under 0.02 LSB (thuslope.swap)
-SWAP_CONFIG := build/swap/swap.toml
-
+# the swap bench alone at the three corners and over its samples: the sources stepped from state 0 to 1 and back,
+# with the time until the remaining error of a code at T1 = 1024 is under 0.02 LSB (thuslope.swap)
 swap: deps
-	@mkdir -p build/swap
-	@printf '%s\n' 'include = "signoff/thuslope.toml"' '' '[[bench]]' 'name = "swap"' 'deck = "benches/swap.sp"' \
-	  'post = "python3 -m thuslope.swap"' > $(SWAP_CONFIG)
-	signoff sim $(SWAP_CONFIG) swap --out build/swap/run
+	signoff sim signoff/thuslope.toml swap --out build/swap/run
 
 # LOGIC BENCH
 # the sequencer with the real-number model; the log is kept beside the image

@@ -115,13 +115,22 @@ Magic's extraction counts the metal4 over metal3 overlap under each MIM top plat
 | preload[11:0] | in | signed setpoint term, two's complement |
 | t1_long | in | 0 selects T1 = 128, 1 selects T1 = 1024 |
 | test_mode | in | the half-scale replica of I_REF replaces I_CTAT |
+| dem | in | 1 gives a rotation conversion: a sub-conversion in each rotation state, with the mirrors and OTAs of both sources swapped between them |
 | code[11:0] | out | signed result, held until the next done; a count beyond the negative end saturates at -2048 with overrange. Every fault (time-out, dead source, stuck comparator) reads 2047 with overrange, because the code grows with temperature above the setpoint and the site's controller must turn the heater off |
 | done | out | one-clock strobe when code is new |
 | busy | out | high from start to done and during a trip search |
 | k_error | out | k was above 128 for this conversion |
 | overrange | out | a trip search or a discharge timed out, cmp stayed low after a charge of 16·T1/128 clocks or more, or the count saturated; reloaded at every done |
 
-k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a change during a conversion takes effect at the next one.
+k, preload, t1_long, test_mode and dem are sampled when a conversion is loaded, so a change during a conversion takes effect at the next one.
+
+## Rotation mode
+
+With dem low, every conversion runs in rotation state 0 and every locked row is judged that way. With dem high, the sequencer's output rot swaps the elements that set I_CTAT/I_REF between two sub-conversions: the CTAT pass and copy stacks, the CTAT NMOS flip, the reference master and copy units, and both OTAs, which are chopped (input pair and load swap sides together). A conversion then runs a settle wait of G clocks in which rot goes to 1, the sub-conversion in state 1, a settle wait in which rot returns to 0, and the sub-conversion in state 0. Each sub-conversion charges for half of k·T1/128 clocks (an odd count gives its extra clock to each state in turn), and the code is preload - (N2a + N2b). The mean ratio carries the mismatch of what was swapped only to second order. doc/mismatch_budget.md has each group's share before and after, and the strings and the pnp feed, 3% each of the variance, are not swapped.
+
+G is 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and eight times that at T1 = 1024. The swap bench (benches/swap.sp) steps both sources from one state to the other and back with their outputs held, and prints the time until both currents stay within 0.02 LSB of a code at T1 = 1024. The settle wait after a reset lasts G only when dem is high at that load, so that every dem-low conversion keeps its timing clock for clock.
+
+The two settings carry different gain errors, so the host takes an offset for each at the one 25 C insertion. The ratio bench prints the step between them (dem_step_c). The rows temp_error_dem, temp_error_dem_mismatch and temp_error_dem_fast_low_supply_mismatch judge the mean ratio of both states through the same fixed fit (at most 1.0 C), code_dem and code_dem_odd run dem conversions at k = 128 and 77 on the extracted core against k·(T1/128)·(r0 + r1)/2, and swap_settle holds the swap's settling under G.
 
 ## Using it
 
@@ -141,6 +150,8 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | `make flow` | takes the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
 | `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
 | `make supply_logic` | the supply benches at tt with every clock of each window simulated on the kit's cells, where CI samples 25 clocks of the 2.5 MHz window, outside CI |
+| `make budget` | the sources bench at tt over its 20 samples and each group's share of the temperature error (thuslope.budget), outside CI |
+| `make swap` | the swap bench alone, at the three corners and over its samples |
 | `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
 | `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |
 

@@ -24,13 +24,14 @@ The analog blocks are hand-written SPICE subcircuits in spice/ (bias_gen, ctat_s
 | preload[11:0] | in | signed setpoint term, two's complement |
 | t1_long | in | 0 selects T1 = 128, 1 selects T1 = 1024 |
 | test_mode | in | the half-scale replica of I_REF replaces I_CTAT |
+| dem | in | 1 gives a rotation conversion, a sub-conversion in each rotation state |
 | code[11:0] | out | signed result, held until the next done |
 | done | out | one-clock strobe when code is new |
 | busy | out | high from start to done and during a trip search |
 | k_error | out | k was above 128 for this conversion |
 | overrange | out | a search or a discharge timed out, cmp stayed low after a charge of 16·T1/128 clocks or more, or the count saturated; reloaded at every done |
 
-k, preload, t1_long and test_mode are sampled when a conversion is loaded, so a change during a conversion takes effect at the next one.
+k, preload, t1_long, test_mode and dem are sampled when a conversion is loaded, so a change during a conversion takes effect at the next one.
 
 ## Operating conditions
 
@@ -107,7 +108,7 @@ signoff/comparator.toml:
 
 The k = 128 errors lie within one count of quantization. At tt the prediction is 69.28 and the count 70. Each supply figure adds two runs over the same clocks, from one done strobe to the next: the analog blocks with the sequencer in d_cosim, and the synthesized sequencer on the kit's cells alone, driven from a log of every clock of the first run and checked against it flop by flop. CI simulates 25 clocks of the cells in the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, 3 at its end), every clock that opens or closes a phase among them, and gives every other clock the mean charge of the sampled inner clocks of its phase. One clkbuf_16 of the kit drives the cells' clock pins in place of the clock tree, and its current is counted with the logic. The cells run on the 2.5 MHz window only: each clock of the 20 MHz window takes the charge of its like in the 2.5 MHz window, since their charge per clock was 1.2756 and 1.2797 pC when both windows ran on the cells (clean-clone run of 2168cfe).
 
-Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a missing MIM contact in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
+Every planted fault was caught in the same run: ref_miller_cap (pm_ref), startup_open (startup_zero_current), dump_tail_length (steering_charge, through the charge that the model takes), ctat_chopper_net (swap_settle, a state-1 chopper switch on the wrong net), hold_one_clock (the sequencer's bench), and one layout fault of each drawn block (a missing MIM contact in the integrator and crossed preamplifier halves in the comparator, both caught by LVS).
 
 ## Temperature transfer
 
@@ -120,6 +121,25 @@ The host turns the ratio into temperature through the fixed quadratic fit made a
 The error after the 25 C offset stays within 0.81 C at the three corners (slow_cold is worst at -40 C) and within 1.82 C over the 20 mismatch samples at tt (sample 17; 1.99 C at fast_hot with 1.62 V), in the run of 0bd4287. Most of the slow_cold error comes from the CTAT OTA's tail, which leaves saturation at ss, 1.62 V and -40 C. The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
 
 ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, and the fit was made the same way. Without that correction the simulated V_EB would be off against silicon by +3.3 mV at -40 C and -9.3 mV at 125 C, because the pnp is biased at V_EB/R.
+
+## Rotation mode
+
+The error over the mismatch samples is a gain error of the ratio, which a one-point offset taken without a chamber cannot remove. With dem high, a conversion averages two sub-conversions. Between them the CTAT pass and copy stacks, the CTAT NMOS flip and the reference master and copy units swap roles, and both OTAs are chopped, so their mismatch cancels in the mean ratio to second order. These groups held 94% of the variance at tt (doc/mismatch_budget.md). The strings and the pnp feed are not swapped, so vcm stays on the reference string and a swap is a small step.
+
+![Temperature error with dem low and dem high](temperature_error_dem.png)
+
+| quantity | dem low | dem high | run |
+|---|---|---|---|
+| worst error over the 20 samples at tt | 1.091 C | 0.299 C | `signoff sim signoff/thuslope.toml ratio --corner tt` at f8ea5ea, schematic |
+| same at tt and 1.62 V | 1.192 C | 0.320 C | same run |
+| step between the two readings at 25 C over the samples | | -4.53 to 2.87 C | same run (dem_step_c) |
+| k = 128 and k = 77 codes at tt against k·(r0 + r1)/2 | | +0.71 and -0.68 LSB | `signoff sim signoff/thuslope.toml chan_dem --corner tt`, extracted core, at the tree of f8ea5ea |
+
+The host takes an offset for each setting at the one 25 C insertion, since the two readings differ there by a few degrees in a part with mismatch. Each setting then reads through the same fixed fit.
+
+A swap settles to 0.02 LSB of a code at T1 = 1024 within 8.5 us at tt, 7.5 us at slow_cold and 9.3 us at fast_hot, and within 15.7, 19.7 and 17 us at worst over 20 samples at tt, slow_cold and fast_hot (`signoff sim signoff/thuslope.toml swap`, schematic). The settle wait G is therefore 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and 512 clocks at T1 = 1024. vcm moves by up to 6.9 mV at a swap over the samples, because it is half the reference string's top and the chopped OTA offset changes sign. sum, out and the comparator's inn follow vcm, and it settles inside G.
+
+After a reset, the first search wait lasts G only when dem is high at that load. With dem low every register and output is the same as before the rotation mode, clock for clock. The synthesized sequencer grew from 3,984 to 6,032 um² with the phase counter and the rotation flags.
 
 ## Code against k
 
