@@ -137,7 +137,7 @@ The error over the mismatch samples is a gain error of the ratio, which a one-po
 
 The host takes an offset for each setting at the one 25 C insertion, since the two readings differ there by a few degrees in a part with mismatch. Each setting then reads through the same fixed fit.
 
-A swap settles to 0.02 LSB of a code at T1 = 1024 within 8.5 us at tt, 7.5 us at slow_cold and 9.3 us at fast_hot, and within 15.7, 19.7 and 17 us at worst over 20 samples at tt, slow_cold and fast_hot (`signoff sim signoff/thuslope.toml swap`, schematic). The settle wait G is therefore 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and 512 clocks at T1 = 1024. vcm moves by up to 6.9 mV at a swap over the samples, because it is half the reference string's top and the chopped OTA offset changes sign. sum, out and the comparator's inn follow vcm, and it settles inside G.
+A swap settles to 0.02 LSB of a code at T1 = 1024 within 8.5 us at tt, 7.5 us at slow_cold and 9.3 us at fast_hot, and within 15.7, 19.7 and 18.0 us at worst over 20 samples at tt, slow_cold and fast_hot (`signoff sim signoff/thuslope.toml swap --corner tt,slow_cold,fast_hot` at eef5973, schematic). The settle wait G is therefore 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and 512 clocks at T1 = 1024. vcm moves by up to 7.9 mV at a swap over the samples (fast_hot; 6.9 mV at tt), because it is half the reference string's top and the chopped OTA offset changes sign. sum, out and the comparator's inn follow vcm, and it settles inside G.
 
 After a reset, the first search wait lasts G only when dem is high at that load. With dem low every register and output is the same as before the rotation mode, clock for clock. The synthesized sequencer grew from 3,984 to 6,032 um² with the phase counter and the rotation flags.
 
