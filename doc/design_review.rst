@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. D1 to D4 came from a review of the first cut, when the whole channel converted at the three corners on the schematic, and each was shown by a run. E1 to E4 came from a review of the drawn core and the model, after the channel had met every locked row in a clean-clone sign-off run, and each was shown by a run. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
+The plan was reviewed before design work by readers who had only the specification, the plan and the locked limits. They worked concrete cases by hand against the kit's model cards. A second reading of the plan and the specification added cases S1 to S3, also found without simulation. B1 was found while the sequencer's bench was written. D1 to D4 came from a review of the first cut, when the whole channel converted at the three corners on the schematic, and each was shown by a run. E1 to E4 came from a review of the drawn core and the model, after the channel had met every locked row in a clean-clone sign-off run, and each was shown by a run. F1 to F6 came from a review of a clean-clone run of 7116b11, and G1 to G5 from a review of the plan for the rotation mode (dem), each shown by a run or a worked case. Each finding, its fix and the run that covers it are listed below. Status is as of the last commit that touched this file.
 
 .. list-table::
    :header-rows: 1
@@ -144,4 +144,70 @@ The plan was reviewed before design work by readers who had only the specificati
      - moderate
      - The channel deck logs every clock of the sequencer in d_cosim (inputs and registers), and the sequencer's cells then run alone from that log in segments started by .ic from the logged state. Every flop of the cells is checked against the log at every clock. CI samples 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, 3 at its end), every clock that opens or closes a phase among them, and gives every other clock the mean of the sampled inner clocks of its phase. One clkbuf_16 drives the cells' clock pins in place of the clock tree, since the bench's 2 ns edge on 64 clock pins let a counter flop take two counts in one clock. The 20 MHz deck runs k = 64 first, because a k = 32 charge at T1 = 128 and 20 MHz ended as a dead source and put a trip search into its window, and a window that holds a trip search fails the bench. The cells run on the 2.5 MHz window only, and each clock of the 20 MHz window takes the charge of its like there (1.2756 and 1.2797 pC a clock when both ran on the cells, 2168cfe). Both supply decks raise start with the reset, so the search owed after reset is the first conversion's own, and the 20 MHz deck starts out at vcm.
      - supply_current and supply_current_20mhz through thuslope.supply_bench, in the clean-clone run of 0bd4287: 40.37 uA at 2.5 MHz (37.19 analog, 3.19 cells, 0.05 into the clock input) and 68.88 uA at 20 MHz (43.36, 25.51, 0.39); every clock of the 2.5 MHz window of 2168cfe's deck on the cells gave 3.176 uA for the cells (outside CI); `make supply_logic` simulates every clock of both windows outside CI
+     - fixed
+   * - F1
+     - The README and datasheet gave temp_error_mismatch 1.69 C and 1.95 C from an older run, against 1.82 C and 1.99 C in a clean clone of 7116b11, because the tables were copied by hand.
+     - moderate
+     - The results tables are written by python3 -m thuslope.results from the values of a sign-off run (spec/values.csv and report.json) and name its commit.
+     - tests/test_results.py; the tables of README and datasheet
+     - fixed
+   * - F2
+     - The eight-point grid of the mismatch samples might miss the worst error.
+     - none
+     - None needed: at tt the 20 samples on the full 34-point grid give 1.8226 C at sample 17, the same as on eight points.
+     - the review's own run
+     - dropped
+   * - F3
+     - Numerical error might move the codes.
+     - none
+     - None needed: chan at fast_hot with reltol 1e-5 moves the residues by under 0.003 LSB and no count.
+     - the review's own run
+     - dropped
+   * - F4
+     - layout/comparator.py is 886 lines, most of it track assignment and crossovers, a router in all but name.
+     - minor
+     - Not changed yet. The four leaves still to draw get explicit wires.
+     - the drawing of the leaves
+     - open
+   * - F5
+     - The CTAT OTA's tail leaves saturation at ss, 1.62 V and -40 C and gives most of the 0.81 C slow_cold error. The one cure tried took pm_ctat to 32 degrees.
+     - moderate
+     - The pair is 16/1.5 with a quarter of the degeneration, the Miller capacitor 23 pF and the zero resistor about 95 kOhm. The tail sits 16 mV inside saturation at slow_cold (doc/failures/ctat_ota_tail_saturation.md).
+     - temp_error at slow_cold 0.118 C against 0.809 C, pm_ctat 68.9, 76.1 and 77.5 degrees in both rotation states (signoff sim at fd7cc89, schematic)
+     - fixed
+   * - F6
+     - The mismatch error is a gain error of the ratio (sample 17 runs from -1.68 C at -40 C to +1.82 C at 125 C), which a one-point offset taken without a chamber cannot remove.
+     - serious
+     - Rotation mode: with dem high the CTAT pass and copy stacks, the CTAT flip, the reference master and copy and both OTAs swap between two sub-conversions, chosen by a mismatch budget (doc/mismatch_budget.md).
+     - temp_error_dem, temp_error_dem_mismatch and temp_error_dem_fast_low_supply_mismatch (1.0 C); 0.299 C over the 20 samples at tt against 1.091 C with dem low (signoff sim at f8ea5ea, schematic)
+     - fixed
+   * - G1
+     - After a done, out sits 29 to 37 mV below the trip point at fast_hot; half the charge of k = 16 is about 24 mV, so a dead-source check at each hold would flag a healthy channel at k = 16 to 18.
+     - serious
+     - A sub-conversion that ends its hold with cmp low keeps its residue and counts nothing; a dead source is flagged only when cmp is low at both holds of a conversion whose whole charge is 16·T1/128 clocks or more.
+     - logic bench: k = 16 to 31 back to back on the fast_hot model with no overrange, and a dead I_CTAT at k = 16 still flagged
+     - fixed
+   * - G2
+     - If a dem conversion ran state 0 then state 1, the next code would start charging on the swap back, which costs 1 to 3 LSB at T1 = 1024.
+     - serious
+     - A dem conversion runs a wait of G clocks into state 1, the sub-conversion in state 1, a wait back to state 0 and the sub-conversion in state 0. rot moves one clock after the selects leave sum, so no rotation switch moves while a current flows into sum. After a reset the first search wait lasts G only when dem is high at that load, so that dem-low conversions keep their timing clock for clock.
+     - logic bench: rotation checks at every clock, a reset in every dem phase including G, dem toggled with start held
+     - fixed
+   * - G3
+     - A code that starts on a state-0 residue and ends on a state-1 residue is off by the I_REF difference times the residue, 0.18 to 0.36 LSB at T1 = 1024.
+     - moderate
+     - Every code starts and ends in state 0. A small-k code whose second sub-conversion does not discharge still ends on a crossing made in state 1, and the next code gives it back (doc/failures/dem_state_one_end.md).
+     - code_dem and code_dem_odd (k = 128 then 77 back to back, extracted core)
+     - fixed
+   * - G4
+     - An offset taken with dem high and applied to dem-low codes moves sample 17 by about 4.7 C at 25 C.
+     - serious
+     - Each setting has its own 25 C offset, taken at the one insertion. The ratio bench prints the step between them (dem_step_c).
+     - dem_step_c from -4.53 to 2.87 C over the 20 samples at tt (signoff sim at f8ea5ea)
+     - fixed
+   * - G5
+     - The budget leaned on a tail cure that was not taken, and left out the drift of out with leakage in the two settle waits (0.13 C at 125 C and T1 = 1024 for two waits of 41 us).
+     - moderate
+     - The tail is cured (F5). G comes from the swap bench and is 64 clocks at T1 = 128 (25.6 us), which cuts the leakage drift to about 0.08 C.
+     - swap_settle and swap_settle_mismatch (25.6 us); 9.3 us at worst at the corners and 19.7 us over the samples (slow_cold)
      - fixed
