@@ -171,14 +171,9 @@ def read_dem_prediction(path):
     return temperature, (zero, one)
 
 
-def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
-    """Errors of the k = 128 count against the source ratio and of the k = 32 and 96 counts against the k = 128 count."""
-    found, period = conversions(data)
-    vcm = mean_between(data, "vcm", 0, data["time"][-1]) if "vcm" in data else 0.6
-    lsb_volts = reference * period / INTEGRATOR_FARAD
-    figures = {"source_ratio": ratio, "clock_period_ns": period * 1e9, "lsb_at_out_mv": lsb_volts * 1e3}
-    by_k = {}
-    previous_out = None
+def first_of_each_k(found, sequence, t1, kind="conversion"):
+    """The first conversion of each k in sequence, with out where it started, checked for overrange."""
+    by_k, previous_out = {}, None
     for conversion in found:
         k = conversion["charge_clocks"] * 128 // t1
 
@@ -189,10 +184,28 @@ def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
         previous_out = conversion["out"]
     missing = [k for k in sequence if k not in by_k]
     if missing:
-        raise MeasureError(f"no conversion with a charge of k = {missing} (charges seen: {[c['charge_clocks'] for c in found]})")
+        raise MeasureError(f"no {kind} with a charge of k = {missing} (charges seen: {[c['charge_clocks'] for c in found]})")
     flagged = [k for k in sequence if by_k[k]["overrange"]]
     if flagged:
-        raise MeasureError(f"the conversion at k = {flagged} ended with overrange")
+        raise MeasureError(f"the {kind} at k = {flagged} ended with overrange")
+    return by_k
+
+
+def residues(figures, by_k, vcm, lsb_volts):
+    """out against vcm at the start and the end of each conversion, in LSB."""
+    for k, conversion in by_k.items():
+        figures[f"residue_end_k{k}_lsb"] = (conversion["out"] - vcm) / lsb_volts
+        if conversion["residue_start"] is not None:
+            figures[f"residue_start_k{k}_lsb"] = (conversion["residue_start"] - vcm) / lsb_volts
+
+
+def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
+    """Errors of the k = 128 count against the source ratio and of the k = 32 and 96 counts against the k = 128 count."""
+    found, period = conversions(data)
+    vcm = mean_between(data, "vcm", 0, data["time"][-1]) if "vcm" in data else 0.6
+    lsb_volts = reference * period / INTEGRATOR_FARAD
+    figures = {"source_ratio": ratio, "clock_period_ns": period * 1e9, "lsb_at_out_mv": lsb_volts * 1e3}
+    by_k = first_of_each_k(found, sequence, t1)
     counts = {k: -by_k[k]["code"] for k in sequence}
     prediction = 128 * (t1 / 128) * ratio
     figures["k128_error_lsb"] = counts[128] - prediction
@@ -201,10 +214,7 @@ def chan_figures(data, ratio, reference, sequence=(128, 32, 96), t1=128):
         figures[f"count_k{k}"] = counts[k]
         if k != 128:
             figures[f"k{k}_error_lsb"] = counts[k] - k / 128 * counts[128]
-        start = by_k[k]["residue_start"]
-        figures[f"residue_end_k{k}_lsb"] = (by_k[k]["out"] - vcm) / lsb_volts
-        if start is not None:
-            figures[f"residue_start_k{k}_lsb"] = (start - vcm) / lsb_volts
+    residues(figures, {k: by_k[k] for k in sequence}, vcm, lsb_volts)
     figures["prediction_k128"] = prediction
     figures["prediction_fraction_k128"] = prediction - math.floor(prediction)
     return figures
@@ -215,30 +225,15 @@ def dem_figures(data, ratios, reference, sequence=(128, 77), t1=128):
     found, period = conversions(data, split=True)
     vcm = mean_between(data, "vcm", 0, data["time"][-1]) if "vcm" in data else 0.6
     lsb_volts = reference * period / INTEGRATOR_FARAD
-    mean = sum(ratios) / 2
     figures = {"ratio_0": ratios[0], "ratio_1": ratios[1], "clock_period_ns": period * 1e9}
-    by_k, previous_out = {}, None
-    for conversion in found:
-        k = conversion["charge_clocks"] * 128 // t1
-        start = previous_out if previous_out is not None else conversion["out_at_charge"]
-        if k in sequence and k not in by_k:
-            by_k[k] = dict(conversion, residue_start=start)
-        previous_out = conversion["out"]
-    missing = [k for k in sequence if k not in by_k]
-    if missing:
-        raise MeasureError(f"no dem conversion with a charge of k = {missing} (charges seen: {[c['charge_clocks'] for c in found]})")
-    flagged = [k for k in sequence if by_k[k]["overrange"]]
-    if flagged:
-        raise MeasureError(f"the dem conversion at k = {flagged} ended with overrange")
+    by_k = first_of_each_k(found, sequence, t1, "dem conversion")
     for k in sequence:
         count = -by_k[k]["code"]
-        prediction = k * (t1 / 128) * mean
+        prediction = k * (t1 / 128) * sum(ratios) / 2
         figures[f"count_k{k}"] = count
         figures[f"prediction_k{k}"] = prediction
         figures[f"k{k}_error_lsb"] = count - prediction
-        figures[f"residue_end_k{k}_lsb"] = (by_k[k]["out"] - vcm) / lsb_volts
-        if by_k[k]["residue_start"] is not None:
-            figures[f"residue_start_k{k}_lsb"] = (by_k[k]["residue_start"] - vcm) / lsb_volts
+    residues(figures, {k: by_k[k] for k in sequence}, vcm, lsb_volts)
     return figures
 
 
