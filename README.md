@@ -165,6 +165,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 - The channel decks set `xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit and doubles the run time. reltol stays at 1e-4.
 - The channel benches start the integrator at 0.65 V with `.ic` rather than at a rail, so the first trip search is short. The 20 MHz supply deck starts it at vcm (0.6 V), since out moves eight times less a clock there, and both supply decks raise start with the reset, so that the search owed after reset is the first conversion's own.
 - The prediction k·I_CTAT/I_REF comes from benches/prediction.sp, the sources alone at the corner's temperature with their outputs held at 0.6 V, which the chan bench (a command bench, thuslope/chan_bench.py) runs beside its conversion deck. The channel transients therefore carry no second copy of the sources, which cost about 30% of every time point.
+- The sources bench settles every temperature point in rotation state 0 by 100 us and then in state 1 by 160 us within one transient, and writes ratio.dat (state 0), ratio_dem.dat (both states) and the factors of the ratio for the mismatch budget. Its transient starts from the all-zero state (`uic`), because under mismatch the operating point at t = 0 could put the strings' inner nodes at kilovolts with every source at zero. The replica and swap decks start the same way.
 - A mismatch sample of the ratio bench sweeps eight temperatures from -40 to 125 C and a nominal run all 34. The deck tells them apart by the kit's mismatch switch, and the worst error of a sample lies at one end of the range (doc/failures/ci_runtime.md).
 
 ## Repository

@@ -7,3 +7,5 @@ The operating points showed the cause. At 125 C the pair's sources sit only abou
 The loads are now nfet_01v8_lvt at 4/4 (the same 16 um²), which drops the load stack by about 0.15 V, and the second-stage device is an lvt 1.2/2 sized so that n1 stays within 60 mV of da. The pair keeps at least 0.15 V beyond saturation at every crossing of ff and ss with 1.62 V and 125 C, and the offset moves by at most 0.35 mV between 25 and 125 C at each crossing (hand operating-point runs, schematic).
 
 The tail device still leaves saturation at ss, 1.62 V and -40 C (50 mV across it against 120 mV of saturation voltage), as before this change, because V_EB, the pair's Vsg and the pair's degeneration take 1.57 V there. Its current drops by about a fifth and the offset moves by about 1 mV between -40 and 25 C at that crossing.
+
+The tail is now cured as well. doc/failures/ctat_ota_tail_saturation.md has the change (a pair of 16/1.5 with a quarter of the degeneration and a 23 pF Miller capacitor) and the cures that failed.
