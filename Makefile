@@ -10,7 +10,7 @@ RTL := rtl/thuslope_seq.sv rtl/thuslope_cosim.sv
 LOGIC_DIR ?= build/logic
 LOGIC_SOURCES := rtl/thuslope_seq.sv model/thuslope_model.sv model/thuslope_channel_model.sv benches/logic_tb.sv
 
-.PHONY: all deps cosim synth gds core tables chan testmode crossings model budget swap logic long plots supply_logic flow test signoff check pending clean
+.PHONY: all deps cosim synth gds core tables chan testmode crossings model budget swap dem_corners logic long plots supply_logic flow test signoff check pending clean
 
 all: cosim
 
@@ -124,6 +124,11 @@ budget: deps
 # with the time until the remaining error of a code at T1 = 1024 is under 0.02 LSB (thuslope.swap)
 swap: deps
 	signoff sim signoff/thuslope.toml swap --out build/swap/run
+
+# DEM CODES AT THE EXTREME CORNERS
+# outside CI: the chan_dem bench at slow_cold and fast_hot, judged against +-2 LSB; results go to doc/dem_corners.md
+dem_corners: deps cosim gds
+	signoff sim signoff/thuslope.toml chan_dem --corner slow_cold,fast_hot --out build/dem_corners
 
 # LOGIC BENCH
 # the sequencer with the real-number model; the log is kept beside the image

@@ -197,7 +197,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - A code that starts on a state-0 residue and ends on a state-1 residue is off by the I_REF difference times the residue, 0.18 to 0.36 LSB at T1 = 1024.
      - moderate
      - Every code starts and ends in state 0. A small-k code whose second sub-conversion does not discharge still ends on a crossing made in state 1, and the next code gives it back (doc/failures/dem_state_one_end.md).
-     - code_dem and code_dem_odd (k = 128 then 77 back to back, extracted core)
+     - code_dem_typical and code_dem_odd_typical (k = 128 then 77 back to back, extracted core, tt), the other corners in doc/dem_corners.md
      - fixed
    * - G4
      - An offset taken with dem high and applied to dem-low codes moves sample 17 by about 4.7 C at 25 C.

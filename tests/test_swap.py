@@ -69,8 +69,16 @@ def test_no_swap_and_an_unsettled_state_fail():
     data["state"] = [0.0] * len(data["state"])
     with pytest.raises(codes.MeasureError, match="one swap"):
         swap.figures(data)
+    # a state still moving at the end of its segment is given the whole segment, so it misses any shorter wait
+    assert swap.figures(record(tau_down=60e-6))["settle_down_us"] == pytest.approx((END - DOWN) * 1e6, rel=1e-3)
+    assert swap.figures(record(tau_up=60e-6))["settle_up_us"] == pytest.approx((DOWN - UP) * 1e6, rel=1e-3)
+    # the power-up before the first swap must settle
+    slow = record()
+    for index, moment in enumerate(slow["time"]):
+        if moment < UP:
+            slow["ictat"][index] *= 1 + 0.01 * moment / UP
     with pytest.raises(codes.MeasureError, match="not settled"):
-        swap.figures(record(tau_down=60e-6))
+        swap.figures(slow)
 
 
 def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):

@@ -31,8 +31,10 @@ def remaining_lsb(data, index, final):
     return share * T1_LONG * ictat / iref
 
 
-def settle(data, start, end):
-    """Final currents of one state, the time from its swap until the error stays under the limit, and vcm."""
+def settle(data, start, end, after_swap=True):
+    """Final currents of one state, the time from its swap until the error stays under the limit, and vcm. A state
+    after a swap that is still moving in the last tenth of its segment is given the whole segment, a lower bound of
+    its settling time; the state before the first swap must settle, since nothing is measured against it else."""
     time = data["time"]
     inside = [index for index, moment in enumerate(time) if start < moment < end]
     tail = [index for index in inside if time[index] >= end - SETTLED_SHARE * (end - start)]
@@ -41,17 +43,19 @@ def settle(data, start, end):
     final = (sum(data["ictat"][index] for index in tail) / len(tail), sum(data["iref"][index] for index in tail) / len(tail))
     if min(final) <= 0:
         raise codes.MeasureError("a source carries no current")
-    if max(remaining_lsb(data, index, final) for index in tail) >= LIMIT_LSB:
+    settled = max(remaining_lsb(data, index, final) for index in tail) < LIMIT_LSB
+    if not settled and not after_swap:
         raise codes.MeasureError(f"the state after {start * 1e6:.1f} us is not settled by {end * 1e6:.1f} us")
     late = [time[index] for index in inside if remaining_lsb(data, index, final) >= LIMIT_LSB]
+    settling = ((max(late) - start) if late else 0.0) if settled else end - start
     vcm_final = sum(data["vcm_v"][index] for index in tail) / len(tail)
-    return {"ratio": final[0] / final[1], "iref": final[1], "settle": (max(late) - start) if late else 0.0,
+    return {"ratio": final[0] / final[1], "iref": final[1], "settle": settling,
             "vcm": vcm_final, "vcm_step": max(abs(data["vcm_v"][index] - vcm_final) for index in inside)}
 
 
 def figures(data):
     power_up, state_one, state_zero = segments(data)
-    before = settle(data, *power_up)
+    before = settle(data, *power_up, after_swap=False)
     one = settle(data, *state_one)
     zero = settle(data, *state_zero)
     return {

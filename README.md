@@ -130,7 +130,7 @@ With dem low, every conversion runs in rotation state 0 and every locked row is 
 
 G is 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and eight times that at T1 = 1024. The swap bench (benches/swap.sp) steps both sources from one state to the other and back with their outputs held, and prints the time until both currents stay within 0.02 LSB of a code at T1 = 1024. The settle wait after a reset lasts G only when dem is high at that load, so that every dem-low conversion keeps its timing clock for clock.
 
-The two settings carry different gain errors, so the host takes an offset for each at the one 25 C insertion. The ratio bench prints the step between them (dem_step_c). The rows temp_error_dem, temp_error_dem_mismatch and temp_error_dem_fast_low_supply_mismatch judge the mean ratio of both states through the same fixed fit (at most 1.0 C), code_dem and code_dem_odd run dem conversions at k = 128 and 77 on the extracted core against k·(T1/128)·(r0 + r1)/2, and swap_settle holds the swap's settling under G.
+The two settings carry different gain errors, so the host takes an offset for each at the one 25 C insertion. The ratio bench prints the step between them (dem_step_c). The rows temp_error_dem, temp_error_dem_mismatch and temp_error_dem_fast_low_supply_mismatch judge the mean ratio of both states through the same fixed fit (at most 1.0 C), code_dem_typical and code_dem_odd_typical run dem conversions at k = 128 and 77 on the extracted core at tt against k·(T1/128)·(r0 + r1)/2, and `make dem_corners` runs slow_cold and fast_hot outside CI (doc/dem_corners.md), and swap_settle holds the swap's settling under G.
 
 ## Using it
 
@@ -151,6 +151,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 | `make synth` | synthesizes the sequencer with the flow's settings and writes it as a SPICE subcircuit of the kit's standard cells |
 | `make supply_logic` | the supply benches at tt with every clock of each window simulated on the kit's cells, where CI samples 25 clocks of the 2.5 MHz window, outside CI |
 | `make budget` | the sources bench at tt over its 20 samples and each group's share of the temperature error (thuslope.budget), outside CI |
+| `make dem_corners` | the dem conversions at slow_cold and fast_hot, whose results doc/dem_corners.md records |
 | `make swap` | the swap bench alone, at the three corners and over its samples |
 | `make long` | one whole-channel conversion at T1 = 1024 and 20 MHz on transistors at tt, beside the model's count, into doc/long_conversion.md (about half an hour) |
 | `make plots` | redraws the datasheet's plots in doc/ from the last sign-off run |

@@ -133,7 +133,7 @@ The error over the mismatch samples is a gain error of the ratio, which a one-po
 | worst error over the 20 samples at tt | 1.091 C | 0.299 C | `signoff sim signoff/thuslope.toml ratio --corner tt` at f8ea5ea, schematic |
 | same at tt and 1.62 V | 1.192 C | 0.320 C | same run |
 | step between the two readings at 25 C over the samples | | -4.53 to 2.87 C | same run (dem_step_c) |
-| k = 128 and k = 77 codes at tt against k·(r0 + r1)/2 | | +0.71 and -0.68 LSB | `signoff sim signoff/thuslope.toml chan_dem --corner tt`, extracted core, at the tree of f8ea5ea |
+| k = 128 and k = 77 codes against k·(r0 + r1)/2 at tt, slow_cold and fast_hot | | +0.71 and -0.68, -0.42 and -0.18, -0.78 and +0.86 LSB | extracted core; tt in the clean-clone run of 3d9ba80, the other corners by `make dem_corners` (doc/dem_corners.md) |
 
 The host takes an offset for each setting at the one 25 C insertion, since the two readings differ there by a few degrees in a part with mismatch. Each setting then reads through the same fixed fit.
 

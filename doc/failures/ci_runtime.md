@@ -33,3 +33,9 @@ Four recorded attempts (2168cfe, 0bd4287, 5bf83ad, 298be9c) brought the clean-cl
 - The kit's res_xhigh_po body is a behavioural resistor with a voltage-dependent expression. A profile of a 6 us chan run at tt (perf, one core) spent 23% of its time in ngspice's expression evaluator, with most of the libm time beside it.
 - The machine is full for most of the run, and a loaded run takes longer on every core. The same chan deck at tt took 4.6 to 5.8 CPU-minutes alone (1fad09a, 7007985) and about 13 minutes in the clean clone of 298be9c, and two ratio sims took 170 s alone against 211 to 273 s with four side by side.
 The sparse solver and KLU gave the same time on that 16 us chan run (41.5 and 46.5 s in one pair of runs, 30.6 and 28.3 s in the next), so the solver is not the cost. The item stays in signoff/pending as ci_cpu_minutes with its best figure.
+
+## Rotation mode
+
+The clean-clone run of 3d9ba80, the first with the rotation mode, took 51.7 minutes of wall time and 351.5 CPU-minutes (user 349.0 at 8 cores' load near 9) and ended SIGNOFF FAIL on one planted fault. Summed run times of its benches: chan_dem 66 minutes at three corners, chan 56, ratio 54 (each point now settles in both rotation states), model 44, testmode 30, supply 28. Every bench that also ran at 298be9c took 30% to 85% longer, because more runs shared the cores.
+
+The chan_dem bench now runs at tt alone in CI, and slow_cold and fast_hot run in `make dem_corners` (doc/dem_corners.md). The planted slip in the CTAT chopper left state 1 unsettled, and the swap measurement reported an error where signoff needs a figure that misses the row. A state still moving at the end of its segment is now given the whole segment as a lower bound of its settling time (150 us against the row's 25.6 us). Both times stay open in signoff/pending as ci_cpu_minutes and ci_wall_minutes.
