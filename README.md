@@ -22,47 +22,54 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit 5bf83ad on 2026-12-23 (`signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml, side by side, with the 272 tests beside them). `time bash .ci/run` gave 27.2 minutes of wall time and 190.6 CPU-minutes (user 188.9, sys 1.7) on 8 cores, and every value equal to that of the run of 0bd4287 (27.7 minutes, 195.8 CPU-minutes). A later clean clone of 298be9c gave the same values in 23.9 minutes and 169.9 CPU-minutes. That is over the aim of 150 CPU-minutes: the logic's cells in the supply bench and the eight busy cores sharing one cache cost the rest (doc/failures/logic_supply_runtime.md). All three configurations ended SIGNOFF PASS, with every row met (28 of 28 rows and 4 of 4 faults in signoff/thuslope.toml). The tables are written from that run's values by `python3 -m thuslope.results`. `signoff/pending` still lists two ngspice limits of the kit's resistor. The netlist column says what was simulated. "Extracted core" means the extracted integrator and comparator (Magic, capacitance only) with bias_gen, steer, ctat_src and ref_src from their schematics, and "model" the real-number model with the parameters that the model bench measured on the extracted core at that corner. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a clean clone of commit ca631e9 on 2026-12-23 (`signoff run` on the three configurations side by side, with the 319 tests beside them). It took 43.1 minutes of wall time and 275.9 CPU-minutes on 8 cores, over the aims of 30 minutes and 150 CPU-minutes (pending as ci_wall_minutes and ci_cpu_minutes). All three configurations ended SIGNOFF PASS, with 35 of 35 rows and 5 of 5 faults in signoff/thuslope.toml. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit 5bf83ad (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit ca631e9 (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 
 | row | limit | tt | slow_cold | fast_hot | unit | netlist |
 |---|---|---|---|---|---|---|
-| code_typical | -1 to 1 | 0.7176 |  |  | LSB | extracted core |
-| code_corners | -2 to 2 | 0.7176 | -0.265 | -0.7783 | LSB | extracted core |
+| code_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core |
+| code_corners | -2 to 2 | 0.7131 | -0.4193 | -0.7803 | LSB | extracted core |
 | scale_k32 | -2 to 2 | -0.5 | 0.25 | 0.5 | LSB | extracted core |
-| scale_k96 | -2 to 2 | -0.5 | -0.25 | 0.5 | LSB | extracted core |
+| scale_k96 | -2 to 2 | -0.5 | 0.75 | 0.5 | LSB | extracted core |
 | test_mode | 62 to 66 | 64 | 64 | 64 | LSB | extracted core |
-| supply_current | at most 80 | 40.37 |  |  | uA | extracted core, sequencer on the kit's cells |
-| temp_error | at most 3 | 0.0454 | 0.8093 | 0.1595 | C | sources, schematic |
-| temp_error_mismatch | at most 3 | 1.823 (sample 17, worst of 20) |  |  | C | sources, schematic |
+| supply_current | at most 80 | 41.18 |  |  | uA | extracted core, sequencer on the kit's cells |
+| temp_error | at most 3 | 0.0347 | 0.1122 | 0.1651 | C | sources, schematic |
+| temp_error_mismatch | at most 3 | 1.091 (sample 13, worst of 20) |  |  | C | sources, schematic |
 | pm_integrator | at least 55 | 76.11 | 79.08 | 71.78 | deg | extracted integrator |
-| pm_ctat | at least 55 | 84.84 | 73.77 | 87.22 | deg | schematic |
-| pm_ref | at least 55 | 72.1 | 78.62 | 69.63 | deg | schematic |
-| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 241.9 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
-| startup_time | at most 100 | 12.53 (ramp_us=1, worst of 2) | 18.71 (ramp_us=1, worst of 2) | 17.44 (ramp_us=1, worst of 2) | us | schematic |
+| pm_ctat | at least 55 | 76.07 | 68.94 | 77.45 | deg | schematic |
+| pm_ref | at least 55 | 71.46 | 77.83 | 69.17 | deg | schematic |
+| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 242.3 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
+| startup_time | at most 100 | 14.4 (ramp_us=1, worst of 3) | 26.48 (ramp_us=1, worst of 3) | 17.09 (ramp_us=1, worst of 3) | us | schematic |
 | model_agreement | -1 to 1 | 0 | 0 | 0 | LSB | model, extracted core |
-| inl_1024 (stretch) | -1 to 1 | -0.1112 | -0.1148 | -0.1179 | LSB | model |
-| temp_step_1024 (stretch) | at most 0.7 | 0.6087 | 0.6214 | 0.6069 | C | model |
+| inl_1024 (stretch) | -1 to 1 | -0.118 | -0.1118 | -0.1175 | LSB | model |
+| temp_step_1024 (stretch) | at most 0.7 | 0.6081 | 0.6113 | 0.6066 | C | model |
 | logic_bench | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
-| logic_checks | at least 100 | 30,229 |  |  | count | sequencer and model in Icarus |
+| logic_checks | at least 100 | 43,042 |  |  | count | sequencer and model in Icarus |
 | logic_reset | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
 | flow_violations | at most 0 | 0 |  |  | count | routed sequencer, sky130hd |
-| flow_setup | at least 0 | 34.85 |  |  | ns | routed sequencer |
+| flow_setup | at least 0 | 33.75 |  |  | ns | routed sequencer |
 | flow_hold | at least 0 | 0.13 |  |  | ns | routed sequencer |
-| supply_current_20mhz (stretch) | at most 80 | 68.88 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
-| steering_charge | at most 0.07 | 0.001563 | 0.001601 | 0.003122 | LSB | extracted core |
+| code_dem_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core, dem high |
+| code_dem_odd_typical | -1 to 1 | -0.6804 |  |  | LSB | extracted core, dem high |
+| supply_current_20mhz (stretch) | at most 80 | 75.34 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
+| steering_charge | at most 0.07 | 0.001556 | 0.001686 | 0.00312 | LSB | extracted core |
 | comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
-| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.185 (fclk=20000000.0, worst of 2) | 0.8567 (fclk=2500000.0, worst of 2) | mV | extracted core |
-| temp_error_fast_low_supply | at most 3 |  |  | 0.3384 | C | sources, schematic |
-| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.992 (vdd=1.62 sample 17, worst of 20) | C | sources, schematic |
-| startup_zero_current | at least 100 | 272.5 | 241.9 | 276.2 | nA | schematic |
-| startup_zero_time | at most 100 | 31 | 35.51 | 32.41 | us | schematic |
-| test_mode_replica_mismatch | 62 to 66 | 63.65 (sample 6, worst of 20) |  |  | LSB | ref_src, schematic |
+| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.1853 (fclk=20000000.0, worst of 2) | 0.8569 (fclk=2500000.0, worst of 2) | mV | extracted core |
+| temp_error_fast_low_supply | at most 3 |  |  | 0.4795 | C | sources, schematic |
+| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.403 (vdd=1.62 sample 13, worst of 20) | C | sources, schematic |
+| startup_zero_current | at least 100 | 272.5 | 242.3 | 276.2 | nA | schematic |
+| startup_zero_time | at most 100 | 55.31 | 65.88 | 48.22 | us | schematic |
+| test_mode_replica_mismatch | 62 to 66 | 64.53 (sample 11, worst of 40) |  |  | LSB | ref_src, schematic |
+| swap_settle | at most 25.6 | 8.319 | 7.488 | 9.3 | us | sources, schematic |
+| swap_settle_mismatch | at most 25.6 | 15.74 (sample 16, worst of 20) |  |  | us | sources, schematic |
+| temp_error_dem | at most 1 | 0.0347 | 0.1119 | 0.1648 | C | sources, schematic, both states |
+| temp_error_dem_mismatch | at most 1 | 0.2988 (sample 1, worst of 20) |  |  | C | sources, schematic, both states |
+| temp_error_dem_fast_low_supply_mismatch | at most 1 |  |  | 0.6115 (vdd=1.62 sample 14, worst of 20) | C | sources, schematic, both states |
 
 signoff/integrator.toml:
 

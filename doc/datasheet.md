@@ -50,43 +50,50 @@ Every figure comes from the sign-off run in a clean clone of commit 5bf83ad on 2
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit 5bf83ad (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit ca631e9 (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 
 | row | limit | tt | slow_cold | fast_hot | unit | netlist |
 |---|---|---|---|---|---|---|
-| code_typical | -1 to 1 | 0.7176 |  |  | LSB | extracted core |
-| code_corners | -2 to 2 | 0.7176 | -0.265 | -0.7783 | LSB | extracted core |
+| code_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core |
+| code_corners | -2 to 2 | 0.7131 | -0.4193 | -0.7803 | LSB | extracted core |
 | scale_k32 | -2 to 2 | -0.5 | 0.25 | 0.5 | LSB | extracted core |
-| scale_k96 | -2 to 2 | -0.5 | -0.25 | 0.5 | LSB | extracted core |
+| scale_k96 | -2 to 2 | -0.5 | 0.75 | 0.5 | LSB | extracted core |
 | test_mode | 62 to 66 | 64 | 64 | 64 | LSB | extracted core |
-| supply_current | at most 80 | 40.37 |  |  | uA | extracted core, sequencer on the kit's cells |
-| temp_error | at most 3 | 0.0454 | 0.8093 | 0.1595 | C | sources, schematic |
-| temp_error_mismatch | at most 3 | 1.823 (sample 17, worst of 20) |  |  | C | sources, schematic |
+| supply_current | at most 80 | 41.18 |  |  | uA | extracted core, sequencer on the kit's cells |
+| temp_error | at most 3 | 0.0347 | 0.1122 | 0.1651 | C | sources, schematic |
+| temp_error_mismatch | at most 3 | 1.091 (sample 13, worst of 20) |  |  | C | sources, schematic |
 | pm_integrator | at least 55 | 76.11 | 79.08 | 71.78 | deg | extracted integrator |
-| pm_ctat | at least 55 | 84.84 | 73.77 | 87.22 | deg | schematic |
-| pm_ref | at least 55 | 72.1 | 78.62 | 69.63 | deg | schematic |
-| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 241.9 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
-| startup_time | at most 100 | 12.53 (ramp_us=1, worst of 2) | 18.71 (ramp_us=1, worst of 2) | 17.44 (ramp_us=1, worst of 2) | us | schematic |
+| pm_ctat | at least 55 | 76.07 | 68.94 | 77.45 | deg | schematic |
+| pm_ref | at least 55 | 71.46 | 77.83 | 69.17 | deg | schematic |
+| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 242.3 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
+| startup_time | at most 100 | 14.4 (ramp_us=1, worst of 3) | 26.48 (ramp_us=1, worst of 3) | 17.09 (ramp_us=1, worst of 3) | us | schematic |
 | model_agreement | -1 to 1 | 0 | 0 | 0 | LSB | model, extracted core |
-| inl_1024 (stretch) | -1 to 1 | -0.1112 | -0.1148 | -0.1179 | LSB | model |
-| temp_step_1024 (stretch) | at most 0.7 | 0.6087 | 0.6214 | 0.6069 | C | model |
+| inl_1024 (stretch) | -1 to 1 | -0.118 | -0.1118 | -0.1175 | LSB | model |
+| temp_step_1024 (stretch) | at most 0.7 | 0.6081 | 0.6113 | 0.6066 | C | model |
 | logic_bench | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
-| logic_checks | at least 100 | 30,229 |  |  | count | sequencer and model in Icarus |
+| logic_checks | at least 100 | 43,042 |  |  | count | sequencer and model in Icarus |
 | logic_reset | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
 | flow_violations | at most 0 | 0 |  |  | count | routed sequencer, sky130hd |
-| flow_setup | at least 0 | 34.85 |  |  | ns | routed sequencer |
+| flow_setup | at least 0 | 33.75 |  |  | ns | routed sequencer |
 | flow_hold | at least 0 | 0.13 |  |  | ns | routed sequencer |
-| supply_current_20mhz (stretch) | at most 80 | 68.88 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
-| steering_charge | at most 0.07 | 0.001563 | 0.001601 | 0.003122 | LSB | extracted core |
+| code_dem_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core, dem high |
+| code_dem_odd_typical | -1 to 1 | -0.6804 |  |  | LSB | extracted core, dem high |
+| supply_current_20mhz (stretch) | at most 80 | 75.34 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
+| steering_charge | at most 0.07 | 0.001556 | 0.001686 | 0.00312 | LSB | extracted core |
 | comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
-| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.185 (fclk=20000000.0, worst of 2) | 0.8567 (fclk=2500000.0, worst of 2) | mV | extracted core |
-| temp_error_fast_low_supply | at most 3 |  |  | 0.3384 | C | sources, schematic |
-| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.992 (vdd=1.62 sample 17, worst of 20) | C | sources, schematic |
-| startup_zero_current | at least 100 | 272.5 | 241.9 | 276.2 | nA | schematic |
-| startup_zero_time | at most 100 | 31 | 35.51 | 32.41 | us | schematic |
-| test_mode_replica_mismatch | 62 to 66 | 63.65 (sample 6, worst of 20) |  |  | LSB | ref_src, schematic |
+| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.1853 (fclk=20000000.0, worst of 2) | 0.8569 (fclk=2500000.0, worst of 2) | mV | extracted core |
+| temp_error_fast_low_supply | at most 3 |  |  | 0.4795 | C | sources, schematic |
+| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.403 (vdd=1.62 sample 13, worst of 20) | C | sources, schematic |
+| startup_zero_current | at least 100 | 272.5 | 242.3 | 276.2 | nA | schematic |
+| startup_zero_time | at most 100 | 55.31 | 65.88 | 48.22 | us | schematic |
+| test_mode_replica_mismatch | 62 to 66 | 64.53 (sample 11, worst of 40) |  |  | LSB | ref_src, schematic |
+| swap_settle | at most 25.6 | 8.319 | 7.488 | 9.3 | us | sources, schematic |
+| swap_settle_mismatch | at most 25.6 | 15.74 (sample 16, worst of 20) |  |  | us | sources, schematic |
+| temp_error_dem | at most 1 | 0.0347 | 0.1119 | 0.1648 | C | sources, schematic, both states |
+| temp_error_dem_mismatch | at most 1 | 0.2988 (sample 1, worst of 20) |  |  | C | sources, schematic, both states |
+| temp_error_dem_fast_low_supply_mismatch | at most 1 |  |  | 0.6115 (vdd=1.62 sample 14, worst of 20) | C | sources, schematic, both states |
 
 signoff/integrator.toml:
 
