@@ -10,26 +10,30 @@ def square(time, period):
     return [VDD if (moment % period) < period / 2 else 0.0 for moment in time]
 
 
-def make_run(charges, counts, step=50e-9, preload=0, back_to_back=False):
-    """Synthetic waveforms: each conversion charges for its clocks, discharges for its count, then strobes done."""
-    events, moment = [], 10 * PERIOD
-    for charge, count in zip(charges, counts):
-        events.append((moment, moment + charge * PERIOD, moment + (charge + 2 + count) * PERIOD, preload - count))
-        moment += (charge + count + (2 if back_to_back else 6)) * PERIOD
-    end = moment + 10 * PERIOD
+def waveforms(events, end, step):
+    """Waveforms of conversions given as (charge windows, done time, code)."""
     time = [index * step for index in range(int(end / step) + 1)]
     data = {"time": time, "vsupply": [VDD] * len(time), "clk": square(time, PERIOD)}
-    data["sel_charge"] = [VDD if any(start <= t < stop for start, stop, _, _ in events) else 0.0 for t in time]
-    data["done"] = [VDD if any(done <= t < done + PERIOD for _, _, done, _ in events) else 0.0 for t in time]
+    data["sel_charge"] = [VDD if any(a <= t < b for charges, _, _ in events for a, b in charges) else 0.0 for t in time]
+    data["done"] = [VDD if any(done <= t < done + PERIOD for _, done, _ in events) else 0.0 for t in time]
     held = []
     for t in time:
-        latest = [code for _, _, done, code in events if done <= t]
+        latest = [code for _, done, code in events if done <= t]
         held.append(latest[-1] if latest else 0)
     for bit in range(codes.CODE_BITS):
         data[f"code{bit}"] = [VDD if (code & (1 << bit)) else 0.0 for code in held]
     data["out"] = [0.6] * len(time)
     data["overrange"] = [0.0] * len(time)
     return data
+
+
+def make_run(charges, counts, step=50e-9, preload=0, back_to_back=False):
+    """Synthetic waveforms: each conversion charges for its clocks, discharges for its count, then strobes done."""
+    events, moment = [], 10 * PERIOD
+    for charge, count in zip(charges, counts):
+        events.append(([(moment, moment + charge * PERIOD)], moment + (charge + 2 + count) * PERIOD, preload - count))
+        moment += (charge + count + (2 if back_to_back else 6)) * PERIOD
+    return waveforms(events, moment + 10 * PERIOD, step)
 
 
 def chan(data, ratio=0.53, **keywords):
@@ -185,20 +189,7 @@ def make_dem_run(halves, counts, step=50e-9):
         done = moment + (second + 2 + count) * PERIOD
         events.append((charges, done, -count))
         moment = done + 6 * PERIOD
-    end = moment + 10 * PERIOD
-    time = [index * step for index in range(int(end / step) + 1)]
-    data = {"time": time, "vsupply": [VDD] * len(time), "clk": square(time, PERIOD)}
-    data["sel_charge"] = [VDD if any(a <= t < b for charges, _, _ in events for a, b in charges) else 0.0 for t in time]
-    data["done"] = [VDD if any(done <= t < done + PERIOD for _, done, _ in events) else 0.0 for t in time]
-    held = []
-    for t in time:
-        latest = [code for _, done, code in events if done <= t]
-        held.append(latest[-1] if latest else 0)
-    for bit in range(codes.CODE_BITS):
-        data[f"code{bit}"] = [VDD if (code & (1 << bit)) else 0.0 for code in held]
-    data["out"] = [0.6] * len(time)
-    data["overrange"] = [0.0] * len(time)
-    return data
+    return waveforms(events, moment + 10 * PERIOD, step)
 
 
 def test_dem_known_answer_sums_both_charges():

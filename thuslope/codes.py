@@ -137,36 +137,35 @@ def mean_between(data, name, start, end):
     return statistics.fmean(chosen)
 
 
-def read_prediction(path):
-    """Temperature, I_CTAT/I_REF and I_REF of the prediction bench's one row of ratio.dat."""
+def prediction_row(path, columns):
+    """The six numbers of a prediction file's one row."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
     if len(rows) != 1 or len(rows[0]) != 6:
-        raise MeasureError(f"{path} should hold one row of temperature, ratio, I_CTAT, I_REF, rt and I_TEST")
+        raise MeasureError(f"{path} should hold one row of {columns}")
     try:
-        temperature, _, ctat, reference, _, _ = (float(word) for word in rows[0])
+        values = [float(word) for word in rows[0]]
     except ValueError:
         raise MeasureError(f"{path}: a value is not a number") from None
-    if not (math.isfinite(ctat) and math.isfinite(reference)) or ctat <= 0 or reference <= 0:
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value is not finite")
+    return values
+
+
+def read_prediction(path):
+    """Temperature, I_CTAT/I_REF and I_REF of the prediction bench's one row of ratio.dat."""
+    temperature, _, ctat, reference, _, _ = prediction_row(path, "temperature, ratio, I_CTAT, I_REF, rt and I_TEST")
+    if ctat <= 0 or reference <= 0:
         raise MeasureError(f"{path}: a prediction source gives no current")
     return temperature, ctat / reference, reference
 
 
 def read_dem_prediction(path):
     """Temperature and the ratios of both rotation states from the prediction bench's one row of ratio_dem.dat."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
-    if len(rows) != 1 or len(rows[0]) != 6:
-        raise MeasureError(f"{path} should hold one row of temperature, both ratios, I_CTAT, I_REF and I_TEST of state 1")
-    try:
-        temperature, zero, one = (float(word) for word in rows[0][:3])
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    if not (math.isfinite(zero) and math.isfinite(one)) or zero <= 0 or one <= 0:
+    temperature, zero, one, _, _, _ = prediction_row(path, "temperature, both ratios, I_CTAT, I_REF and I_TEST of state 1")
+    if zero <= 0 or one <= 0:
         raise MeasureError(f"{path}: a prediction ratio is not a positive number")
     return temperature, (zero, one)
 
