@@ -22,11 +22,11 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone of commit ca631e9 on 2026-12-23 (`signoff run` on the three configurations side by side, with the 319 tests beside them). It took 43.1 minutes of wall time and 275.9 CPU-minutes on 8 cores, over the aims of 30 minutes and 150 CPU-minutes (pending as ci_wall_minutes and ci_cpu_minutes). All three configurations ended SIGNOFF PASS, with 35 of 35 rows and 5 of 5 faults in signoff/thuslope.toml. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a fresh clone of commit f15a0a8 on 2026-12-23, with nothing beside it and an empty HOME (`signoff run` on the three configurations side by side, with the 319 tests beside them). It took 38.4 minutes of wall time and 239.7 CPU-minutes on 8 cores, over the aims of 30 minutes and 150 CPU-minutes (pending as ci_wall_minutes and ci_cpu_minutes). All three configurations ended SIGNOFF PASS, with 35 of 35 rows and 5 of 5 faults in signoff/thuslope.toml; the lock check had no ../shared to compare, and passed in the clean clone of ca631e9, whose values were the same. The tables are written from the values of the f15a0a8 run by `python3 -m thuslope.results`. The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit ca631e9 (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit f15a0a8 (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 

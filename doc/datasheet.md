@@ -50,7 +50,7 @@ Every figure comes from the sign-off run in a clean clone of commit 5bf83ad on 2
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit ca631e9 (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit f15a0a8 (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 
@@ -125,7 +125,7 @@ The host turns the ratio into temperature through the fixed quadratic fit made a
 
 ![Temperature error](temperature_error.png)
 
-The error after the 25 C offset stays within 0.81 C at the three corners (slow_cold is worst at -40 C) and within 1.82 C over the 20 mismatch samples at tt (sample 17; 1.99 C at fast_hot with 1.62 V), in the run of 0bd4287. Most of the slow_cold error comes from the CTAT OTA's tail, which leaves saturation at ss, 1.62 V and -40 C. The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
+The error after the 25 C offset stays within 0.17 C at the three corners and within 1.09 C over the 20 mismatch samples at tt (sample 13; 1.40 C at fast_hot with 1.62 V, sample 13), with dem low, in the fresh-clone run of f15a0a8. With dem high the same samples stay within 0.30 C at tt and 0.61 C at fast_hot with 1.62 V. The slow_cold error fell from 0.81 C when the CTAT OTA's tail was cured (doc/failures/ctat_ota_tail_saturation.md). The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
 
 ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, and the fit was made the same way. Without that correction the simulated V_EB would be off against silicon by +3.3 mV at -40 C and -9.3 mV at 125 C, because the pnp is biased at V_EB/R.
 
@@ -139,6 +139,7 @@ The error over the mismatch samples is a gain error of the ratio, which a one-po
 |---|---|---|---|
 | worst error over the 20 samples at tt | 1.091 C | 0.299 C | `signoff sim signoff/thuslope.toml ratio --corner tt` at f8ea5ea, schematic |
 | same at tt and 1.62 V | 1.192 C | 0.320 C | same run |
+| same at fast_hot and 1.62 V | 1.403 C | 0.612 C | fresh-clone run of f15a0a8 |
 | step between the two readings at 25 C over the samples | | -4.53 to 2.87 C | same run (dem_step_c) |
 | k = 128 and k = 77 codes against k·(r0 + r1)/2 at tt, slow_cold and fast_hot | | +0.71 and -0.68, -0.42 and -0.18, -0.78 and +0.86 LSB | extracted core; tt in the clean-clone run of 3d9ba80, the other corners by `make dem_corners` (doc/dem_corners.md) |
 
