@@ -93,7 +93,7 @@ The k = 128 errors lie within one count of quantization, and the chan bench prin
 
 The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, and 3 at its end), which hold every clock that opens or closes a phase, and gives every other clock the mean charge of the sampled inner clocks of its phase. Taken from the sampled clocks of an every-clock run of the 2.5 MHz window at tt (the supply deck of 2168cfe, 199 clocks in 40-clock segments, outside CI, schematic sources with the extracted core), that estimate was 3.186 uA against 3.176 uA for every clock (+0.31%). The cells' charge per clock does not depend on the clock: with both windows sampled on the cells it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz (clean-clone run of 2168cfe). So the 20 MHz figure runs only its channel deck, and each clock of its window takes the charge of the same clock of the same phase in the 2.5 MHz window. The bench fails if the two windows do not run the same phases. In that run this gave 25.51 uA for the cells at 20 MHz, against 25.59 uA from the 20 MHz window's own cells. `make supply_logic` simulates every clock of both windows outside CI (doc/failures/logic_supply_runtime.md).
 
-The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device still leaves saturation at ss, 1.62 V and -40 C, which accounts for most of the 0.81 C at slow_cold. A change that cured it took pm_ctat down to 32 degrees there, so it was not taken.
+The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device once left saturation at ss, 1.62 V and -40 C, which gave most of a 0.81 C error at slow_cold. A pair of 16/1.5 with a quarter of the degeneration and a 23 pF Miller capacitor keeps it in saturation, and temp_error at slow_cold is 0.11 C in the run above with pm_ctat at 68.9 degrees there (doc/failures/ctat_ota_tail_saturation.md).
 
 doc/crossings.md holds each block's shortest bench at the four crossings of the ranges, made by `make crossings`, and doc/long_conversion.md one whole-channel conversion at T1 = 1024 and 20 MHz on transistors, made by `make long` (554 counted against a prediction of 554.26, and 554 from the model).
 
