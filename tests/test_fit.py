@@ -97,6 +97,9 @@ def test_check_prints_the_figure(tmp_path, monkeypatch, capsys):
     assert "temp_error_c = 2.0000" in out
     # the mean ratio is 0.995 of the line: 0.5 C at 125 C
     assert "temp_error_dem_c = 0.5000" in out
+    # a flat factor of 1 against the kit card's 0.88 at 125 C
+    assert "string_factor_error_pct = 13.6364" in out
+    assert "largest string factor error at 125 C" in out
 
 
 # DEM FIGURES

@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+from thuslope import string_card
+
 FIT_PATH = Path(__file__).with_name("fit_tt.json")
 RATIO_FILE = "ratio.dat"
 DEM_FILE = "ratio_dem.dat"
@@ -201,6 +203,10 @@ def main(arguments):
         print(f"temp_error_dem_c = {dem_error:.4f}")
         print(f"largest dem error at {dem_where:g} C")
         print(f"dem_step_c = {step:.4f}")
+        factor_error, factor_where = string_card.factor_error(string_card.read_factors(Path(run_folder) / RATIO_FILE),
+                                                              string_card.read_card())
+        print(f"string_factor_error_pct = {factor_error:.4f}")
+        print(f"largest string factor error at {factor_where:g} C")
     elif arguments == ["make"]:
         record = make()
         print(f"wrote {FIT_PATH} from {record['points']} points, largest residue {record['largest_residue_c']:.3f} C")
@@ -211,6 +217,6 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except FitError as error:
+    except (FitError, string_card.CardError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
