@@ -2,7 +2,7 @@
 * Every source ramps from zero, so each point is reached by a power-up transient from the
 * all-zero state at t = 0. The rotation state steps to 1 at 100 us, and the
 * same transient settles in state 1 by 160 us.
-.param rt=1
+.include string_rt.spi
 
 * SUPPLY, BIAS AND REFERENCE
 Vdd vdd 0 pwl(0 0 1u {vdd})
@@ -25,10 +25,6 @@ Vhold hold 0 pwl(0 0 1u 0.6)
 
 .control
 set num_threads=1
-* The kit's resbody card has tc1 = -1.47e-3 - 5e-7*rs and tc2 = 2.7e-6 about 25 C, which
-* ngspice drops, so every string unit is lengthened by that factor at each step instead.
-let tc1 = -2.47e-3
-let tc2 = 2.7e-6
 echo "# temp_c ratio ictat_a iref_a rt itest_a" > ratio.dat
 echo "# temp_c ratio_0 ratio_1 ictat_1_a iref_1_a itest_1_a" > ratio_dem.dat
 echo "# temp_c v_e v_r v_x i_a i_copy i_ctat i_b i_ref_copy i_ref" > factors.dat
@@ -45,7 +41,8 @@ while step < points
   else
     let tc = grid[step]
   end
-  let factor = 1 + tc1 * (tc - 25) + tc2 * (tc - 25)^2
+  * the string factor of string_rt.spi at each step
+  let factor = 1 + string_tc1 * (tc - 25) + string_tc2 * (tc - 25)^2
   set factor_text = "$&factor"
   set temp_text = "$&tc"
   alterparam rt = $factor_text

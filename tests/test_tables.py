@@ -22,13 +22,15 @@ def test_gm_over_id_of_square_law_pmos_sign():
 
 def test_card_factor():
     assert tables.card_factor(25) == 1
-    assert tables.card_factor(125) == pytest.approx(1 - 0.247 + 0.027)
+    # the body's tc1 = -1.47e-3 and tc2 = 2.7e-6 in sky130_fd_pr's card
+    assert tables.card_factor(125) == pytest.approx(1 - 0.147 + 0.027)
 
 
 def test_rt_verdict_flat_and_card_in_both_orders():
     flat = {-40: 1000.0, 25: 1000.0, 125: 1000.0}
     follows, worst = tables.rt_verdict(flat)
-    assert not follows and worst > 0.2
+    # a flat R against the card's 0.880 at 125 C
+    assert not follows and worst == pytest.approx(1 / 0.88 - 1)
     card = {temperature: 1000.0 * tables.card_factor(temperature) for temperature in (125, 25, -40)}
     assert tables.rt_verdict(card) == (True, pytest.approx(0, abs=1e-12))
     hot_off = {**card, 125: card[125] * 1.05}

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from thuslope import spice
+from thuslope import spice, string_card
 
 PROCESSES = ["tt", "ss", "ff"]
 TEMPERATURES = [-40, 27, 125]
@@ -25,10 +25,7 @@ MOS = [
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_CURRENTS = [0.1e-6, 0.27e-6, 0.5e-6, 1e-6]
 
-# card's body coefficients for res_xhigh_po, per C about tnom = 25 C (rs = 2000 ohm/sq)
-STRING_TC1 = -1.47e-3 - 5e-7 * 2000
-STRING_TC2 = 2.7e-6
-STRING_TNOM = 25.0
+STRING_TNOM = string_card.TNOM
 RT_TEMPERATURES = [-40, 25, 125]
 
 
@@ -119,10 +116,9 @@ def read_columns(path, count):
     return gate, columns
 
 
-def card_factor(temperature):
-    """R(T)/R(25 C) of the string body from the card's tc1 and tc2."""
-    delta = temperature - STRING_TNOM
-    return 1 + STRING_TC1 * delta + STRING_TC2 * delta * delta
+def card_factor(temperature, coefficients=None):
+    """R(T)/R(25 C) of the string body from tc1 and tc2 of sky130_fd_pr's card."""
+    return string_card.card_factor(temperature, coefficients or string_card.read_card())
 
 
 def rt_verdict(resistances):
