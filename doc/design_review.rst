@@ -211,3 +211,9 @@ The plan was reviewed before design work by readers who had only the specificati
      - The tail is cured (F5). G comes from the swap bench and is 64 clocks at T1 = 128 (25.6 us), which cuts the leakage drift to about 0.08 C.
      - swap_settle and swap_settle_mismatch (25.6 us); 9.3 us at worst at the corners and 19.7 us over the samples (slow_cold)
      - fixed
+   * - H1
+     - The benches took tc1 = -2.47e-3 from the combined library's resbody line, against -1.47e-3 on sky130_fd_pr's body. Through that fit the card's factor read 1.91 C.
+     - serious
+     - Card's factor in string_rt.spi, fit remade.
+     - string_factor row
+     - fixed

@@ -95,7 +95,7 @@ The supply figure is the sum of two runs over the same clocks, from one done str
 
 The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device once left saturation at ss, 1.62 V and -40 C, which gave most of a 0.81 C error at slow_cold. A pair of 16/1.5 with a quarter of the degeneration and a 23 pF Miller capacitor keeps it in saturation, and temp_error at slow_cold is 0.11 C in the run above with pm_ctat at 68.9 degrees there (doc/failures/ctat_ota_tail_saturation.md).
 
-doc/crossings.md holds each block's shortest bench at the four crossings of the ranges, made by `make crossings`, and doc/long_conversion.md one whole-channel conversion at T1 = 1024 and 20 MHz on transistors, made by `make long` (554 counted against a prediction of 554.26, and 554 from the model).
+doc/crossings.md holds each block's shortest bench at the four crossings of the ranges, made by `make crossings`, and doc/long_conversion.md one whole-channel conversion at T1 = 1024 and 20 MHz on transistors, made by `make long` (554 counted against a prediction of 554.26, and 554 from the model). Both, and doc/dem_corners.md, were made with the earlier string factor (tc1 = -2.47e-3) and were not run again.
 
 ## Drawn core
 
@@ -133,7 +133,7 @@ k, preload, t1_long, test_mode and dem are sampled when a conversion is loaded, 
 
 ## Rotation mode
 
-With dem low, every conversion runs in rotation state 0 and every locked row is judged that way. With dem high, the sequencer's output rot swaps the elements that set I_CTAT/I_REF between two sub-conversions: the CTAT pass and copy stacks, the CTAT NMOS flip, the reference master and copy units, and both OTAs, which are chopped (input pair and load swap sides together). A conversion then runs a settle wait of G clocks in which rot goes to 1, the sub-conversion in state 1, a settle wait in which rot returns to 0, and the sub-conversion in state 0. Each sub-conversion charges for half of k·T1/128 clocks (an odd count gives its extra clock to each state in turn), and the code is preload - (N2a + N2b). The mean ratio carries the mismatch of what was swapped only to second order. doc/mismatch_budget.md has each group's share before and after, and the strings and the pnp feed, 3% each of the variance, are not swapped.
+With dem low, every conversion runs in rotation state 0 and every locked row is judged that way. With dem high, the sequencer's output rot swaps the elements that set I_CTAT/I_REF between two sub-conversions: the CTAT pass and copy stacks, the CTAT NMOS flip, the reference master and copy units, and both OTAs, which are chopped (input pair and load swap sides together). A conversion then runs a settle wait of G clocks in which rot goes to 1, the sub-conversion in state 1, a settle wait in which rot returns to 0, and the sub-conversion in state 0. Each sub-conversion charges for half of k·T1/128 clocks (an odd count gives its extra clock to each state in turn), and the code is preload - (N2a + N2b). The mean ratio carries the mismatch of what was swapped only to second order. doc/mismatch_budget.md has each group's share before and after. The strings and the pnp feed, 4% and 2% of the variance with dem low, are not swapped.
 
 G is 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and eight times that at T1 = 1024. The swap bench (benches/swap.sp) steps both sources from one state to the other and back with their outputs held, and prints the time until both currents stay within 0.02 LSB of a code at T1 = 1024. The settle wait after a reset lasts G only when dem is high at that load, so that every dem-low conversion keeps its timing clock for clock.
 
@@ -167,7 +167,7 @@ Two commands set up and run everything on a fresh machine of this kind (SKY130 u
 
 ## Simulation notes
 
-- ngspice drops tc1 and tc2 of res_xhigh_po, whose body resistance is an expression. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature (benches/string_rt.spi), and the fit was made the same way.
+- ngspice drops tc1 and tc2 of res_xhigh_po, whose body resistance is an expression. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 1.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature (benches/string_rt.spi), and the fit was made the same way. The coefficients are those of the body in sky130_fd_pr's card for res_xhigh_po_1p41. The combined library that the benches load writes the body's tc1 as -1.47e-3 - 5e-7·rs, which is -2.47e-3 at typical, because it has the sheet resistance where sky130_fd_pr's card has its deviation from nominal (doc/failures/string_factor_card.md). The string_factor row holds the factor that the sources bench applies against the card (thuslope/string_card.py).
 - The sequencer runs in ngspice's d_cosim (Icarus) in the channel benches, behind XSPICE bridges. The supply benches add the current of its synthesized cells from a run of their own over the same clocks.
 - ngspice makes the voltage-dependent body of res_xhigh_po a behavioural resistor, which has no noise in .noise. The model bench's noise estimate adds the strings' 4kT/R by hand.
 - The channel decks set `xtrtol=7`, because any XSPICE device otherwise lowers trtol to 1 for the whole circuit and doubles the run time. reltol stays at 1e-4.

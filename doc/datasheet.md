@@ -127,11 +127,11 @@ The host turns the ratio into temperature through the fixed quadratic fit made a
 
 The error after the 25 C offset stays within 0.17 C at the three corners and within 1.09 C over the 20 mismatch samples at tt (sample 13; 1.40 C at fast_hot with 1.62 V, sample 13), with dem low, in the fresh-clone run of f15a0a8. With dem high the same samples stay within 0.30 C at tt and 0.61 C at fast_hot with 1.62 V. The slow_cold error fell from 0.81 C when the CTAT OTA's tail was cured (doc/failures/ctat_ota_tail_saturation.md). The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
 
-ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, and the fit was made the same way. Without that correction the simulated V_EB would be off against silicon by +3.3 mV at -40 C and -9.3 mV at 125 C, because the pnp is biased at V_EB/R.
+ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 1.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, with tc1 and tc2 of the body in sky130_fd_pr's card for res_xhigh_po_1p41, and the fit was made the same way. The string_factor row holds the applied factor against the card within 0.1%. Without that correction the simulated V_EB would be off by +1.9 mV at -40 C and -4.5 mV at 125 C, because the pnp is biased at V_EB/R (the sources at tt on the schematic, at d5c7931, once with the factor and once with R held flat).
 
 ## Rotation mode
 
-The error over the mismatch samples is a gain error of the ratio, which a one-point offset taken without a chamber cannot remove. With dem high, a conversion averages two sub-conversions. Between them the CTAT pass and copy stacks, the CTAT NMOS flip and the reference master and copy units swap roles, and both OTAs are chopped, so their mismatch cancels in the mean ratio to second order. These groups held 94% of the variance at tt (doc/mismatch_budget.md). The strings and the pnp feed are not swapped, so vcm stays on the reference string and a swap is a small step.
+The error over the mismatch samples is a gain error of the ratio, which a one-point offset taken without a chamber cannot remove. With dem high, a conversion averages two sub-conversions. Between them the CTAT pass and copy stacks, the CTAT NMOS flip and the reference master and copy units swap roles, and both OTAs are chopped, so their mismatch cancels in the mean ratio to second order. These groups hold 95% of the variance at tt with dem low (doc/mismatch_budget.md, `make budget` at d5c7931). The strings and the pnp feed are not swapped, so vcm stays on the reference string and a swap is a small step.
 
 ![Temperature error with dem low and dem high](temperature_error_dem.png)
 

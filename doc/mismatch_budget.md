@@ -10,7 +10,7 @@ Here v_e is the emitter, v_r and v_x are the tops of the CTAT string (A) and the
 
 ## Table at tt, 20 samples
 
-`make budget` at 41e4983, schematic sources. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole error to first order.
+`make budget` at 41e4983, schematic sources, with the earlier string factor 1 - 2.47e-3·(T - 25) + 2.7e-6·(T - 25)² and the fit made with it. This table was not run again, because the schematics have changed since. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole error to first order.
 
 | group | devices | rms, C | largest, C (sample) | share of the summed variance | rms of its own worst, C |
 |---|---|---|---|---|---|
@@ -61,36 +61,36 @@ Without rotation, these two groups leave about 0.17 C rms of the worst error ove
 
 The mirrors and the OTAs now swap between the two rotation states, and both strings stay where they were. Adding the switches moved the order of the kit's mismatch draws, so the samples below are not the samples above one for one. The CTAT OTA also has a smaller pair degeneration and a larger Miller capacitor, which keeps its tail in saturation at slow_cold and lowers its share in state 0.
 
-With dem high, each rotated group falls by a factor of 9 to 20, and the strings and the pnp feed now set most of what is left. In the same run the ratio bench gives a worst sample of 0.299 C with dem high (temp_error_dem_c) against 1.091 C with dem low (temp_error_c).
+With dem high, each rotated group falls by a factor of 8 to 19, and the strings and the pnp feed now set most of what is left. In the same run the ratio bench gives a worst sample of 0.342 C with dem high (temp_error_dem_c) against 1.036 C with dem low (temp_error_c). Both tables below take the string factor of sky130_fd_pr's card and the fit made with it.
 
 ### Dem low (state 0), tt, 20 samples
 
-`signoff sim signoff/thuslope.toml ratio --corner tt` at f8ea5ea, schematic sources with their rotation switches. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole error to first order.
+`make budget` at d5c7931, schematic sources. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole error to first order.
 
 | group | devices | rms, C | largest, C (sample) | share of the summed variance | rms of its own worst, C |
 |---|---|---|---|---|---|
-| ctat_mirror | CTAT pass and copy stacks (I_copy/I_A) | 0.342 | -0.662 (17) | 29% | 0.347 |
-| ref_mirror | reference master and copy (I_B/I_REF) | 0.310 | +0.768 (16) | 24% | 0.316 |
-| ctat_flip | CTAT NMOS flip (I_CTAT/I_copy) | 0.304 | -0.628 (19) | 23% | 0.312 |
-| ref_ota | reference OTA offset (1.2 V/v_x) | 0.237 | +0.677 (13) | 14% | 0.255 |
-| ctat_ota | CTAT OTA offset (v_r/v_e) | 0.154 | -0.319 (18) | 6% | 0.166 |
-| strings | the two strings (R_B/R_A) | 0.104 | -0.273 (1) | 3% | 0.117 |
-| pnp_feed | pnp and its feed stack (V_EB) | 0.092 | +0.236 (18) | 2% | 0.102 |
+| ctat_mirror | CTAT pass and copy stacks (I_copy/I_A) | 0.325 | -0.618 (17) | 27% | 0.332 |
+| ref_mirror | reference master and copy (I_B/I_REF) | 0.299 | +0.746 (16) | 23% | 0.300 |
+| ctat_flip | CTAT NMOS flip (I_CTAT/I_copy) | 0.287 | -0.589 (19) | 21% | 0.293 |
+| ref_ota | reference OTA offset (1.2 V/v_x) | 0.244 | +0.693 (13) | 15% | 0.262 |
+| ctat_ota | CTAT OTA offset (v_r/v_e) | 0.185 | -0.365 (18) | 9% | 0.189 |
+| strings | the two strings (R_B/R_A) | 0.123 | -0.317 (1) | 4% | 0.135 |
+| pnp_feed | pnp and its feed stack (V_EB) | 0.095 | +0.232 (18) | 2% | 0.099 |
 
-Whole ratio: rms of the worst 0.547 C, largest +1.073 C (sample 13).
+Whole ratio: rms of the worst 0.542 C, largest -1.017 C (sample 20).
 
 ### Dem high (mean of both states), tt, 20 samples
 
-`signoff sim signoff/thuslope.toml ratio --corner tt` at f8ea5ea, schematic sources with their rotation switches. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole error to first order.
+`make budget` at d5c7931 with --dem. Errors through the fixed typical fit after the 25 C offset, less the nominal run's, each group's taken where the sample's whole error is worst, so that a sample's groups add up to its whole error to first order.
 
 | group | devices | rms, C | largest, C (sample) | share of the summed variance | rms of its own worst, C |
 |---|---|---|---|---|---|
-| strings | the two strings (R_B/R_A) | 0.112 | -0.272 (1) | 71% | 0.117 |
-| pnp_feed | pnp and its feed stack (V_EB) | 0.049 | +0.110 (18) | 13% | 0.053 |
-| ctat_flip | CTAT NMOS flip (I_CTAT/I_copy) | 0.033 | -0.060 (20) | 6% | 0.036 |
-| ctat_mirror | CTAT pass and copy stacks (I_copy/I_A) | 0.029 | -0.071 (12) | 5% | 0.035 |
-| ref_mirror | reference master and copy (I_B/I_REF) | 0.023 | -0.047 (9) | 3% | 0.024 |
-| ctat_ota | CTAT OTA offset (v_r/v_e) | 0.013 | +0.033 (16) | 1% | 0.017 |
-| ref_ota | reference OTA offset (1.2 V/v_x) | 0.012 | -0.026 (4) | 1% | 0.013 |
+| strings | the two strings (R_B/R_A) | 0.134 | -0.315 (1) | 77% | 0.135 |
+| pnp_feed | pnp and its feed stack (V_EB) | 0.049 | +0.109 (18) | 10% | 0.052 |
+| ctat_flip | CTAT NMOS flip (I_CTAT/I_copy) | 0.036 | -0.064 (20) | 6% | 0.038 |
+| ctat_mirror | CTAT pass and copy stacks (I_copy/I_A) | 0.030 | -0.077 (12) | 4% | 0.037 |
+| ref_mirror | reference master and copy (I_B/I_REF) | 0.022 | -0.048 (9) | 2% | 0.025 |
+| ref_ota | reference OTA offset (1.2 V/v_x) | 0.013 | +0.026 (19) | 1% | 0.014 |
+| ctat_ota | CTAT OTA offset (v_r/v_e) | 0.013 | +0.034 (16) | 1% | 0.017 |
 
-Whole ratio: rms of the worst 0.124 C, largest -0.316 C (sample 1).
+Whole ratio: rms of the worst 0.141 C, largest -0.363 C (sample 1).
