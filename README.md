@@ -4,7 +4,7 @@ thuslope is the temperature channel of one heater site of a gas-sensor chip, on 
 
     code = preload - N2,   N2 = k·(T1/128)·I_CTAT/I_REF
 
-which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. Both currents come from strings of the same res_xhigh_po units, so R cancels in the ratio. The host reads r as temperature through a fixed quadratic fit made at the typical corner (thuslope/fit_tt.json) and a one-point offset taken at 25 C.
+which is c·(r_set - r(T))·T1 with c = k/128, so the site needs no multiplier. Both currents come from strings of the same res_xhigh_po units, so R cancels in the ratio. The host reads r as temperature through a fixed quadratic fit made at the typical corner (thuslope/fit_tt.json) and a one-point offset taken at 25 C at the site's supply.
 
 ```
  vref12 ──► ref_src ──I_REF (sourced)──────┐        ┌──────── 40 pF cap_mim_m3_1 ──────┐

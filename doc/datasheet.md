@@ -125,7 +125,7 @@ The host turns the ratio into temperature through the fixed quadratic fit made a
 
 ![Temperature error](temperature_error.png)
 
-The error after the 25 C offset stays within 0.17 C at the three corners and within 1.09 C over the 20 mismatch samples at tt (sample 13; 1.40 C at fast_hot with 1.62 V, sample 13), with dem low, in the fresh-clone run of f15a0a8. With dem high the same samples stay within 0.30 C at tt and 0.61 C at fast_hot with 1.62 V. The slow_cold error fell from 0.81 C when the CTAT OTA's tail was cured (doc/failures/ctat_ota_tail_saturation.md). The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
+The error after the 25 C offset, with the offset taken at the reading's supply, stays within 0.17 C at the three corners and within 1.09 C over the 20 mismatch samples at tt (sample 13; 1.40 C at fast_hot with 1.62 V, sample 13), with dem low, in the fresh-clone run of f15a0a8. With dem high the same samples stay within 0.30 C at tt and 0.61 C at fast_hot with 1.62 V. The slow_cold error fell from 0.81 C when the CTAT OTA's tail was cured (doc/failures/ctat_ota_tail_saturation.md). The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
 
 ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 1.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, with tc1 and tc2 of the body in sky130_fd_pr's card for res_xhigh_po_1p41, and the fit was made the same way. The string_factor row holds the applied factor against the card within 0.1%. Without that correction the simulated V_EB would be off by +1.9 mV at -40 C and -4.5 mV at 125 C, because the pnp is biased at V_EB/R (the sources at tt on the schematic, at d5c7931, once with the factor and once with R held flat).
 
@@ -222,7 +222,7 @@ The drawn core (above) is the integrator at 35,776 um² and the comparator at 5,
 ## Using the channel
 
 - The host loads k with the coefficient c·128 and preload with the same scaling of the setpoint. With preload = k·(T1/128)·r_set, the code is k·(T1/128)·(r_set - r(T)), which is positive above the setpoint, because r falls with temperature.
-- The offset of each part is taken once, at 25 C, by reading r there and storing the difference from the fit. The fit stays fixed.
+- The offset of each part is taken once, at 25 C and at the supply that the site runs at, by reading r there and storing the difference from the fit. The fit stays fixed.
 - A fault (a search or discharge that times out, a dead source or a stuck comparator) returns 2047 with overrange. The code grows with temperature above the setpoint, so the site's controller reads a fault as far too hot and turns the heater off.
 - A count beyond the negative end saturates at -2048 with overrange.
 - start held high gives back-to-back conversions, which carry the residue and average the quantization. After idle time, a change of t1_long or an overrange the channel makes a new trip search first, so the next code is a single code again.
