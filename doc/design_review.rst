@@ -203,13 +203,13 @@ The plan was reviewed before design work by readers who had only the specificati
      - An offset taken with dem high and applied to dem-low codes moves sample 17 by about 4.7 C at 25 C.
      - serious
      - Each setting has its own 25 C offset, taken at the one insertion. The ratio bench prints the step between them (dem_step_c).
-     - dem_step_c from -4.53 to 2.87 C over the 20 samples at tt (signoff sim at f8ea5ea)
+     - dem_step_c from -4.47 to 2.83 C over the 20 samples at tt (fresh-clone run of 319db1e)
      - fixed
    * - G5
      - The budget leaned on a tail cure that was not taken, and left out the drift of out with leakage in the two settle waits (0.13 C at 125 C and T1 = 1024 for two waits of 41 us).
      - moderate
      - The tail is cured (F5). G comes from the swap bench and is 64 clocks at T1 = 128 (25.6 us), which cuts the leakage drift to about 0.08 C.
-     - swap_settle and swap_settle_mismatch (25.6 us); 9.3 us at worst at the corners and 19.7 us over the samples (slow_cold)
+     - swap_settle and swap_settle_mismatch (25.6 us); 9.2 us at worst at the corners and 19.1 us over the samples (slow_cold, signoff sim at 319db1e)
      - fixed
    * - H1
      - The benches took tc1 = -2.47e-3 from the combined library's resbody line, against -1.47e-3 on sky130_fd_pr's body. Through that fit the card's factor read 1.91 C.

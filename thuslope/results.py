@@ -37,6 +37,7 @@ NETLIST = {
     "temp_error_dem": "sources, schematic, both states", "temp_error_dem_mismatch": "sources, schematic, both states",
     "temp_error_dem_fast_low_supply_mismatch": "sources, schematic, both states",
     "swap_settle": "sources, schematic", "swap_settle_mismatch": "sources, schematic",
+    "string_factor": "sources bench against the kit card",
 }
 
 

@@ -22,54 +22,55 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit f15a0a8 on 2026-12-23, with nothing beside it and an empty HOME (`signoff run` on the three configurations side by side, with the 319 tests beside them). It took 38.4 minutes of wall time and 239.7 CPU-minutes on 8 cores, over the aims of 30 minutes and 150 CPU-minutes (pending as ci_wall_minutes and ci_cpu_minutes). All three configurations ended SIGNOFF PASS, with 35 of 35 rows and 5 of 5 faults in signoff/thuslope.toml; the lock check had no ../shared to compare, and passed in the clean clone of ca631e9, whose values were the same. The tables are written from the values of the f15a0a8 run by `python3 -m thuslope.results`. The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a fresh clone of commit 319db1e on 2026-12-24, with nothing beside it and an empty HOME (`signoff run` on the three configurations side by side, with the 339 tests beside them). It took 16.8 minutes of wall time and 110.2 CPU-minutes on 8 cores. All three configurations ended SIGNOFF PASS, with 36 of 36 rows and 5 of 5 faults in signoff/thuslope.toml. The lock check had no ../shared to compare, and `signoff lock` in the working tree of 319db1e passed. The tables are written from the values of the 319db1e run by `python3 -m thuslope.results`. The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit f15a0a8 (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit 319db1e (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 
 | row | limit | tt | slow_cold | fast_hot | unit | netlist |
 |---|---|---|---|---|---|---|
-| code_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core |
-| code_corners | -2 to 2 | 0.7131 | -0.4193 | -0.7803 | LSB | extracted core |
-| scale_k32 | -2 to 2 | -0.5 | 0.25 | 0.5 | LSB | extracted core |
-| scale_k96 | -2 to 2 | -0.5 | 0.75 | 0.5 | LSB | extracted core |
+| code_typical | -1 to 1 | 0.7184 |  |  | LSB | extracted core |
+| code_corners | -2 to 2 | 0.7184 | 0.4651 | 0.6766 | LSB | extracted core |
+| scale_k32 | -2 to 2 | -0.5 | 0 | -0.75 | LSB | extracted core |
+| scale_k96 | -2 to 2 | -0.5 | -1 | -0.25 | LSB | extracted core |
 | test_mode | 62 to 66 | 64 | 64 | 64 | LSB | extracted core |
 | supply_current | at most 80 | 41.18 |  |  | uA | extracted core, sequencer on the kit's cells |
-| temp_error | at most 3 | 0.0347 | 0.1122 | 0.1651 | C | sources, schematic |
-| temp_error_mismatch | at most 3 | 1.091 (sample 13, worst of 20) |  |  | C | sources, schematic |
+| temp_error | at most 3 | 0.0437 | 0.1383 | 0.1612 | C | sources, schematic |
+| temp_error_mismatch | at most 3 | 1.036 (sample 13, worst of 20) |  |  | C | sources, schematic |
 | pm_integrator | at least 55 | 76.11 | 79.08 | 71.78 | deg | extracted integrator |
-| pm_ctat | at least 55 | 76.07 | 68.94 | 77.45 | deg | schematic |
-| pm_ref | at least 55 | 71.46 | 77.83 | 69.17 | deg | schematic |
-| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 242.3 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
-| startup_time | at most 100 | 14.4 (ramp_us=1, worst of 3) | 26.48 (ramp_us=1, worst of 3) | 17.09 (ramp_us=1, worst of 3) | us | schematic |
+| pm_ctat | at least 55 | 76 | 72.06 | 75.3 | deg | schematic |
+| pm_ref | at least 55 | 71.43 | 78.47 | 66.71 | deg | schematic |
+| startup_current | at least 100 | 272 (ramp_us=1, worst of 2) | 256.9 (ramp_us=1, worst of 2) | 242.5 (ramp_us=1, worst of 2) | nA | schematic |
+| startup_time | at most 100 | 14.4 (ramp_us=1, worst of 3) | 26.53 (ramp_us=1, worst of 3) | 17.34 (ramp_us=1, worst of 3) | us | schematic |
 | model_agreement | -1 to 1 | 0 | 0 | 0 | LSB | model, extracted core |
-| inl_1024 (stretch) | -1 to 1 | -0.118 | -0.1118 | -0.1175 | LSB | model |
-| temp_step_1024 (stretch) | at most 0.7 | 0.6081 | 0.6113 | 0.6066 | C | model |
+| inl_1024 (stretch) | -1 to 1 | -0.1297 | 0.1195 | 0.1128 | LSB | model |
+| temp_step_1024 (stretch) | at most 0.7 | 0.6051 | 0.6081 | 0.6038 | C | model |
 | logic_bench | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
 | logic_checks | at least 100 | 43,042 |  |  | count | sequencer and model in Icarus |
 | logic_reset | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
 | flow_violations | at most 0 | 0 |  |  | count | routed sequencer, sky130hd |
 | flow_setup | at least 0 | 33.75 |  |  | ns | routed sequencer |
 | flow_hold | at least 0 | 0.13 |  |  | ns | routed sequencer |
-| code_dem_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core, dem high |
-| code_dem_odd_typical | -1 to 1 | -0.6804 |  |  | LSB | extracted core, dem high |
-| supply_current_20mhz (stretch) | at most 80 | 75.34 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
-| steering_charge | at most 0.07 | 0.001556 | 0.001686 | 0.00312 | LSB | extracted core |
+| code_dem_typical | -1 to 1 | 0.7185 |  |  | LSB | extracted core, dem high |
+| code_dem_odd_typical | -1 to 1 | -0.6772 |  |  | LSB | extracted core, dem high |
+| supply_current_20mhz (stretch) | at most 80 | 75.32 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
+| steering_charge | at most 0.07 | 0.001556 | 0.001718 | 0.002544 | LSB | extracted core |
 | comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
-| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.1853 (fclk=20000000.0, worst of 2) | 0.8569 (fclk=2500000.0, worst of 2) | mV | extracted core |
-| temp_error_fast_low_supply | at most 3 |  |  | 0.4795 | C | sources, schematic |
-| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.403 (vdd=1.62 sample 13, worst of 20) | C | sources, schematic |
-| startup_zero_current | at least 100 | 272.5 | 242.3 | 276.2 | nA | schematic |
-| startup_zero_time | at most 100 | 55.31 | 65.88 | 48.22 | us | schematic |
+| idle_ripple | at most 3 | 0.4789 (fclk=2500000.0, worst of 2) | 0.1853 (fclk=20000000.0, worst of 2) | 0.8566 (fclk=2500000.0, worst of 2) | mV | extracted core |
+| temp_error_fast_low_supply | at most 3 |  |  | 0.1892 | C | sources, schematic |
+| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.111 (vdd=1.62 sample 13, worst of 20) | C | sources, schematic |
+| startup_zero_current | at least 100 | 272 | 256.9 | 242.5 | nA | schematic |
+| startup_zero_time | at most 100 | 55.31 | 65.93 | 47.81 | us | schematic |
 | test_mode_replica_mismatch | 62 to 66 | 64.53 (sample 11, worst of 40) |  |  | LSB | ref_src, schematic |
-| swap_settle | at most 25.6 | 8.319 | 7.488 | 9.3 | us | sources, schematic |
+| swap_settle | at most 25.6 | 8.319 | 7.7 | 9.163 | us | sources, schematic |
 | swap_settle_mismatch | at most 25.6 | 15.74 (sample 16, worst of 20) |  |  | us | sources, schematic |
-| temp_error_dem | at most 1 | 0.0347 | 0.1119 | 0.1648 | C | sources, schematic, both states |
-| temp_error_dem_mismatch | at most 1 | 0.2988 (sample 1, worst of 20) |  |  | C | sources, schematic, both states |
-| temp_error_dem_fast_low_supply_mismatch | at most 1 |  |  | 0.6115 (vdd=1.62 sample 14, worst of 20) | C | sources, schematic, both states |
+| temp_error_dem | at most 1 | 0.0437 | 0.138 | 0.1615 | C | sources, schematic, both states |
+| temp_error_dem_mismatch | at most 1 | 0.3423 (sample 1, worst of 20) |  |  | C | sources, schematic, both states |
+| temp_error_dem_fast_low_supply_mismatch | at most 1 |  |  | 0.3683 (vdd=1.62 sample 1, worst of 20) | C | sources, schematic, both states |
+| string_factor | at most 0.1 | 0.0002 | 0.0002 | 0.0002 | % | sources bench against the kit card |
 
 signoff/integrator.toml:
 
@@ -93,7 +94,7 @@ The k = 128 errors lie within one count of quantization, and the chan bench prin
 
 The supply figure is the sum of two runs over the same clocks, from one done strobe to the next. The channel deck runs the analog blocks with the sequencer in d_cosim, and the sequencer's image logs what it samples and every register at each rising edge. The synthesized sequencer on the kit's cells (`make synth`, 414 cells and one clock buffer in place of the clock tree) then runs alone from that log (benches/supply_logic.sp), loaded by the steer's select drivers. Each segment of it starts from the logged state of every flop, set with .ic, and every flop is checked against the log at every clock. A clock of the cells costs about 15 s of one core, so CI simulates 25 clocks of the 2.5 MHz window (10 at its start, 12 across the change from charge to discharge, and 3 at its end), which hold every clock that opens or closes a phase, and gives every other clock the mean charge of the sampled inner clocks of its phase. Taken from the sampled clocks of an every-clock run of the 2.5 MHz window at tt (the supply deck of 2168cfe, 199 clocks in 40-clock segments, outside CI, schematic sources with the extracted core), that estimate was 3.186 uA against 3.176 uA for every clock (+0.31%). The cells' charge per clock does not depend on the clock: with both windows sampled on the cells it was 1.2756 pC at 2.5 MHz and 1.2797 pC at 20 MHz (clean-clone run of 2168cfe). So the 20 MHz figure runs only its channel deck, and each clock of its window takes the charge of the same clock of the same phase in the 2.5 MHz window. The bench fails if the two windows do not run the same phases. In that run this gave 25.51 uA for the cells at 20 MHz, against 25.59 uA from the 20 MHz window's own cells. `make supply_logic` simulates every clock of both windows outside CI (doc/failures/logic_supply_runtime.md).
 
-The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device once left saturation at ss, 1.62 V and -40 C, which gave most of a 0.81 C error at slow_cold. A pair of 16/1.5 with a quarter of the degeneration and a 23 pF Miller capacitor keeps it in saturation, and temp_error at slow_cold is 0.11 C in the run above with pm_ctat at 68.9 degrees there (doc/failures/ctat_ota_tail_saturation.md).
+The temperature rows are judged on the source schematics because the specification takes them from the schematic current ratio. The CTAT OTA's tail device once left saturation at ss, 1.62 V and -40 C, which gave most of a 0.81 C error at slow_cold. A pair of 16/1.5 with a quarter of the degeneration and a 23 pF Miller capacitor keeps it in saturation, and temp_error at slow_cold is 0.14 C in the run above with pm_ctat at 72.1 degrees there (doc/failures/ctat_ota_tail_saturation.md).
 
 doc/crossings.md holds each block's shortest bench at the four crossings of the ranges, made by `make crossings`, and doc/long_conversion.md one whole-channel conversion at T1 = 1024 and 20 MHz on transistors, made by `make long` (554 counted against a prediction of 554.26, and 554 from the model). Both, and doc/dem_corners.md, were made with the earlier string factor (tc1 = -2.47e-3) and were not run again.
 

@@ -46,54 +46,55 @@ k, preload, t1_long, test_mode and dem are sampled when a conversion is loaded, 
 
 ## Results
 
-Every figure comes from the sign-off run in a clean clone of commit 5bf83ad on 2026-12-23 (27.2 minutes and 190.6 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
+Every figure comes from the sign-off run in a fresh clone of commit 319db1e on 2026-12-24 (16.8 minutes and 110.2 CPU-minutes on 8 cores, `.ci/run`, which runs `signoff run` on signoff/integrator.toml, signoff/comparator.toml and signoff/thuslope.toml), unless its row names another run. The tables are written from that run's values by `python3 -m thuslope.results`. The netlist column says what was simulated. "Extracted core" is the extracted integrator and comparator (Magic, capacitance only) with the other blocks from their schematics. "Model" is the real-number model with the parameters that the model bench measured at the same corner on the extracted core.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 
-Values of `signoff run` at commit f15a0a8 (spec/values.csv of each configuration), one table a configuration.
+Values of `signoff run` at commit 319db1e (spec/values.csv of each configuration), one table a configuration.
 
 signoff/thuslope.toml:
 
 | row | limit | tt | slow_cold | fast_hot | unit | netlist |
 |---|---|---|---|---|---|---|
-| code_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core |
-| code_corners | -2 to 2 | 0.7131 | -0.4193 | -0.7803 | LSB | extracted core |
-| scale_k32 | -2 to 2 | -0.5 | 0.25 | 0.5 | LSB | extracted core |
-| scale_k96 | -2 to 2 | -0.5 | 0.75 | 0.5 | LSB | extracted core |
+| code_typical | -1 to 1 | 0.7184 |  |  | LSB | extracted core |
+| code_corners | -2 to 2 | 0.7184 | 0.4651 | 0.6766 | LSB | extracted core |
+| scale_k32 | -2 to 2 | -0.5 | 0 | -0.75 | LSB | extracted core |
+| scale_k96 | -2 to 2 | -0.5 | -1 | -0.25 | LSB | extracted core |
 | test_mode | 62 to 66 | 64 | 64 | 64 | LSB | extracted core |
 | supply_current | at most 80 | 41.18 |  |  | uA | extracted core, sequencer on the kit's cells |
-| temp_error | at most 3 | 0.0347 | 0.1122 | 0.1651 | C | sources, schematic |
-| temp_error_mismatch | at most 3 | 1.091 (sample 13, worst of 20) |  |  | C | sources, schematic |
+| temp_error | at most 3 | 0.0437 | 0.1383 | 0.1612 | C | sources, schematic |
+| temp_error_mismatch | at most 3 | 1.036 (sample 13, worst of 20) |  |  | C | sources, schematic |
 | pm_integrator | at least 55 | 76.11 | 79.08 | 71.78 | deg | extracted integrator |
-| pm_ctat | at least 55 | 76.07 | 68.94 | 77.45 | deg | schematic |
-| pm_ref | at least 55 | 71.46 | 77.83 | 69.17 | deg | schematic |
-| startup_current | at least 100 | 272.5 (ramp_us=1, worst of 2) | 242.3 (ramp_us=1, worst of 2) | 276.2 (ramp_us=1, worst of 2) | nA | schematic |
-| startup_time | at most 100 | 14.4 (ramp_us=1, worst of 3) | 26.48 (ramp_us=1, worst of 3) | 17.09 (ramp_us=1, worst of 3) | us | schematic |
+| pm_ctat | at least 55 | 76 | 72.06 | 75.3 | deg | schematic |
+| pm_ref | at least 55 | 71.43 | 78.47 | 66.71 | deg | schematic |
+| startup_current | at least 100 | 272 (ramp_us=1, worst of 2) | 256.9 (ramp_us=1, worst of 2) | 242.5 (ramp_us=1, worst of 2) | nA | schematic |
+| startup_time | at most 100 | 14.4 (ramp_us=1, worst of 3) | 26.53 (ramp_us=1, worst of 3) | 17.34 (ramp_us=1, worst of 3) | us | schematic |
 | model_agreement | -1 to 1 | 0 | 0 | 0 | LSB | model, extracted core |
-| inl_1024 (stretch) | -1 to 1 | -0.118 | -0.1118 | -0.1175 | LSB | model |
-| temp_step_1024 (stretch) | at most 0.7 | 0.6081 | 0.6113 | 0.6066 | C | model |
+| inl_1024 (stretch) | -1 to 1 | -0.1297 | 0.1195 | 0.1128 | LSB | model |
+| temp_step_1024 (stretch) | at most 0.7 | 0.6051 | 0.6081 | 0.6038 | C | model |
 | logic_bench | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
 | logic_checks | at least 100 | 43,042 |  |  | count | sequencer and model in Icarus |
 | logic_reset | at most 0 | 0 |  |  | count | sequencer and model in Icarus |
 | flow_violations | at most 0 | 0 |  |  | count | routed sequencer, sky130hd |
 | flow_setup | at least 0 | 33.75 |  |  | ns | routed sequencer |
 | flow_hold | at least 0 | 0.13 |  |  | ns | routed sequencer |
-| code_dem_typical | -1 to 1 | 0.7131 |  |  | LSB | extracted core, dem high |
-| code_dem_odd_typical | -1 to 1 | -0.6804 |  |  | LSB | extracted core, dem high |
-| supply_current_20mhz (stretch) | at most 80 | 75.34 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
-| steering_charge | at most 0.07 | 0.001556 | 0.001686 | 0.00312 | LSB | extracted core |
+| code_dem_typical | -1 to 1 | 0.7185 |  |  | LSB | extracted core, dem high |
+| code_dem_odd_typical | -1 to 1 | -0.6772 |  |  | LSB | extracted core, dem high |
+| supply_current_20mhz (stretch) | at most 80 | 75.32 |  |  | uA | extracted core, sequencer's cells of the 2.5 MHz window |
+| steering_charge | at most 0.07 | 0.001556 | 0.001718 | 0.002544 | LSB | extracted core |
 | comparator_decisions | at most 0 | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | 0 (fclk=2500000.0, worst of 2) | count | extracted comparator |
-| idle_ripple | at most 3 | 0.4787 (fclk=2500000.0, worst of 2) | 0.1853 (fclk=20000000.0, worst of 2) | 0.8569 (fclk=2500000.0, worst of 2) | mV | extracted core |
-| temp_error_fast_low_supply | at most 3 |  |  | 0.4795 | C | sources, schematic |
-| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.403 (vdd=1.62 sample 13, worst of 20) | C | sources, schematic |
-| startup_zero_current | at least 100 | 272.5 | 242.3 | 276.2 | nA | schematic |
-| startup_zero_time | at most 100 | 55.31 | 65.88 | 48.22 | us | schematic |
+| idle_ripple | at most 3 | 0.4789 (fclk=2500000.0, worst of 2) | 0.1853 (fclk=20000000.0, worst of 2) | 0.8566 (fclk=2500000.0, worst of 2) | mV | extracted core |
+| temp_error_fast_low_supply | at most 3 |  |  | 0.1892 | C | sources, schematic |
+| temp_error_fast_low_supply_mismatch | at most 3 |  |  | 1.111 (vdd=1.62 sample 13, worst of 20) | C | sources, schematic |
+| startup_zero_current | at least 100 | 272 | 256.9 | 242.5 | nA | schematic |
+| startup_zero_time | at most 100 | 55.31 | 65.93 | 47.81 | us | schematic |
 | test_mode_replica_mismatch | 62 to 66 | 64.53 (sample 11, worst of 40) |  |  | LSB | ref_src, schematic |
-| swap_settle | at most 25.6 | 8.319 | 7.488 | 9.3 | us | sources, schematic |
+| swap_settle | at most 25.6 | 8.319 | 7.7 | 9.163 | us | sources, schematic |
 | swap_settle_mismatch | at most 25.6 | 15.74 (sample 16, worst of 20) |  |  | us | sources, schematic |
-| temp_error_dem | at most 1 | 0.0347 | 0.1119 | 0.1648 | C | sources, schematic, both states |
-| temp_error_dem_mismatch | at most 1 | 0.2988 (sample 1, worst of 20) |  |  | C | sources, schematic, both states |
-| temp_error_dem_fast_low_supply_mismatch | at most 1 |  |  | 0.6115 (vdd=1.62 sample 14, worst of 20) | C | sources, schematic, both states |
+| temp_error_dem | at most 1 | 0.0437 | 0.138 | 0.1615 | C | sources, schematic, both states |
+| temp_error_dem_mismatch | at most 1 | 0.3423 (sample 1, worst of 20) |  |  | C | sources, schematic, both states |
+| temp_error_dem_fast_low_supply_mismatch | at most 1 |  |  | 0.3683 (vdd=1.62 sample 1, worst of 20) | C | sources, schematic, both states |
+| string_factor | at most 0.1 | 0.0002 | 0.0002 | 0.0002 | % | sources bench against the kit card |
 
 signoff/integrator.toml:
 
@@ -125,7 +126,7 @@ The host turns the ratio into temperature through the fixed quadratic fit made a
 
 ![Temperature error](temperature_error.png)
 
-The error after the 25 C offset, with the offset taken at the reading's supply, stays within 0.17 C at the three corners and within 1.09 C over the 20 mismatch samples at tt (sample 13; 1.40 C at fast_hot with 1.62 V, sample 13), with dem low, in the fresh-clone run of f15a0a8. With dem high the same samples stay within 0.30 C at tt and 0.61 C at fast_hot with 1.62 V. The slow_cold error fell from 0.81 C when the CTAT OTA's tail was cured (doc/failures/ctat_ota_tail_saturation.md). The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
+The error after the 25 C offset, with the offset taken at the reading's supply, stays within 0.17 C at the three corners and within 1.04 C over the 20 mismatch samples at tt (sample 13; 1.11 C at fast_hot with 1.62 V, sample 13), with dem low. With dem high the same samples stay within 0.35 C at tt and 0.37 C at fast_hot with 1.62 V. The string factor is that of sky130_fd_pr's card, and the fit was made with it. The slow_cold error fell from 0.81 C when the CTAT OTA's tail was cured (doc/failures/ctat_ota_tail_saturation.md). The mismatch error grows away from 25 C, as the mirror mismatch scales with 1/T.
 
 ngspice drops the temperature coefficients of the res_xhigh_po body. Every bench that holds a source therefore lengthens the string units by the card's factor 1 - 1.47e-3·(T - 25) + 2.7e-6·(T - 25)² at its own temperature, with tc1 and tc2 of the body in sky130_fd_pr's card for res_xhigh_po_1p41, and the fit was made the same way. The string_factor row holds the applied factor against the card within 0.1%. Without that correction the simulated V_EB would be off by +1.9 mV at -40 C and -4.5 mV at 125 C, because the pnp is biased at V_EB/R (the sources at tt on the schematic, at d5c7931, once with the factor and once with R held flat).
 
@@ -137,15 +138,16 @@ The error over the mismatch samples is a gain error of the ratio, which a one-po
 
 | quantity | dem low | dem high | run |
 |---|---|---|---|
-| worst error over the 20 samples at tt | 1.091 C | 0.299 C | `signoff sim signoff/thuslope.toml ratio --corner tt` at f8ea5ea, schematic |
-| same at tt and 1.62 V | 1.192 C | 0.320 C | same run |
-| same at fast_hot and 1.62 V | 1.403 C | 0.612 C | fresh-clone run of f15a0a8 |
-| step between the two readings at 25 C over the samples | | -4.53 to 2.87 C | same run (dem_step_c) |
-| k = 128 and k = 77 codes against k·(r0 + r1)/2 at tt, slow_cold and fast_hot | | +0.71 and -0.68, -0.42 and -0.18, -0.78 and +0.86 LSB | extracted core; tt in the clean-clone run of 3d9ba80, the other corners by `make dem_corners` (doc/dem_corners.md) |
+| worst error over the 20 samples at tt | 1.036 C | 0.342 C | fresh-clone run of 319db1e, schematic |
+| same at tt and 1.62 V | 1.089 C | 0.367 C | `make budget` (`signoff sim signoff/thuslope.toml ratio --corner tt`) at d5c7931, schematic |
+| same at fast_hot and 1.62 V | 1.111 C | 0.368 C | fresh-clone run of 319db1e |
+| step between the two readings at 25 C over the samples at tt | | -4.47 to 2.83 C | fresh-clone run of 319db1e (dem_step_c) |
+| k = 128 and k = 77 codes against k·(r0 + r1)/2 at tt | | +0.72 and -0.68 LSB | extracted core, fresh-clone run of 319db1e |
+| the same at slow_cold and fast_hot | | -0.42 and -0.18, -0.78 and +0.86 LSB | extracted core, `make dem_corners` at d07ee67 (doc/dem_corners.md), with the earlier string factor |
 
 The host takes an offset for each setting at the one 25 C insertion, since the two readings differ there by a few degrees in a part with mismatch. Each setting then reads through the same fixed fit.
 
-A swap settles to 0.02 LSB of a code at T1 = 1024 within 8.5 us at tt, 7.5 us at slow_cold and 9.3 us at fast_hot, and within 15.7, 19.7 and 18.0 us at worst over 20 samples at tt, slow_cold and fast_hot (`signoff sim signoff/thuslope.toml swap --corner tt,slow_cold,fast_hot` at eef5973, schematic). The settle wait G is therefore 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and 512 clocks at T1 = 1024. vcm moves by up to 7.9 mV at a swap over the samples (fast_hot; 6.9 mV at tt), because it is half the reference string's top and the chopped OTA offset changes sign. sum, out and the comparator's inn follow vcm, and it settles inside G.
+A swap settles to 0.02 LSB of a code at T1 = 1024 within 8.3 us at tt, 7.7 us at slow_cold and 9.2 us at fast_hot, and within 15.7, 19.1 and 16.8 us at worst over 20 samples at tt, slow_cold and fast_hot (`make swap` and `signoff sim signoff/thuslope.toml swap --corner slow_cold,fast_hot --samples 20` at 319db1e, schematic). The settle wait G is therefore 64 clocks at T1 = 128 (25.6 us at 2.5 MHz) and 512 clocks at T1 = 1024. vcm moves by up to 7.7 mV at a swap over the samples (fast_hot; 6.9 mV at tt), because it is half the reference string's top and the chopped OTA offset changes sign. sum, out and the comparator's inn follow vcm, and it settles inside G.
 
 After a reset, the first search wait lasts G only when dem is high at that load. With dem low every register and output is the same as before the rotation mode, clock for clock. The synthesized sequencer grew from 3,984 to 6,032 um² with the phase counter and the rotation flags.
 
@@ -157,32 +159,32 @@ The k = 32 and 96 counts of the chan bench lie within one count of k/128 times t
 
 ## Real-number model
 
-model/thuslope_model.sv is the analog part of the channel as its equations: the steered currents, the integrator with finite gain and leakage into sum, the charge of each steering pair, the out offset while a current is in sum (I/gm of the integrator), and a comparator with offset and a decision delay after the falling clock edge. model/thuslope_channel_model.sv puts it under the real sequencer. The model bench (`make model`, `python3 -m thuslope.model_bench`) measures the parameters at each corner on the same netlists as the channel benches, runs one transistor conversion at k = 128 and T1 = 128, and then runs the model in Icarus.
+model/thuslope_model.sv is the analog part of the channel as its equations: the steered currents, the integrator with finite gain and leakage into sum, the charge of each steering pair, the out offset while a current is in sum (I/gm of the integrator), and a comparator with offset and a decision delay after the falling clock edge. model/thuslope_channel_model.sv puts it under the real sequencer. The model bench (`make model`, `python3 -m thuslope.model_bench`) measures the parameters at each corner on the same netlists as the channel benches, runs one transistor conversion at k = 128 and T1 = 128, and then runs the model in Icarus. The figures of this section come from the model bench of the fresh-clone run of 319db1e.
 
 | parameter (model bench) | tt | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| I_CTAT at 0.6 V | 272.5 nA | 241.9 nA | 276.1 nA | ratio |
-| I_REF | 503.5 nA | 371.9 nA | 755.5 nA | ratio |
-| I_TEST | 251.7 nA | 185.9 nA | 377.6 nA | ratio |
-| integrator capacitance from a 0.5 uA bench current | 41.83 pF | 46.71 pF | 37.22 pF | model_steer |
+| I_CTAT at 0.6 V | 272.0 nA | 256.9 nA | 242.4 nA | ratio |
+| I_REF | 502.5 nA | 393.7 nA | 669.8 nA | ratio |
+| I_TEST | 251.2 nA | 196.8 nA | 334.8 nA | ratio |
+| integrator capacitance from a 0.5 uA bench current | 41.82 pF | 46.70 pF | 37.20 pF | model_steer |
 | integrator DC gain | 71.2 dB | 71.5 dB | 68.3 dB | int_loop |
-| drift of out with every current in the dump, as a current | 60 pA | 55 pA | 106 pA | model_steer |
-| charge of an I_CTAT / I_REF steering pair | -0.26 / 0.22 fC | -0.19 / 0.14 fC | -0.42 / 0.82 fC | model_steer |
-| out offset while I_CTAT / I_REF is in sum | -5.19 / +9.65 mV | -4.02 / +6.20 mV | -6.07 / +16.81 mV | model_steer |
-| comparator trip point above vcm | 0.17 mV | 0.11 mV | 0.19 mV | model_comparator |
-| comparator decision delay | 9.9 ns | 15.2 ns | 9.3 ns | model_comparator |
+| drift of out with every current in the dump, as a current | 1.7 pA | 1.8 pA | 22.9 pA | model_steer |
+| charge of an I_CTAT / I_REF steering pair | -0.15 / 0.17 fC | -0.03 / 0.24 fC | -0.39 / 0.29 fC | model_steer |
+| out offset while I_CTAT / I_REF is in sum | -5.15 / +9.52 mV | -4.27 / +6.53 mV | -5.27 / +14.55 mV | model_steer |
+| comparator trip point above vcm | 0.006 mV | 0.023 mV | 0.099 mV | model_comparator |
+| comparator decision delay | 10.1 ns | 14.3 ns | 12.1 ns | model_comparator |
 
-The drift of out with every current in the dump is read from 2.6 to 7.4 us after the bench starts, so it holds the end of the blocks' settling as well as junction leakage, and the model takes it as a constant leakage. Over 90 us of conversion at fast_hot it moves out by 0.26 mV, 0.03 LSB at T1 = 128 and a quarter of an LSB at T1 = 1024.
+The drift of out with every current in the dump is read from 2.6 to 7.4 us after the bench starts, so it holds the end of the blocks' settling as well as junction leakage, and the model takes it as a constant leakage. Over 90 us of conversion at fast_hot it moves out by 0.06 mV, under 0.01 LSB at T1 = 128 and about 0.06 LSB at T1 = 1024.
 
 The model is held against the transistors on one conversion at each corner. It starts from the transistor run's out half a clock before the charge, and both runs end where their own comparator stops them.
 
 | corner | transistor count | model count | out - vcm after done, transistors / model |
 |---|---|---|---|
-| tt | 70 | 70 | -21.07 / -21.09 mV |
-| slow_cold | 83 | 83 | -12.43 / -12.43 mV |
-| fast_hot | 46 | 46 | -28.94 / -28.96 mV |
+| tt | 70 | 70 | -20.93 / -20.94 mV |
+| slow_cold | 84 | 84 | -13.93 / -13.93 mV |
+| fast_hot | 47 | 47 | -30.82 / -30.85 mV |
 
-In the run of bcdab70 with the first comparator, model_agreement at slow_cold was +1: both runs carried the same charge, and the transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point. With the comparator on its own bias branches it reads 0 at every corner. The model run through its own searches from reset gives 0, -1 and -1 against the transistors.
+In the run of bcdab70 with the first comparator, model_agreement at slow_cold was +1: both runs carried the same charge, and the transistor comparator stopped the discharge one clock earlier, on a decision that lay within about 0.1 mV of its trip point. With the comparator on its own bias branches it reads 0 at every corner. The model run through its own searches from reset also gives 0 at every corner.
 
 The stretch rows run the model at T1 = 1024 and 20 MHz with each corner's parameters. It sweeps I_CTAT/I_REF in 200 steps over the range that -40 C to 125 C gives at that corner, and at each step it takes the mean count of eight back-to-back conversions after a search. The INL is the largest distance from the least-squares line, and the temperature step is the largest temperature change of one count over the 5 C steps of the ratio bench. The model carries no noise, so these rows are static figures.
 
@@ -196,10 +198,10 @@ The kit's res_xhigh_po body makes no noise in ngspice's .noise (one unit gave 7e
 
 | estimate from .noise | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| at the comparator input, integrator and preamplifier | 372 uV rms | 314 uV rms | 565 uV rms |
-| string thermal noise, T1 = 128 / 1024 | 0.003 / 0.021 LSB | 0.003 / 0.022 LSB | 0.002 / 0.018 LSB |
-| one code, T1 = 128 at 2.5 MHz | 0.11 LSB rms | 0.14 LSB rms | 0.10 LSB rms |
-| one code, T1 = 1024 at 20 MHz | 0.87 LSB rms | 1.12 LSB rms | 0.79 LSB rms |
+| at the comparator input, integrator and preamplifier | 400 uV rms | 338 uV rms | 595 uV rms |
+| string thermal noise, T1 = 128 / 1024 | 0.003 / 0.021 LSB | 0.003 / 0.021 LSB | 0.002 / 0.020 LSB |
+| one code, T1 = 128 at 2.5 MHz | 0.12 LSB rms | 0.14 LSB rms | 0.12 LSB rms |
+| one code, T1 = 1024 at 20 MHz | 0.94 LSB rms | 1.13 LSB rms | 0.94 LSB rms |
 
 At T1 = 1024 one LSB at out is only 0.4 to 1.0 mV, so a single code there carries close to one count of noise, about 0.5 to 0.7 C. The architecture budgeted 0.1 mV rms for the comparator. The preamplifier's own noise came out three to five times higher than that, so a host that uses T1 = 1024 should average a few codes.
 

@@ -39,3 +39,7 @@ The sparse solver and KLU gave the same time on that 16 us chan run (41.5 and 46
 The clean-clone run of 3d9ba80, the first with the rotation mode, took 51.7 minutes of wall time and 351.5 CPU-minutes (user 349.0 at 8 cores' load near 9) and ended SIGNOFF FAIL on one planted fault. Summed run times of its benches: chan_dem 66 minutes at three corners, chan 56, ratio 54 (each point now settles in both rotation states), model 44, testmode 30, supply 28. Every bench that also ran at 298be9c took 30% to 85% longer, because more runs shared the cores.
 
 The chan_dem bench now runs at tt alone in CI, and slow_cold and fast_hot run in `make dem_corners` (doc/dem_corners.md). The planted slip in the CTAT chopper left state 1 unsettled, and the swap measurement reported an error where signoff needs a figure that misses the row. A state still moving at the end of its segment is now given the whole segment as a lower bound of its settling time (150 us against the row's 25.6 us). Both times stay open in signoff/pending as ci_cpu_minutes and ci_wall_minutes.
+
+## Fresh clone of 319db1e
+
+`/usr/bin/time -v bash .ci/run` in a fresh clone of 319db1e, with nothing beside it and HOME empty, took 16.8 minutes of wall time and 110.2 CPU-minutes (user 108.6, sys 1.6) on 8 cores and ended SIGNOFF PASS for all three configurations. Its benches are those of f15a0a8 with one more row on the ratio bench's post, so the time fell with the machine's load rather than with the work: nothing else ran on the machine during it, and the ratio bench at tt alone took 2.2 minutes of wall time and about 17 CPU-minutes. One run within both aims on an idle machine does not yet show that the landing's CI keeps within them, so both items stay in signoff/pending with these figures.
