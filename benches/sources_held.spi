@@ -41,8 +41,7 @@ while step < points
   else
     let tc = grid[step]
   end
-  * the string factor of string_rt.spi at each step
-  let factor = 1 + string_tc1 * (tc - 25) + string_tc2 * (tc - 25)^2
+  let factor = string_factor(tc)
   set factor_text = "$&factor"
   set temp_text = "$&tc"
   alterparam rt = $factor_text

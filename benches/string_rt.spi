@@ -8,7 +8,9 @@
 .csparam string_tc1=-1.47e-3
 .csparam string_tc2=2.7e-6
 .control
-let rt_factor = 1 + string_tc1*($temp - 25) + string_tc2*($temp - 25)^2
+* one expression for every bench; the sources bench calls it at each of its temperatures
+define string_factor(t) 1 + string_tc1*(t - 25) + string_tc2*(t - 25)^2
+let rt_factor = string_factor($temp)
 set rt_text = "$&rt_factor"
 alterparam rt = $rt_text
 reset

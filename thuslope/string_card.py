@@ -14,7 +14,6 @@ CARD_FOLDER = "sky130A/libs.ref/sky130_fd_pr/spice"
 UNIT = "sky130_fd_pr__res_xhigh_po_1p41"
 BODY = "rbody"
 TNOM = 25.0
-RATIO_FILE = "ratio.dat"
 RT_COLUMN = 4  # temp_c ratio ictat_a iref_a rt ...
 
 PARAMETER = re.compile(r"\s*\w+\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")

@@ -22,6 +22,6 @@ At tt and 1.62 V the same three runs gave 1.192, 2.926 and 1.089 C over the samp
 
 ## Fix
 
-- benches/string_rt.spi holds the coefficients once (`string_tc1`, `string_tc2`), and benches/sources_held.spi takes them from there.
+- benches/string_rt.spi holds the coefficients once (`string_tc1`, `string_tc2`) and the factor as one control function, `string_factor(t)`. benches/sources_held.spi calls the same function at each temperature, so the row that holds the sources bench's factor also holds the one that every other bench applies.
 - thuslope/string_card.py reads tc1 and tc2 from sky130_fd_pr's card, and the ratio bench's post prints how far the factor that the bench applied strays from it (row string_factor, at most 0.1 %). `make tables` reads the same card.
 - thuslope/fit_tt.json was remade by `python3 -m thuslope.fit make` from the tt ratio bench with the new factor.
