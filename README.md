@@ -22,7 +22,7 @@ Each conversion starts where the last one ended, at the comparator's trip point,
 
 ## Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 319db1e on 2026-12-24, with nothing beside it and an empty HOME (`signoff run` on the three configurations side by side, with the 339 tests beside them). It took 16.8 minutes of wall time and 110.2 CPU-minutes on 8 cores. All three configurations ended SIGNOFF PASS, with 36 of 36 rows and 5 of 5 faults in signoff/thuslope.toml. The lock check had no ../shared to compare, and `signoff lock` in the working tree of 319db1e passed. The tables are written from the values of the 319db1e run by `python3 -m thuslope.results`. The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
+The figures below come from `.ci/run` in a fresh clone of commit 319db1e on 2026-12-24, with nothing beside it and an empty HOME (`signoff run` on the three configurations side by side, with the 339 tests beside them). It took 16.8 minutes of wall time and 110.2 CPU-minutes on 8 cores. All three configurations ended SIGNOFF PASS, with 36 of 36 rows and 5 of 5 faults in signoff/thuslope.toml. The lock check had no ../shared to compare, and `signoff lock` in the working tree of 319db1e passed. The tables are written from the values of the 319db1e run by `python3 -m thuslope.results`. A fresh-clone `.ci/run` of 655dcef, whose benches differ only in how string_rt.spi spells the string factor, gave the same spec/values.csv in all three configurations (18.0 minutes, 116.9 CPU-minutes). The netlist column says what was simulated. doc/datasheet.md has every row with its plots.
 
 <!-- results table: written by python3 -m thuslope.results from a sign-off run; do not edit by hand -->
 

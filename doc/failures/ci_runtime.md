@@ -43,3 +43,5 @@ The chan_dem bench now runs at tt alone in CI, and slow_cold and fast_hot run in
 ## Fresh clone of 319db1e
 
 `/usr/bin/time -v bash .ci/run` in a fresh clone of 319db1e, with nothing beside it and HOME empty, took 16.8 minutes of wall time and 110.2 CPU-minutes (user 108.6, sys 1.6) on 8 cores and ended SIGNOFF PASS for all three configurations. Its benches are those of f15a0a8 with one more row on the ratio bench's post, so the time fell with the machine's load rather than with the work: nothing else ran on the machine during it, and the ratio bench at tt alone took 2.2 minutes of wall time and about 17 CPU-minutes. One run within both aims on an idle machine does not yet show that the landing's CI keeps within them, so both items stay in signoff/pending with these figures.
+
+The fresh-clone run of 655dcef, on the same idle machine, took 18.0 minutes of wall time and 116.9 CPU-minutes (user 115.3, sys 1.6), with values.csv equal to that of 319db1e in all three configurations.
